@@ -1,0 +1,63 @@
+polrail reg: whole circuit with its logic, vin first and vcore later
+.include ../spice/polrail.spice
+.include tm_logic.inc
+
+vin vin 0 pwl(0 0 5u {vdd})
+vrefs vrefs 0 0.6
+
+* with the logic: vcore from 10 us, reset released at 12 us, no key
+vcore vcore 0 pwl(0 0 10u 0 11u {vcore})
+vrs rs 0 pwl(0 0 12u 0 12.001u 1.2)
+rrs rs rst_n 50
+rck 0 tck 50
+rdi 0 tdi 50
+xlogic tck tdi rst_n vcore 0 tm tm_b tm_logic
+rref vrefs vref 10k
+vforce vforces 0 1.2
+rforce vforces force 1k
+csense sense 0 5p
+xdut vin 0 vcore vout vref force sense tm tm_b polrail
+il vout 0 pwl(0 0 2u 0 3u 1m 20u 1m 20.01u 10m)
+
+* vcore absent through the whole run, force pad unbonded,
+* level-shifter latch started in the test state (a) and the normal state (b)
+rrefa vrefs vrefa 10k
+cforcea forcea 0 1p
+rforcea forcea 0 1g
+csensea sensea 0 1p
+xa vin 0 0 vouta vrefa forcea sensea 0 0 polrail
+rloada vouta 0 1.2k
+rrefb vrefs vrefb 10k
+cforceb forceb 0 1p
+rforceb forceb 0 1g
+csenseb senseb 0 1p
+xb vin 0 0 voutb vrefb forceb senseb 0 0 polrail
+rloadb voutb 0 1.2k
+.ic v(xa.xls.x)=0 v(xa.xls.y)=0.3 v(xb.xls.x)=0.3 v(xb.xls.y)=0
+
+.control
+set num_threads=1
+save v(vout) v(vouta) v(voutb)
+tran 10n 28u
+meas tran vout_1ma avg v(vout) from=18u to=19.9u
+meas tran vout_10ma avg v(vout) from=26u to=28u
+let vout = vout_1ma
+echo "vout = $&vout"
+let vout = vout_10ma
+echo "vout = $&vout"
+meas tran va_min min v(vouta) from=10u to=28u
+meas tran vb_min min v(voutb) from=10u to=28u
+meas tran va_max max v(vouta) from=10u to=28u
+meas tran vb_max max v(voutb) from=10u to=28u
+let vout_nc_min = va_min
+if vb_min lt va_min
+  let vout_nc_min = vb_min
+end
+let vout_nc_max = va_max
+if vb_max gt va_max
+  let vout_nc_max = vb_max
+end
+echo "vout_nc_min = $&vout_nc_min"
+echo "vout_nc_max = $&vout_nc_max"
+.endc
+.end

@@ -1,0 +1,48 @@
+polrail testmode: offset read against the closed-loop error at 1 mA
+.include ../spice/polrail.spice
+.include tm_logic.inc
+
+vin vin 0 pwl(0 0 1u {vdd})
+vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
+
+* reference, tester force and sense
+vrefs vrefs 0 0.6
+rref vrefs vref 10k
+vforce vforces 0 1.2
+rforce vforces force 1k
+csense sense 0 10p
+
+* tester pins: reset until 3 us, key b4e1 msb first from 6 us at 10 MHz,
+* reset again at 12.5 us with tck held low
+vck ck 0 pulse(0 1.2 6u 1n 1n 49n 100n 16)
+vdi di 0 pwl(0 0 5.95u 0 5.951u 1.2 6.05u 1.2 6.051u 0 6.15u 0 6.151u 1.2
++ 6.35u 1.2 6.351u 0 6.45u 0 6.451u 1.2 6.55u 1.2 6.551u 0 6.75u 0 6.751u 1.2
++ 7.05u 1.2 7.051u 0 7.45u 0 7.451u 1.2)
+vrs rs 0 pwl(0 0 3u 0 3.001u 1.2 12.5u 1.2 12.501u 0)
+rck ck tck 50
+rdi di tdi 50
+rrs rs rst_n 50
+
+xlogic tck tdi rst_n vcore 0 tm tm_b tm_logic
+xdut vin 0 vcore vout vref force sense tm tm_b polrail
+il vout 0 pwl(0 0 1.5u 0 2u 1m)
+
+.control
+set num_threads=1
+save v(vout) v(sense) v(force) v(tm)
+tran 2n 16u
+meas tran v_normal avg v(vout) from=5.5u to=6u
+meas tran v_sense avg v(sense) from=11.5u to=12u
+meas tran v_force avg v(force) from=11.5u to=12u
+meas tran tm_in find v(tm) at=12u
+meas tran vout_min min v(vout) from=6u to=16u
+meas tran vout_max max v(vout) from=6u to=16u
+let offset_mv = (v_sense - v_force) * 1000
+let error_mv = (v_normal - 1.2) * 1000
+let pred_err_mv = abs(2 * offset_mv - error_mv)
+let unsettled = (abs(v(sense) - v_sense) gt 0.2m) * (time gt 6u) * (time lt 12u) * time
+let t_read_us = (vecmax(unsettled) - 6u) * 1e6
+echo "pred_err_mv = $&pred_err_mv"
+echo "t_read_us = $&t_read_us"
+.endc
+.end

@@ -1,0 +1,37 @@
+`timescale 1ns/1ps
+
+module polrail_tm (
+    input  logic tck,
+    input  logic tdi,
+    input  logic rst_n,
+    output logic tm,
+    output logic tm_b
+);
+
+  localparam logic [15:0] KEY = 16'hB4E1;
+
+  // bit count, stops at 16
+  logic [4:0] cnt;
+  // all bits so far match
+  logic       ok;
+
+  // msb first: bit 15 - cnt
+  logic bit_ok;
+  assign bit_ok = (tdi == KEY[~cnt[3:0]]);
+
+  always_ff @(posedge tck or negedge rst_n) begin
+    if (!rst_n) begin
+      cnt <= 5'd0;
+      ok  <= 1'b1;
+      tm  <= 1'b0;
+    end else if (!cnt[4]) begin
+      cnt <= cnt + 5'd1;
+      ok  <= ok & bit_ok;
+      tm  <= ok & bit_ok & (cnt[3:0] == 4'd15);
+    end
+  end
+
+  // from the same flop
+  assign tm_b = ~tm;
+
+endmodule

@@ -1,0 +1,28 @@
+.subckt bias vin vss vbp
+* core
+* reference, input-pair density: 40u/1u at 5 ua as 80u/1u at 10 ua
+xm1 vg vg vin vin sg13_hv_pmos w=40u l=1u ng=4
+* 4:1 against xm1, gm of xm1 ~ 1.24/rb; well at vs, no body effect
+xm2a vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
+xm2b vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
+xm2c vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
+xm2d vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
+* 16 kohm, 5 ua unit at tt; 2u wide for matching
+xrb vin vs vss rppd w=2u l=125.75u b=0
+* 1:1 mirror, long for matching and low clm
+xm3 vg vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
+xm4 vgn vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
+* output
+* copy of xm4, sinks the unit current
+xm5 vbp vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
+* unit diode, sets vbp
+xm6 vbp vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
+* start-up
+* weak pull-up, tens of na once vgn is up
+xm10 nd nd vin vin sg13_hv_pmos w=0.5u l=20u ng=1
+xm7 ns vgn nd vin sg13_hv_pmos w=0.5u l=20u ng=1
+* copy of xm4, holds ns low when running
+xm8 ns vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
+* kick from vg into vgn; gate sees vin, l >= 0.6u
+xm9 vg ns vgn vss sg13_hv_nmos w=1u l=1u ng=1
+.ends

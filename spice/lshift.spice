@@ -1,0 +1,65 @@
+.subckt lshift vin vss vcore tm tm_b nrm nrm_b tst tst_b
+* vcore detector, d high while vcore is absent
+* long l, gate on vcore: iq under 1 ua
+xmd1 d vcore vin vin sg13_hv_pmos w=0.3u l=20u ng=1
+* trips at 0.6-0.87 v against xmd1
+xmd2 d vcore vss vss sg13_hv_nmos w=1u l=2u ng=1
+* 96 ff: d follows a vin ramp
+xcd vin d cap_cmim w=8u l=8u
+* plain inverters, ok and bad
+xmd3 ok d vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmd4 ok d vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmd5 bad ok vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmd6 bad ok vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+
+* level shifter, y high in test mode
+* wide and short: flips with 0.8 v on tm at ss, -40 c, 3.6 v
+xmn1 x tm vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmn2 y tm_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+* narrow and long, weak against xmn1, xmn2
+xmp1 x y vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+xmp2 y x vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+* full-swing gate, beats xmp2 while vcore is absent
+xmr y bad vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* test request only with y high and x low
+xmq1 xb x vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmq2 xb x vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+* rb = nand(y, xb, ok): both tm pins high, or both low, read normal
+* three in series, 3x width
+xmr1 rb y r1 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmr2 r1 xb r2 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmr3 r2 ok vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmr4 rb y vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmr5 rb xb vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmr6 rb ok vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmr7 r rb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmr8 r rb vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+
+* non-overlap: tst_b = nand(r, dn), dn = late not nrm
+* two in series, 2x width
+xmt1 tst_b r t1 vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmt2 t1 dn vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmt3 tst_b r vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmt4 tst_b dn vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+* nrm_b = nand(rb, dt), dt = late not tst
+xmn3 nrm_b rb n1 vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmn4 n1 dt vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmn5 nrm_b rb vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmn6 nrm_b dt vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+
+* three switch gates, about 55 ff: 1 ns edges
+xmo1 tst tst_b vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xmo2 tst tst_b vin vin sg13_hv_pmos w=4u l=0.5u ng=2
+* seven switch gates, about 125 ff: 1 ns edges
+xmo3 nrm nrm_b vss vss sg13_hv_nmos w=4u l=0.6u ng=2
+xmo4 nrm nrm_b vin vin sg13_hv_pmos w=8u l=0.5u ng=4
+
+* gap delays: long l into 73 ff, about 4 ns
+xmt5 dt tst vss vss sg13_hv_nmos w=0.5u l=3u ng=1
+xmt6 dt tst vin vin sg13_hv_pmos w=1u l=3u ng=1
+xct dt vss cap_cmim w=7u l=7u
+xmn7 dn nrm vss vss sg13_hv_nmos w=0.5u l=3u ng=1
+xmn8 dn nrm vin vin sg13_hv_pmos w=1u l=3u ng=1
+xcn dn vss cap_cmim w=7u l=7u
+.ends lshift

@@ -1,0 +1,155 @@
+## test-mode logic
+
+rtl/polrail_tm.sv takes a 16-bit key (16'hB4E1) on tdi, msb first, on the first 16 rising
+edges of tck after rst_n rises. A 5-bit counter stops at 16, a flag holds "all bits so far
+match", and tm is set on the 16th edge only if the flag and the last bit agree. A miss locks
+the logic out until the next reset; clocks after the 16th do nothing, so there is no sliding
+window. rst_n clears all flops asynchronously. tm_b is the complement of the tm flop, so the
+two switch together. Seven flops in all.
+
+Build and unit test, from the project root:
+
+    iverilog -g2012 -o build/rtl/polrail_tm.vvp rtl/polrail_tm.sv
+    tests/rtl/run.sh
+
+The co-simulation harness bench/tm_logic.inc runs the RTL in ngspice through d_cosim
+(Icarus, `simulation="ivlng"`), reads tck, tdi and rst_n at 0.6 V, and drives tm and tm_b
+through two sg13_lv inverters on vcore and 2 kOhm each, so both pins are low while vcore
+is absent. The logic must see rst_n low at t=0, as on silicon; without a reset the flops
+stay unknown and both pins read high.
+
+Failures met and fixed:
+
+- Both harness outputs stayed low for the whole run with rst_n low from t=0. Cause: the
+  Icarus shim sets every RTL input to 0 before the processes start, so the falling edge of
+  rst_n is never seen; the flops stay x, and the shim reports only changes, so d_cosim kept
+  its initial zeros. Fix: a 1 ns power-on pulse ORed into the RTL's rst_n, whose falling
+  edge applies the reset.
+- At the operating point both pins sat at vcore (test mode on). Cause: d_cosim starts its
+  outputs at 0 and runs no RTL before the first time step, and a 0 into each inverter gives
+  a high pin. Fix: the power-on pulse, delayed by 1 ns, forces the reset levels (tm 0,
+  tm_b 1) into the output bridges until the RTL outputs are known.
+- The unit test flagged x on clean outputs. Cause: Icarus 13 returns 1 for $isunknown of a
+  concatenation. Fix: test each output on its own.
+
+## bias
+
+spice/bias.spice is a beta multiplier: xm1 (sg13_hv_pmos 40u/1u, ng=4) diode-connected, four
+copies of it (xm2a-d) with xrb (rppd 2u x 125.75u, about 16.3 kOhm) in their common source,
+and a 1:1 NMOS mirror (xm3, xm4, 4u/4u) below. xm1 runs at 5 uA, the current density of the
+input pair (80u/1u at 10 uA), so the pair's gm tracks 1/rb. xm5 copies xm4 into the unit
+diode xm6 (8u/2u, ng=2), whose gate is vbp. Start-up: xm10 and xm7 (0.5u/20u each, xm7
+gated by vgn) pull ns up while vgn is low, xm9 then feeds current from vg into vgn; once the
+core runs, xm8 (a copy of xm4) holds ns near 0 and xm9 is off with vgs of about -0.9 V.
+
+bench/bias.sp ramps vin in {tramp} (1 us default), then in 200 us, with 40 unit gates on
+vbp, and reads the unit current, the block's supply current and the start-up time.
+
+| corner | iunit_ua | ibias_ua | t_start_us (1 us ramp) | istart_ua | rb_kohm | gm_rb |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 5.00 | 14.83 | 0.61 | 0.044 | 16.29 | 1.241 |
+| ss_cold | 3.51 | 10.41 | 3.00 | 0.006 | 17.74 | 1.236 |
+| ss_hot | 5.91 | 17.58 | 0.50 | 0.018 | 18.28 | 1.227 |
+| ff_hot | 7.55 | 22.42 | 0.18 | 0.105 | 14.96 | 1.238 |
+
+On the 200 us ramp the unit current is within 2% of its final value before vin reaches
+90% at every corner (printed as t_start_slow_us = 0.001). gm_rb is above 1 because xm1 is
+in moderate inversion (gm/id about 15 /V); it holds within 1.2% over the corners, so the
+unit current moves (3.5 to 7.5 uA) and the pair's gm does not.
+
+Failures met and fixed:
+
+- With the 4x devices' body at vin, gm*rb came out at 0.83 and rb at 10 kOhm. Cause: the
+  drop across rb reverse-biases their body, and with n about 1.5 the threshold shift ate a
+  third of the 4:1 gate-voltage difference. Fix: the four devices sit in their own n-well
+  tied to vs; gm*rb is now 1.24 and flat over corners and temperature.
+- A start-up pull-up of 0.5u/40u with its gate at vss drew 1.15 uA for good. Cause: full
+  vin on its gate. Fix: gate on vgn and a diode-connected twin (xm10) in series, so once
+  the core runs each sees about half of vin - vgn: 44 nA at tt, 105 nA at ff_hot.
+- Forcing vg = vgn = 0 with vs at vin as an initial state stopped ngspice at the first step
+  (timestep too small). Cause: numerics of that unphysical state, not the circuit; with a
+  10 ps first step it starts like every other state tried.
+
+## lshift and tgate
+
+**tgate.** One NMOS (10 um / 0.6 um, four fingers, body at vss) carries the switch. The PMOS
+(2 um / 0.5 um, body at vin) is kept small. Its source never rises above 1.3 V, and with
+its body at vin it stays off there, so it adds leakage and gate load but no conductance.
+tg_div is six tgates in parallel. Unit on-resistance, gate at vin:
+
+| corner | node 0 V | node 0.6 V | node 1.2 V | six in parallel, 0 V |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 192 ohm | 232 ohm | 324 ohm | 32 ohm |
+| ss, 3.0 V, -40 C | 163 ohm | 203 ohm | 328 ohm | 27 ohm |
+| ss, 3.0 V, 125 C | 308 ohm | 407 ohm | 675 ohm | 51 ohm |
+| ff, 3.6 V, 125 C | 237 ohm | 283 ohm | 369 ohm | 40 ohm |
+
+The hot slow corner sets N. Four units would be enough at ss -40 C (41 ohm) but give 77 ohm at
+ss 125 C. Six units meet 60 ohm at every corner. Off leakage of one unit at ff, 3.6 V, 125 C,
+with 1.2 V across: 0.24 nA into the 0 V side (0.17 nA with the other side at 1.2 V). Gate
+load is about 18 fF on en and 2 fF on en_b.
+
+**lshift.** A cross-coupled shifter: xmn1 and xmn2 (4 um / 0.45 um) are driven by tm and tm_b
+and fight weak loads (0.5 um / 2 um). It flips with 0.8 V on tm at ss, -40 C, 3.6 V
+(0.7 V at fs), which leaves about 0.28 V of margin at vcore = 1.08 V. The request goes to
+test only while y is high, x is low and vcore is good (a three-input NAND). Two
+cross-coupled NANDs then make the break-before-make. Each set turns on only after the other
+set's driven output has been low for a delay: an inverter of long-L devices into 73 fF of
+cmim. The drivers are sized for 125 fF on nrm (seven NMOS gates) and 55 fF on tst. The
+non-overlap stage holds no state of its own. Without a request it settles to normal.
+
+vcore detector: a PMOS with L = 20 um and an NMOS with L = 2 um, both gated by vcore. d is
+high while vcore is absent. ok is the third input of the request NAND, and bad (= not ok)
+gates a reset NMOS on y, so the latch itself is also put in the normal state. The trip is
+0.60 to 0.87 V over the corners and sf/fs at 3.0 and 3.6 V: 0.60 V at ff 125 C, 3.0 V; 0.87 V
+at ss -40 C, 3.6 V. It has no hysteresis. Static vin current with vcore good is 0.27 to
+0.91 uA, the highest at ss, 3.6 V, -40 C. With vcore at 0 it is leakage only. An 8 um x 8 um
+cmim from vin to d makes d follow a fast vin ramp. Losing vcore while in test returns to
+normal 116 to 204 ns later, with the normal gap.
+
+bench/lshift.sp, `signoff sim signoff/polrail.toml lshift --corner C`. The *_wc figures are
+from a second copy at vin 3.6 V and vcore 1.08 V; at ss_cold that is the ss, -40 C worst case.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| t_on_ns | 8.49 | 8.94 | 14.15 | 8.91 |
+| t_off_ns | 1.03 | 1.19 | 1.74 | 1.06 |
+| gap_in_ns | 5.02 | 5.46 | 8.65 | 5.04 |
+| gap_out_ns | 5.30 | 5.76 | 9.10 | 5.35 |
+| iq_ua | 0.49 | 0.42 | 0.27 | 0.52 |
+| t_on_wc_ns | 7.87 | 7.39 | 11.63 | 9.08 |
+| gap_in_wc_ns | 4.49 | 4.27 | 6.78 | 5.04 |
+| gap_out_wc_ns | 4.75 | 4.51 | 7.15 | 5.35 |
+| normal_no_vcore | 1 | 1 | 1 | 1 |
+
+From scratch runs, the smallest gap is 3.4 ns (ff, 3.6 V, -40 C). The PMOS gates (nrm_b,
+tst_b) keep at least 2.8 ns. From the normal NMOS gate off to the test PMOS gate on, the
+smallest gap is 2.6 ns.
+
+Failures met and fixed:
+
+- The gap was 2.4 ns at tt, with 2 um devices into 37 fF. Cause: too little delay. Fix:
+  3 um devices into 73 fF, which gives 5.0 ns at tt and 3.4 to 9.1 ns over the corners.
+- With 1 um loads the shifter needed 0.9 V of drive to flip at ss, -40 C, 3.6 V. Fix: 2 um
+  loads, which flip at 0.8 V.
+- The request read y alone. With tm and tm_b both low and vcore good, x sits high and y floats
+  at about 1.6 V. The NAND then read test at power-up at every corner. Reading x alone fails
+  the other way, when both pins are high. Fix: request only when y is high and x is low;
+  both cases now stay normal.
+- The bench's .ic presets on the latch did not hold. Cause: at t = 0 vin is 0, so they discharge
+  through the PMOS drain-body diodes within a nanosecond, before anything is powered. Fix: the
+  copy preset to test is also driven into test (tm = vcore) while its vcore pin is 0, and
+  the one preset to normal is driven normal. This tests the vcore gating directly.
+- The bench took 7-9 s of CPU with five copies and NOR gates. Fix: NAND non-overlap (one
+  inverter fewer a side), a shorter timeline, and the vcore-loss case kept to scratch runs.
+  It now takes 2.5-3.8 s.
+
+Open:
+
+- At ss, -40 C a direct DC operating point does not converge: gmin and source stepping fail,
+  and ngspice falls back to a transient op, which gives the right state. A plain chain of
+  eight hv inverters already needs gmin stepping there. .options rshunt=1e12 lets it
+  converge. Benches that ramp vin are unaffected.
+- Unloaded, on a 20 ns vin ramp with vcore at 0, nrm and tst both follow vin capacitively to
+  0.4-0.6 V while vin is below 1 V. This is below the switches' threshold, and the real gate
+  load makes it smaller.
