@@ -24,12 +24,6 @@ il load 0 pwl(0 0 3u 0 4u {iload})
 set num_threads=1
 save v(vout) i(vin) i(vil)
 tran 10n 10u
-meas tran vavg avg v(vout) from=9u to=10u
-meas tran iin avg i(vin) from=9u to=10u
-meas tran iout avg i(vil) from=9u to=10u
-let vout = vavg
-let iq_ua = (-iin - iout) * 1e6
-echo "vout = $&vout"
-echo "iq_ua = $&iq_ua"
+.include dc_meas.inc
 .endc
 .end

@@ -20,7 +20,8 @@ xdut vin 0 vcore vout vref force sense tm tm_b polrail
 il vout 0 pwl(0 0 2u 0 3u 1m 20u 1m 20.01u 10m)
 
 * vcore absent through the whole run, force pad unbonded,
-* level-shifter latch started in the test state (a) and the normal state (b)
+* level-shifter latch pushed to the test state (a) and the normal state (b)
+* through the vin ramp, then let go
 rrefa vrefs vrefa 10k
 cforcea forcea 0 1p
 rforcea forcea 0 1g
@@ -33,31 +34,16 @@ rforceb forceb 0 1g
 csenseb senseb 0 1p
 xb vin 0 0 voutb vrefb forceb senseb 0 0 polrail
 rloadb voutb 0 1.2k
-.ic v(xa.xls.x)=0 v(xa.xls.y)=0.3 v(xb.xls.x)=0.3 v(xb.xls.y)=0
+ipusha 0 xa.xls.y pwl(0 1u 6u 1u 6.1u 0)
+ipulla xa.xls.x 0 pwl(0 1u 6u 1u 6.1u 0)
+ipushb 0 xb.xls.x pwl(0 1u 6u 1u 6.1u 0)
+ipullb xb.xls.y 0 pwl(0 1u 6u 1u 6.1u 0)
 
 .control
 set num_threads=1
-save v(vout) v(vouta) v(voutb)
+save v(vout) v(vouta) v(voutb) v(xdut.g) v(xdut.nrm) v(xdut.bot)
 tran 10n 28u
-meas tran vout_1ma avg v(vout) from=18u to=19.9u
-meas tran vout_10ma avg v(vout) from=26u to=28u
-let vout = vout_1ma
-echo "vout = $&vout"
-let vout = vout_10ma
-echo "vout = $&vout"
-meas tran va_min min v(vouta) from=10u to=28u
-meas tran vb_min min v(voutb) from=10u to=28u
-meas tran va_max max v(vouta) from=10u to=28u
-meas tran vb_max max v(voutb) from=10u to=28u
-let vout_nc_min = va_min
-if vb_min lt va_min
-  let vout_nc_min = vb_min
-end
-let vout_nc_max = va_max
-if vb_max gt va_max
-  let vout_nc_max = vb_max
-end
-echo "vout_nc_min = $&vout_nc_min"
-echo "vout_nc_max = $&vout_nc_max"
+.include reg_meas.inc
+.include stress_meas.inc
 .endc
 .end

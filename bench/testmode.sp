@@ -31,18 +31,6 @@ il vout 0 pwl(0 0 1.5u 0 2u 1m)
 set num_threads=1
 save v(vout) v(sense) v(force) v(tm)
 tran 2n 16u
-meas tran v_normal avg v(vout) from=5.5u to=6u
-meas tran v_sense avg v(sense) from=11.5u to=12u
-meas tran v_force avg v(force) from=11.5u to=12u
-meas tran tm_in find v(tm) at=12u
-meas tran vout_min min v(vout) from=6u to=16u
-meas tran vout_max max v(vout) from=6u to=16u
-let offset_mv = (v_sense - v_force) * 1000
-let error_mv = (v_normal - 1.2) * 1000
-let pred_err_mv = abs(2 * offset_mv - error_mv)
-let unsettled = (abs(v(sense) - v_sense) gt 0.2m) * (time gt 6u) * (time lt 12u) * time
-let t_read_us = (vecmax(unsettled) - 6u) * 1e6
-echo "pred_err_mv = $&pred_err_mv"
-echo "t_read_us = $&t_read_us"
+.include testmode_meas.inc
 .endc
 .end

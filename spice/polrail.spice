@@ -46,7 +46,7 @@ xtgref vref refs nrm nrm_b vin vss tgate ng=1
 * divider's (r1 || r2)(c1 + c2), so inp and fb fall together on leaving test mode
 xrref1 refs rref1 vss rppd w=2u l=75u b=0
 xrref2 rref1 inp vss rppd w=2u l=75u b=0
-xcref inp vss cap_cmim w=21.7u l=21.7u
+xcref inp vss cap_cmim w=22.1u l=22.1u
 
 * test-mode switches
 * force enters ahead of the reference filter, and fb follows vout through
