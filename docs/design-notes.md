@@ -1,4 +1,85 @@
-## test-mode logic
+# polrail design notes
+
+## Regulation loop
+
+The error amplifier (spice/ea.spice) is a PMOS pair (80 um / 1 um a side, gm/id about 15)
+on a 20 uA tail, with an NMOS mirror load (12 um / 2 um) and an NMOS common-source second
+stage (xm7, 72 um / 0.6 um) on a 200 uA PMOS load (xm6, 40 bias units). Equation 11 of the
+two-stage notes sets xm7 at 20 times the w/l of xm4 for 20 times its current. The pass
+device (spice/pass.spice) is one sg13_hv_nmos follower, 8000 um / 0.6 um in 800 fingers,
+body at vss. The divider (spice/divider.spice) is two legs of six 2 um x 75 um rppd
+segments (58.7 kOhm a leg) with 0.40 pF across the upper leg and 0.25 pF at fb, so that
+r1 c1 = r2 (c2 + the pair's input).
+
+Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1.25 um / 1 um) with
+Cc = 0.90 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
+current and equal length, so vgs13 = vgs7 and veff16 = veff12 (one bias unit through xm12).
+Rc gm7 is then a ratio of sizes and currents, and the zero of equation 28 follows wt over
+process and temperature: the ac bench reads wz/wt = 1.30 to 1.35 at all four corners
+(signoff sim ... ac). An 18 pF gate-node capacitor (xcg) puts p2 = gm7/Cg close to the zero,
+which the zero then cancels, and holds the pass gate against its own Cgs during a load step.
+
+The second stage's pull-up is not a plain current source. xm6's gate is fed from vbp
+through 100 kOhm (rppd) and coupled to vout by 4 pF, so a droop on vout raises the pull-up
+current at once, while the first stage is still slewing. The time constant, about 0.6 us,
+is far longer than a droop, and in steady state xm6 mirrors vbp exactly.
+
+Figures at tt, from `signoff sim signoff/polrail.toml BENCH --corner tt` on the schematic:
+loop unity gain 8.0 MHz, phase margin 93 to 96 deg (64 to 70 deg in test mode, beta = 1),
+DC loop gain 59 dB, undershoot 91 mV, settling 31 ns, PSRR 53 dB at 100 kHz, quiescent
+current 248 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
+
+The reference input is filtered on chip (2 x 9.8 kOhm rppd and 0.73 pF). With the 10 kOhm
+source of vref its time constant equals the divider's (r1 || r2)(c1 + c2 + the pair's
+input), so inp and fb fall together when the divider is switched back in. In test mode
+force enters ahead of that filter, fb follows vout through 32 kOhm, and the sense pad is fed
+through 40 kOhm. The force pin wants a source of about 1 kOhm or less, as in the benches.
+
+Failures met and fixed:
+
+- The first undershoot was 139 mV at tt, with a 200 uA class-A pull-up. Cause: the pass
+  device's Cgs (8.8 pF) dragged the gate down with vout, and the gate node's impedance at
+  20 MHz was several hundred ohms. Even an ideal fixed gate gives 98 mV at tt and 122 mV
+  at ss_hot, since 1 to 10 mA moves vgs by about n Ut ln 10 in weak inversion, so the gate
+  has to rise during the 10 ns edge. Fix: xm6 coupled to vout (4 pF) and the 18 pF gate
+  capacitor. Undershoot is now 91 mV at tt and 117 mV at ss_hot.
+- The nulling resistor first sat at 22 kOhm to put the zero at 1.2 times the measured
+  unity gain. In test mode (beta = 1) the loop gain then had a flat part above 0 dB between
+  the zero and the next poles, and the phase margin there was 7 deg; the test-mode read rang
+  at 50 MHz. Cause: a zero at 1.2 wt gives a high-frequency plateau of 1/1.2 in normal mode
+  and 1.67 in test mode, and the plateau only ends at the gate pole, the Rc C1 pole at n1 and
+  the output pole. Fix: the gate capacitor brings p2 down next to the zero, xm7 shortened to
+  0.6 um takes the n1 pole away, and Cc of 0.9 pF sets wt near 8 MHz. Test-mode margin is
+  58 deg or more at every corner (row phase_margin_testmode).
+- With the mirror load at 6 um / 1 um, sigma of vout over mismatch was 5.9 mV at tt. Cause:
+  6 um2 of NMOS mirror area. Fix: 12 um / 2 um; sigma is now 2.4 mV. A 2 um long xm7 to match
+  it slowed n1 and raised the undershoot to 117 mV at tt, so xm7 stays short.
+- Leaving test mode pulled vout down. Cause: inp fell through the 10 kOhm source in about
+  3 ns while fb fell with (r1 || r2)(c1 + c2), about 20 ns, and the full tail current drove
+  the gate down. Fix: the on-chip reference filter above.
+- Entering test mode dropped vout by 65 mV. Cause: tg_sense shared cout's charge with the
+  tester's 10 pF on the sense pad, and the force path rose faster than fb. Fix: 40 kOhm in
+  the sense path, force ahead of the reference filter, 32 kOhm in the tg_fbs path.
+- The break between the two switch sets moved inp by 37 mV and fb by far less. Cause:
+  channel charge of the four-finger switches. Fix: one finger (2.5 um) wherever tens of
+  kOhm stand in series anyway; tg_div keeps six four-finger units.
+- At ss_cold the AC operating point did not converge. Cause: the level shifter's latch at
+  -40 C (see below). Fix: rshunt = 1e12 in the project's [spice] options.
+
+Open:
+
+- Power-up overshoot. A 1 us vin ramp with a 10 mA resistive load peaks at 1.36 V (tt,
+  ss_hot, ff_hot), and a 200 us ramp at ss_cold peaks at 1.39 V (bench startup, figure
+  vout_peak). Cause: below about 2.6 V of vin at ss_cold the bias and tail currents are too
+  small for the first stage to turn xm7 on, while xm6 still lifts the gate, so vout follows
+  vin until the amplifier wakes up. No row of the specification bounds it; a soft start or a
+  gate clamp is the likely fix.
+- Undershoot at ss_hot is 117 mV against the 120 mV limit, with little margin. The 90 mV
+  stretch row is missed at ss_hot, ss_cold and ff_hot.
+- The test-mode entry and exit keep vout between 1.178 and 1.237 V over the corners, with
+  under 2 mV of margin at ss_hot.
+
+## Test-mode logic
 
 rtl/polrail_tm.sv takes a 16-bit key (16'hB4E1) on tdi, msb first, on the first 16 rising
 edges of tck after rst_n rises. A 5-bit counter stops at 16, a flag holds "all bits so far
@@ -32,7 +113,7 @@ Failures met and fixed:
 - The unit test flagged x on clean outputs. Cause: Icarus 13 returns 1 for $isunknown of a
   concatenation. Fix: test each output on its own.
 
-## bias
+## Bias
 
 spice/bias.spice is a beta multiplier: xm1 (sg13_hv_pmos 40u/1u, ng=4) diode-connected, four
 copies of it (xm2a-d) with xrb (rppd 2u x 125.75u, about 16.3 kOhm) in their common source,
@@ -70,9 +151,10 @@ Failures met and fixed:
   (timestep too small). Cause: numerics of that unphysical state, not the circuit; with a
   10 ps first step it starts like every other state tried.
 
-## lshift and tgate
+## Level shifter and switches
 
-**tgate.** One NMOS (10 um / 0.6 um, four fingers, body at vss) carries the switch. The PMOS
+**tgate.** One NMOS (2.5 um a finger, 0.6 um, body at vss) carries the switch; a unit of
+four fingers is 10 um wide, and the switches in series with tens of kOhm use one finger. The PMOS
 (2 um / 0.5 um, body at vin) is kept small. Its source never rises above 1.3 V, and with
 its body at vin it stays off there, so it adds leakage and gate load but no conductance.
 tg_div is six tgates in parallel. Unit on-resistance, gate at vin:
@@ -146,10 +228,9 @@ Failures met and fixed:
 
 Open:
 
-- At ss, -40 C a direct DC operating point does not converge: gmin and source stepping fail,
-  and ngspice falls back to a transient op, which gives the right state. A plain chain of
-  eight hv inverters already needs gmin stepping there. .options rshunt=1e12 lets it
-  converge. Benches that ramp vin are unaffected.
+- At ss, -40 C a direct DC operating point does not converge without help: gmin and source
+  stepping fail. A plain chain of eight hv inverters already needs gmin stepping there.
+  rshunt = 1e12, now in the project's [spice] options, lets it converge.
 - Unloaded, on a 20 ns vin ramp with vcore at 0, nrm and tst both follow vin capacitively to
   0.4-0.6 V while vin is below 1 V. This is below the switches' threshold, and the real gate
   load makes it smaller.
