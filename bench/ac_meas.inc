@@ -5,7 +5,7 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 meas ac gain_dc find loop_db at=10k
-* zero of the nulling resistor, equation 28
+* nulling-resistor zero, wz = 1 / (cc (rc - 1/gm7))
 let cc_rc = mag(v(xdut.n1) - v(xdut.xcomp.nc)) / mag(v(xdut.xcomp.nc) - v(xdut.g)) / (2 * pi * frequency)
 meas ac rc_cc find cc_rc at=ugf
 let fz = 1 / (2 * pi * rc_cc * (1 - 1 / $gm7_rc))

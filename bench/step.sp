@@ -14,18 +14,18 @@ xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
-il vout 0 pwl(0 0 1.5u 0 2u 1m 6u 1m 6.01u 10m 9u 10m 9.01u 1m)
+il vout 0 pwl(0 0 1.5u 0 2u 1m 4u 1m 4.01u 10m 6.5u 10m 6.51u 1m)
 
 * pass device alone: gate charge from 1 to 10 mA at vout = 1.2 V
 vdq dq 0 {vdd}
-vgq gq 0 pwl(0 1.6 10u 2.6)
+vgq gq 0 pwl(0 1.6 7.5u 2.6)
 vsq sq 0 1.2
 xq dq gq sq 0 pass
 
 .control
 set num_threads=1
 save v(vout) i(vdq) i(vgq)
-tran 1n 10u
+tran 1n 7.5u
 .include step_meas.inc
 .endc
 .end

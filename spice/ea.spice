@@ -15,7 +15,7 @@ xm4 n1 n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
 * its gate follows vout through cf, so a droop raises the pull-up
 * while the first stage is still slewing (R1)
 xm6 g b6 vin vin sg13_hv_pmos w=320u l=2u ng=40
-* 20 x the w/l of xm4 at 20 x its current (equation 11)
+* no systematic offset: 20 x the w/l of xm4 at 20 x its current
 * short, so n1 stays light and the rc c1 pole sits far above wt in test mode
 xm7 g n1 vss vss sg13_hv_nmos w=72u l=0.6u ng=12
 

@@ -55,11 +55,11 @@ xmo2 tst tst_b vin vin sg13_hv_pmos w=4u l=0.5u ng=2
 xmo3 nrm nrm_b vss vss sg13_hv_nmos w=4u l=0.6u ng=2
 xmo4 nrm nrm_b vin vin sg13_hv_pmos w=8u l=0.5u ng=4
 
-* gap delays: long l into 73 ff, about 4 ns
+* gap delays: long l into 38 ff, about 3 ns, short enough that fb barely drifts meanwhile
 xmt5 dt tst vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xmt6 dt tst vin vin sg13_hv_pmos w=1u l=3u ng=1
-xct dt vss cap_cmim w=7u l=7u
+xct dt vss cap_cmim w=5u l=5u
 xmn7 dn nrm vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xmn8 dn nrm vin vin sg13_hv_pmos w=1u l=3u ng=1
-xcn dn vss cap_cmim w=7u l=7u
+xcn dn vss cap_cmim w=5u l=5u
 .ends lshift

@@ -4,8 +4,9 @@
 
 The error amplifier (spice/ea.spice) is a PMOS pair (80 um / 1 um a side, gm/id about 15)
 on a 20 uA tail, with an NMOS mirror load (12 um / 2 um) and an NMOS common-source second
-stage (xm7, 72 um / 0.6 um) on a 200 uA PMOS load (xm6, 40 bias units). Equation 11 of the
-two-stage notes sets xm7 at 20 times the w/l of xm4 for 20 times its current. The pass
+stage (xm7, 72 um / 0.6 um) on a 200 uA PMOS load (xm6, 40 bias units). For no systematic
+offset (Two-Stage CMOS Opamp lecture notes, Systematic Offset Voltage), xm7 has 20 times
+the w/l of xm4 for 20 times its current. The pass
 device (spice/pass.spice) is one sg13_hv_nmos follower, 8000 um / 0.6 um in 800 fingers,
 body at vss. The divider (spice/divider.spice) is two legs of six 2 um x 75 um rppd
 segments (58.7 kOhm a leg) with 0.40 pF across the upper leg and 0.25 pF at fb, so that
@@ -14,7 +15,8 @@ r1 c1 = r2 (c2 + the pair's input).
 Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1.25 um / 1 um) with
 Cc = 0.90 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
 current and equal length, so vgs13 = vgs7 and veff16 = veff12 (one bias unit through xm12).
-Rc gm7 is then a ratio of sizes and currents, and the zero of equation 28 follows wt over
+Rc gm7 is then a ratio of sizes and currents, and the zero wz = 1/(Cc (Rc - 1/gm7)) (same
+notes, Compensating the 2-Stage Opamp) follows wt over
 process and temperature: the ac bench reads wz/wt = 1.30 to 1.35 at all four corners
 (signoff sim ... ac). An 18 pF gate-node capacitor (xcg) puts p2 = gm7/Cg close to the zero,
 which the zero then cancels, and holds the pass gate against its own Cgs during a load step.
