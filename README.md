@@ -42,18 +42,18 @@ the parts in signoff/pending.
 | output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 V | ff_hot, 10 mA, 3.0 V |
 | phase margin, 1 and 10 mA | >= 55 deg | 89.0 deg | ff_hot, 1 mA |
 | unity-gain frequency, 10 mA | >= 5 MHz | 6.54 MHz | ss_hot |
-| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 117.1 mV | ss_hot |
-| recovery to within 10 mV | <= 1 us | 0.041 us | ss_hot |
+| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 116.3 mV | ss_hot |
+| recovery to within 10 mV | <= 1 us | 0.084 us | ss_cold |
 | supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.7 dB | ss_hot |
 | quiescent current (tt) | <= 350 uA | 247.9 uA | tt, 10 mA |
-| test-mode prediction error, 1 mA | <= 4 mV | 1.65 mV | ff_hot, sample 13 |
-| screen time | <= 1000 us | 5.34 us | ss_hot, sample 5 |
+| test-mode prediction error, 1 mA | <= 4 mV | 1.653 mV | ff_hot, sample 13 |
+| screen time | <= 1000 us | 5.337 us | ss_hot, sample 5 |
 | regulates after power-up, typical | 1.176 to 1.224 V | 1.1997 V | tt |
 | regulates after power-up | 1.176 to 1.224 V | 1.1996 V | ff_hot |
 | start-up after 1 us and 200 us ramps | <= 50 us | 0.011 us | ss_hot, 1 us ramp |
 | phase margin, stretch | >= 65 deg | 89.0 deg (met) | ff_hot, 1 mA |
-| undershoot, stretch | <= 90 mV | 117.1 mV (missed) | ss_hot |
-| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1777 to 1.2369 V | ss_hot, ff_hot |
+| undershoot, stretch | <= 90 mV | 116.3 mV (missed) | ss_hot |
+| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1869 to 1.2471 V | ss_cold, ff_hot |
 | vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1997 to 1.1999 V | ff_hot, ss_hot |
 | phase margin in test mode | >= 45 deg | 58.3 deg | ff_hot, 1 mA |
 

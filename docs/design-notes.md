@@ -17,8 +17,8 @@ Cc = 0.90 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 
 current and equal length, so vgs13 = vgs7 and veff16 = veff12 (one bias unit through xm12).
 Rc gm7 is then a ratio of sizes and currents, and the zero wz = 1/(Cc (Rc - 1/gm7)) (same
 notes, Compensating the 2-Stage Opamp) follows wt over
-process and temperature: the ac bench reads wz/wt = 1.30 to 1.35 at all four corners
-(signoff sim ... ac). An 18 pF gate-node capacitor (xcg) puts p2 = gm7/Cg close to the zero,
+process and temperature: the ac bench reads wz/wt = 1.30 to 1.38 at all four corners
+(signoff run signoff/polrail.toml). An 18 pF gate-node capacitor (xcg) puts p2 = gm7/Cg close to the zero,
 which the zero then cancels, and holds the pass gate against its own Cgs during a load step.
 
 The second stage's pull-up is not a plain current source. xm6's gate is fed from vbp
@@ -28,7 +28,7 @@ is far longer than a droop, and in steady state xm6 mirrors vbp exactly.
 
 Figures at tt, from `signoff sim signoff/polrail.toml BENCH --corner tt` on the schematic:
 loop unity gain 8.0 MHz, phase margin 93 to 96 deg (64 to 70 deg in test mode, beta = 1),
-DC loop gain 59 dB, undershoot 91 mV, settling 31 ns, PSRR 53 dB at 100 kHz, quiescent
+DC loop gain 59 dB, undershoot 90.6 mV, settling 30 ns, PSRR 53 dB at 100 kHz, quiescent
 current 248 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
 
 The reference input is filtered on chip (2 x 9.8 kOhm rppd and 0.73 pF). With the 10 kOhm
@@ -44,7 +44,7 @@ Failures met and fixed:
   20 MHz was several hundred ohms. Even an ideal fixed gate gives 98 mV at tt and 122 mV
   at ss_hot, since 1 to 10 mA moves vgs by about n Ut ln 10 in weak inversion, so the gate
   has to rise during the 10 ns edge. Fix: xm6 coupled to vout (4 pF) and the 18 pF gate
-  capacitor. Undershoot is now 91 mV at tt and 117 mV at ss_hot.
+  capacitor. Undershoot is now 90.6 mV at tt and 116.3 mV at ss_hot (signoff run).
 - The nulling resistor first sat at 22 kOhm to put the zero at 1.2 times the measured
   unity gain. In test mode (beta = 1) the loop gain then had a flat part above 0 dB between
   the zero and the next poles, and the phase margin there was 7 deg; the test-mode read rang
@@ -76,10 +76,10 @@ Open:
   small for the first stage to turn xm7 on, while xm6 still lifts the gate, so vout follows
   vin until the amplifier wakes up. No row of the specification bounds it; a soft start or a
   gate clamp is the likely fix.
-- Undershoot at ss_hot is 117 mV against the 120 mV limit, with little margin. The 90 mV
+- Undershoot at ss_hot is 116.3 mV against the 120 mV limit, with little margin. The 90 mV
   stretch row is missed at ss_hot, ss_cold and ff_hot.
-- The test-mode entry and exit keep vout between 1.178 and 1.237 V over the corners, with
-  under 2 mV of margin at ss_hot.
+- The test-mode entry and exit keep vout between 1.187 and 1.247 V over the corners
+  (signoff run), 11 mV inside the lower limit at ss_cold.
 
 ## Test-mode logic
 
@@ -178,7 +178,7 @@ and fight weak loads (0.5 um / 2 um). It flips with 0.8 V on tm at ss, -40 C, 3.
 (0.7 V at fs), which leaves about 0.28 V of margin at vcore = 1.08 V. The request goes to
 test only while y is high, x is low and vcore is good (a three-input NAND). Two
 cross-coupled NANDs then make the break-before-make. Each set turns on only after the other
-set's driven output has been low for a delay: an inverter of long-L devices into 73 fF of
+set's driven output has been low for a delay: an inverter of long-L devices into 38 fF of
 cmim. The drivers are sized for 125 fF on nrm (seven NMOS gates) and 55 fF on tst. The
 non-overlap stage holds no state of its own. Without a request it settles to normal.
 
@@ -196,19 +196,18 @@ from a second copy at vin 3.6 V and vcore 1.08 V; at ss_cold that is the ss, -40
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| t_on_ns | 8.49 | 8.94 | 14.15 | 8.91 |
-| t_off_ns | 1.03 | 1.19 | 1.74 | 1.06 |
-| gap_in_ns | 5.02 | 5.46 | 8.65 | 5.04 |
-| gap_out_ns | 5.30 | 5.76 | 9.10 | 5.35 |
+| gap_in_ns | 3.24 | 3.46 | 5.47 | 3.32 |
+| gap_out_ns | 3.48 | 3.70 | 5.84 | 3.59 |
+| gap_in_wc_ns | 2.90 | 2.72 | 4.30 | 3.32 |
+| gap_out_wc_ns | 3.12 | 2.92 | 4.62 | 3.59 |
 | iq_ua | 0.49 | 0.42 | 0.27 | 0.52 |
-| t_on_wc_ns | 7.87 | 7.39 | 11.63 | 9.08 |
-| gap_in_wc_ns | 4.49 | 4.27 | 6.78 | 5.04 |
-| gap_out_wc_ns | 4.75 | 4.51 | 7.15 | 5.35 |
 | normal_no_vcore | 1 | 1 | 1 | 1 |
 
-From scratch runs, the smallest gap is 3.4 ns (ff, 3.6 V, -40 C). The PMOS gates (nrm_b,
-tst_b) keep at least 2.8 ns. From the normal NMOS gate off to the test PMOS gate on, the
-smallest gap is 2.6 ns.
+These figures are from `signoff run signoff/polrail.toml` with the 38 fF delay. The sf, fs and
+-40 C at 3.6 V figures that follow were taken by hand with the earlier 73 fF delay: the smallest gap
+was 3.4 ns (ff, 3.6 V, -40 C), at least 2.8 ns on the PMOS gates, and 2.6 ns from the normal
+NMOS gate off to the test PMOS gate on. They have not been run again with 38 fF; the
+crossings run is pending.
 
 Failures met and fixed:
 
@@ -224,6 +223,10 @@ Failures met and fixed:
   through the PMOS drain-body diodes within a nanosecond, before anything is powered. Fix: the
   copy preset to test is also driven into test (tm = vcore) while its vcore pin is 0, and
   the one preset to normal is driven normal. This tests the vcore gating directly.
+- Entering test mode at ss_hot dipped vout to 1.178 V. Cause: during the 5.5 to 9 ns break,
+  with tg_div and tg_fbs both open, fb floats on r1 and drifts up towards vout by about
+  13 mV/ns, while inp holds. Fix: the delay capacitors cut from 73 fF to 38 fF, so the break
+  is 3.2 to 5.8 ns; vout now stays above 1.187 V.
 - The bench took 7-9 s of CPU with five copies and NOR gates. Fix: NAND non-overlap (one
   inverter fewer a side), a shorter timeline, and the vcore-loss case kept to scratch runs.
   It now takes 2.5-3.8 s.
