@@ -1,9 +1,8 @@
 meas tran vout_1ma avg v(vout) from=18u to=19.9u
 meas tran vout_10ma avg v(vout) from=26u to=28u
-let vout = vout_1ma
-echo "vout = $&vout"
-let vout = vout_10ma
-echo "vout = $&vout"
+* no vector named vout: it would hide the node from later measures
+echo "vout = $&vout_1ma"
+echo "vout = $&vout_10ma"
 meas tran va_min min v(vouta) from=10u to=28u
 meas tran vb_min min v(voutb) from=10u to=28u
 meas tran va_max max v(vouta) from=10u to=28u
