@@ -6,7 +6,6 @@
 set cases [file normalize [file join [file dirname [info script]] cases]]
 set passed 0
 set failed 0
-set misses {}
 
 proc figures {text} {
     set found [dict create]

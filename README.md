@@ -75,7 +75,7 @@ runs one bench at one corner.
 
 The project needs the `signoff` command, which is the project's sign-off: only a last line
 of SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and the Icarus
-co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6 with tcllib, and the IHP SG13G2 kit
+co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6, and the IHP SG13G2 kit
 under $PDK_ROOT.
 
 | path | contents |
