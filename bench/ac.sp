@@ -1,5 +1,5 @@
 polrail ac: regulation-loop gain, phase margin, zero over unity gain
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include core_inv.inc
 
 .param iload=10m
@@ -18,6 +18,9 @@ xitmb 0 tm_b vcore 0 core_inv
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
 il vout 0 {iload}
 
+* second sweep: 1 A into the gate node, for the compensation zero
+iinj 0 xdut.g dc 0 ac 0
+
 * a second regulator held in test mode (beta = 1), driven at force
 vforcet vforcets 0 dc 1.2 ac 1
 rforcet vforcets forcet 1k
@@ -30,10 +33,6 @@ ilt voutt 0 {iload}
 
 .control
 set num_threads=1
-op
-let gm7_rc = @n.xdut.xea.xm7.nsg13_hv_nmos[gm] / @n.xdut.xcomp.xm16.nsg13_hv_nmos[gds]
-set gm7_rc = "$&gm7_rc"
-ac dec 40 10k 1g
 .include ac_meas.inc
 .endc
 .end

@@ -5,7 +5,7 @@ bias block: start-up on a vin ramp, unit current, supply current
 vin vin 0 pwl(0 0 {tramp} {vdd})
 * bias supply current
 vib vin vinb 0
-x1 vinb 0 vbp bias
+x1 vinb 0 vbp ns bias
 * unit mirror, current read in vu
 xu0 du vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 vu du 0 0
@@ -51,10 +51,7 @@ xu38 0 vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 xu39 0 vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 .control
 set num_threads=1
-save v(vin) i(vu) i(vib) v(x1.vs)
-save @n.x1.xm1.nsg13_hv_pmos[gm]
-save @n.x1.xm2a.nsg13_hv_pmos[ids] @n.x1.xm2b.nsg13_hv_pmos[ids] @n.x1.xm2c.nsg13_hv_pmos[ids] @n.x1.xm2d.nsg13_hv_pmos[ids]
-save @n.x1.xm10.nsg13_hv_pmos[ids] @n.x1.xm9.nsg13_hv_nmos[ids]
+save v(vin) i(vu) i(vib) v(x1.vs) v(ns)
 * ramp of tramp, 20 us settling
 let tstop = trampv+20e-6
 let tm = tstop-0.1e-6
@@ -70,29 +67,19 @@ let t_start_us = (tset-t90)*1e6
 if t_start_us < 0.001
   let t_start_us = 0.001
 end
-* gm of xm1 times rb
-meas tran gm1 find @n.x1.xm1.nsg13_hv_pmos[gm] at=$&tm
-let irb = @n.x1.xm2a.nsg13_hv_pmos[ids]+@n.x1.xm2b.nsg13_hv_pmos[ids]+@n.x1.xm2c.nsg13_hv_pmos[ids]+@n.x1.xm2d.nsg13_hv_pmos[ids]
+* drop across rb, and the start-up node, which must sit low once the core runs
 let vrb = v(vin)-v(x1.vs)
-meas tran irbfin find irb at=$&tm
 meas tran vrbfin find vrb at=$&tm
-* pull-up and kick
-let istart = abs(@n.x1.xm10.nsg13_hv_pmos[ids])+abs(@n.x1.xm9.nsg13_hv_nmos[ids])
-meas tran isfin find istart at=$&tm
+meas tran nsfin find v(ns) at=$&tm
 let iunit_ua = ifin*1e6
 let ibias_ua = ibfin*1e6
-let rb_kohm = vrbfin/irbfin/1e3
-let gm_rb = gm1*vrbfin/irbfin
-let istart_ua = isfin*1e6
-if istart_ua < 0.001
-  let istart_ua = 0.001
-end
+let vrb_mv = vrbfin*1e3
+let ns_mv = nsfin*1e3
 echo "iunit_ua = $&iunit_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "t_start_us = $&t_start_us"
-echo "istart_ua = $&istart_ua"
-echo "rb_kohm = $&rb_kohm"
-echo "gm_rb = $&gm_rb"
+echo "vrb_mv = $&vrb_mv"
+echo "ns_mv = $&ns_mv"
 * 200 us ramp
 alterparam tramp=200u
 reset

@@ -1,5 +1,5 @@
 polrail dc: output and quiescent current after power-up
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include core_inv.inc
 
 .param iload=10m

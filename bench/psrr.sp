@@ -1,5 +1,5 @@
 polrail psrr: supply rejection at 100 kHz
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include core_inv.inc
 
 .param iload=10m

@@ -1,5 +1,5 @@
 polrail reg: whole circuit with its logic, vin first and vcore later
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include tm_logic.inc
 
 vin vin 0 pwl(0 0 5u {vdd})

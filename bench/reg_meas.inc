@@ -1,8 +1,20 @@
+* each level read once the output has held still over the 0.5 us before
+meas tran v1_hi max v(vout) from=17.5u to=18u
+meas tran v1_lo min v(vout) from=17.5u to=18u
+meas tran v10_hi max v(vout) from=25.5u to=26u
+meas tran v10_lo min v(vout) from=25.5u to=26u
+let drift_mv = max(v1_hi - v1_lo, v10_hi - v10_lo) * 1000
 meas tran vout_1ma avg v(vout) from=18u to=19.9u
 meas tran vout_10ma avg v(vout) from=26u to=28u
+* power-up with vcore late and the logic in reset
+meas tran vout_peak max v(vout) from=0 to=19.9u
+echo "drift_mv = $&drift_mv"
+echo "vout_peak = $&vout_peak"
 * no vector named vout: it would hide the node from later measures
-echo "vout = $&vout_1ma"
-echo "vout = $&vout_10ma"
+if drift_mv lt 0.5
+  echo "vout = $&vout_1ma"
+  echo "vout = $&vout_10ma"
+end
 meas tran va_min min v(vouta) from=10u to=28u
 meas tran vb_min min v(voutb) from=10u to=28u
 meas tran va_max max v(vouta) from=10u to=28u

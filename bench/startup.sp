@@ -1,5 +1,5 @@
 polrail startup: output settling after a vin ramp
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include core_inv.inc
 
 vin vin 0 pwl(0 0 {tramp} {vdd})
@@ -14,8 +14,9 @@ xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
-* 10 mA digital load as a resistor, so it draws nothing before the output rises
-rload vout 0 120
+* digital load as a resistor, so it draws nothing before the output rises
+.param rload=120
+rload vout 0 {rload}
 
 * end of the ramp, for the measure below
 vmark mark 0 pwl(0 0 {tramp} 1)

@@ -1,5 +1,5 @@
 polrail step: 1 to 10 to 1 mA load step with 10 ns edges
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include core_inv.inc
 
 vin vin 0 pwl(0 0 1u {vdd})
@@ -14,18 +14,19 @@ xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
-il vout 0 pwl(0 0 1.5u 0 2u 1m 4u 1m 4.01u 10m 6.5u 10m 6.51u 1m)
+il vout 0 pwl(0 0 1.5u 0 2u 1m 8.5u 1m 8.51u 10m 11u 10m 11.01u 1m)
 
 * pass device alone: gate charge from 1 to 10 mA at vout = 1.2 V
 vdq dq 0 {vdd}
-vgq gq 0 pwl(0 1.6 7.5u 2.6)
+vgq gq 0 pwl(0 1.6 12u 2.6)
 vsq sq 0 1.2
 xq dq gq sq 0 pass
 
 .control
 set num_threads=1
-save v(vout) i(vdq) i(vgq)
-tran 1n 7.5u
+save v(vout) v(xdut.xea.b6) i(vdq) i(vgq)
+tran 1n 12u
+let pullup = v(xdut.xea.b6)
 .include step_meas.inc
 .endc
 .end

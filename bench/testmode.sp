@@ -1,5 +1,5 @@
 polrail testmode: offset read against the closed-loop error at 1 mA
-.include ../spice/polrail.spice
+.include ../spice/blocks.inc
 .include tm_logic.inc
 
 vin vin 0 pwl(0 0 1u {vdd})

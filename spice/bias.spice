@@ -1,4 +1,4 @@
-.subckt bias vin vss vbp
+.subckt bias vin vss vbp ns
 * core
 * reference, input-pair density: 40u/1u at 5 ua as 80u/1u at 10 ua
 xm1 vg vg vin vin sg13_hv_pmos w=40u l=1u ng=4
@@ -18,10 +18,10 @@ xm5 vbp vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
 * unit diode, sets vbp
 xm6 vbp vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 * start-up
-* weak pull-up, tens of na once vgn is up
-xm10 nd nd vin vin sg13_hv_pmos w=0.5u l=20u ng=1
-xm7 ns vgn nd vin sg13_hv_pmos w=0.5u l=20u ng=1
-* copy of xm4, holds ns low when running
+* weak pull-up, gate on vgn: kicks from one threshold of vin at ss -40 c
+* l = 40u keeps its running current under 0.6 ua at 3.6 v
+xm7 ns vgn vin vin sg13_hv_pmos w=0.5u l=40u ng=1
+* copy of xm4, holds ns low when running; ns is the soft-start reset
 xm8 ns vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
 * kick from vg into vgn; gate sees vin, l >= 0.6u
 xm9 vg ns vgn vss sg13_hv_nmos w=1u l=1u ng=1

@@ -7,11 +7,12 @@ xm12 nb nb ns vss sg13_hv_nmos w=1u l=1.4u ng=1
 xm13 ns ns vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 
 * triode nulling resistor, rc = 1/gm7 + 1/(1.2 wt cc)
-xm16 n1 nb nc vss sg13_hv_nmos w=1.25u l=1u ng=1
-* miller capacitor, 0.9 pF: wt 8 MHz at tt, 16 MHz at beta = 1
-xcc nc g cap_cmim w=24.5u l=24.5u
+* w/l against xm12 puts wz at 1.2 to 1.3 wt over the corners
+xm16 n1 nb nc vss sg13_hv_nmos w=1u l=1u ng=1
+* miller capacitor, 0.73 pF: wt 8.4 MHz at tt with the push-pull gate drive
+xcc nc g cap_cmim w=22u l=22u
 
-* gate-node capacitor, 18 pF: p2 = gm7/cg near the zero, and
-* cgs of the pass device pulls the gate far less on a load step
-xcg g vss cap_cmim w=110u l=110u
+* gate-node capacitor, 4 pF: holds the gate against cgs of the pass
+* device in the first ns of a step without slowing its rise
+xcg g vss cap_cmim w=52u l=52u
 .ends comp

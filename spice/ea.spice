@@ -1,4 +1,4 @@
-.subckt ea vin vss vbp inp inn n1 g vout
+.subckt ea vin vss vbp inp inn n1 g vout rst
 * input pair, one well tied to the tail
 * gm/id about 15 at 10 uA, so gm1 tracks the bias core's 1/rb
 xm1 n1a inn tail tail sg13_hv_pmos w=80u l=1u ng=8
@@ -11,18 +11,41 @@ xm5 tail vbp vin vin sg13_hv_pmos w=32u l=2u ng=8
 xm3 n1a n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
 xm4 n1 n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
 
-* second stage, 40 bias units
-* its gate follows vout through cf, so a droop raises the pull-up
-* while the first stage is still slewing (R1)
-xm6 g b6 vin vin sg13_hv_pmos w=320u l=2u ng=40
+* second stage pull-up, 48 bias units
+xm6 g b6 vin vin sg13_hv_pmos w=384u l=2u ng=48
 * no systematic offset: 20 x the w/l of xm4 at 20 x its current
 * short, so n1 stays light and the rc c1 pole sits far above wt in test mode
 xm7 g n1 vss vss sg13_hv_nmos w=72u l=0.6u ng=12
 
-* pull-up coupling, rb6 (cf + cgs6) about 0.6 us, longer than a droop
-xcf vout b6 cap_cmim w=51.6u l=51.6u
-xrb6a vbp rb6a vss rppd w=0.5u l=48u b=0
-xrb6b rb6a rb6b vss rppd w=0.5u l=48u b=0
-xrb6c rb6b rb6c vss rppd w=0.5u l=48u b=0
-xrb6d rb6c b6 vss rppd w=0.5u l=48u b=0
+* push-pull on a load step: a droop on vout lowers b6 and a together,
+* so xm6 pulls harder and xm7b lets go while the first stage still slews
+* 14.7 pF against about 3 pF of cgs6; rb6 (cf + cgs6) about 0.35 us,
+* long against a droop, short enough that b6 settles soon after power-up
+xcfa vout b6 cap_cmim w=70u l=70u
+xcfb vout b6 cap_cmim w=70u l=70u
+xrb6 vbp b6 vss rppd w=0.5u l=38.5u b=0
+* 8 x xm7d, 40 uA: the other 40 uA of xm6
+xm7b g a vss vss sg13_hv_nmos w=14.4u l=0.6u ng=2
+* one bias unit into a copy of xm13
+xm7u na vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
+xm7d na na vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
+* 2 pF against 0.1 pF of gate, ra ca about 0.2 us
+xra1 na ra1 vss rppd w=0.5u l=48u b=0
+xra2 ra1 ra2 vss rppd w=0.5u l=48u b=0
+xra3 ra2 ra3 vss rppd w=0.5u l=48u b=0
+xra4 ra3 a vss rppd w=0.5u l=48u b=0
+xca vout a cap_cmim w=36.5u l=36.5u
+
+* soft start: a second (+) device takes the pair while vsoft is below inp
+* quarter width, so it needs about 50 mV of lead to take over
+xm2s n1 vsoft tail tail sg13_hv_pmos w=20u l=1u ng=2
+* vsoft charges only while xm7 conducts, so the target never runs
+* ahead of what the loop can deliver and n1 never sits in dropout
+* about 1.4 uA at 200 uA in xm7, a quarter of it into 0.7 pF: 0.5 V/us
+xss1 nss n1 vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xss2 nss nss vin vin sg13_hv_pmos w=4u l=1u ng=1
+xss3 vsoft nss vin vin sg13_hv_pmos w=1u l=1u ng=1
+xcss vsoft vss cap_cmim w=21.6u l=21.6u
+* held at 0 until the bias core runs; gate sees vin
+xss4 vsoft rst vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 .ends ea

@@ -1,14 +1,6 @@
-.include bias.spice
-.include ea.spice
-.include comp.spice
-.include pass.spice
-.include divider.spice
-.include tgate.spice
-.include lshift.spice
-
 .subckt polrail vin vss vcore vout vref force sense tm tm_b
-xbias vin vss vbp bias
-xea vin vss vbp inp fb n1 g vout ea
+xbias vin vss vbp rst bias
+xea vin vss vbp inp fb n1 g vout rst ea
 xcomp vin vss vbp n1 g comp
 xpass vin g vout vss pass
 xdiv vout fb bot vss divider

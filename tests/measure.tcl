@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs each deck in tests/cases against the bench measurements it includes.
-# A case states "* expect NAME VALUE TOLERANCE" for each figure, or "* expect-fail"
-# when the measurement must refuse its input.
+# A case states "* expect NAME VALUE TOLERANCE" for each figure, "* expect-none NAME"
+# for a figure that must not be printed, or "* expect-fail" when the measurement
+# must refuse its input.
 
 set cases [file normalize [file join [file dirname [info script]] cases]]
 set passed 0
@@ -20,17 +21,20 @@ proc figures {text} {
 foreach deck [lsort [glob -directory $cases *.sp]] {
     set name [file rootname [file tail $deck]]
     set expected {}
+    set absent {}
     set must_fail 0
     set handle [open $deck]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\*\s*expect\s+(\S+)\s+(\S+)\s+(\S+)} $line -> figure value tolerance]} {
             lappend expected $figure $value $tolerance
+        } elseif {[regexp {^\*\s*expect-none\s+(\S+)} $line -> figure]} {
+            lappend absent $figure
         } elseif {[regexp {^\*\s*expect-fail} $line]} {
             set must_fail 1
         }
     }
     close $handle
-    if {!$must_fail && [llength $expected] == 0} {
+    if {!$must_fail && [llength $expected] == 0 && [llength $absent] == 0} {
         puts "FAIL $name: the case states no expectation"
         incr failed
         continue
@@ -55,6 +59,11 @@ foreach deck [lsort [glob -directory $cases *.sp]] {
                 lappend problems "$figure not printed"
             } elseif {abs([dict get $got $figure] - $value) > $tolerance} {
                 lappend problems "$figure = [dict get $got $figure], expected $value +/- $tolerance"
+            }
+        }
+        foreach figure $absent {
+            if {[dict exists $got $figure]} {
+                lappend problems "$figure printed as [dict get $got $figure], expected none"
             }
         }
     }

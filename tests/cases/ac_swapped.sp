@@ -2,12 +2,11 @@ ac measure: the two regulators swapped, so the margins must swap with them
 * expect pm_deg 47.47 0.3
 * expect pm_test_deg 65.59 0.3
 .include loop.inc
-vdrive drive 0 dc 0 ac 1
+vrefs drive 0 dc 0 ac 1
+iinj 0 xdut.g dc 0 ac 0
 xdut drive loop f2=8meg
 xdt drive loop f2=20meg
 .control
-set gm7_rc = "20"
-ac dec 40 10k 1g
 .include ../../bench/ac_meas.inc
 .endc
 .end

@@ -1,6 +1,7 @@
-* two-pole loop a0 / ((1 + s/p1)(1 + s/p2)) seen as fb / (inp - fb),
-* with a series rc of 10 ns between n1 and g for the zero
-.subckt loop drive a0=1000 f1=10k f2=20meg
+* two-pole loop a0 / ((1 + s/p1)(1 + s/p2)) seen as fb / (inp - fb);
+* beside it a second stage for the zero: gm7 from n1 into g, a series
+* rc of 10 kOhm and 1 pF from n1 to g, and 10 kOhm with 5 pF at g
+.subckt loop drive a0=1000 f1=10k f2=20meg gm7=1.5m
 einp inp 0 drive 0 1
 ex x 0 inp fb {a0}
 r1 x y 1k
@@ -8,8 +9,10 @@ c1 y 0 {1/(6.283185307*1000*f1)}
 ey y2 0 y 0 1
 r2 y2 fb 1k
 c2 fb 0 {1/(6.283185307*1000*f2)}
-en1 n1 0 drive 0 1
-vg g 0 0
+rn1 drive n1 10k
+gm g 0 n1 0 {gm7}
+rl g 0 10k
+cl g 0 5p
 xcomp n1 g rc_branch
 .ends loop
 .subckt rc_branch n1 g

@@ -1,12 +1,14 @@
 step measure: the pass device never reaches 10 mA, so the gate charge cannot be read
 * expect-fail
-vout vout 0 pwl(0 1.2 4u 1.2 4.01u 1.1 4.41u 1.2 7.5u 1.2)
-idq dq 0 pwl(0 0 7.5u 5m)
+vout vout 0 pwl(0 1.2 8.5u 1.2 8.51u 1.1 8.91u 1.2 12u 1.2)
+vpu pu 0 2.0
+idq dq 0 pwl(0 0 12u 5m)
 vdq dq 0 0
-vgq gq 0 pwl(0 1.6 7.5u 2.6)
+vgq gq 0 pwl(0 1.6 12u 2.6)
 cq gq 0 1p
 .control
-tran 1n 7.5u
+tran 1n 12u
+let pullup = v(pu)
 .include ../../bench/step_meas.inc
 .endc
 .end
