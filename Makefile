@@ -1,8 +1,13 @@
 CONFIG := signoff/polrail.toml
 CORNER ?= tt
 VVP := build/rtl/polrail_tm.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := ea bias comp
+JOBS ?= 8
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,ff_cold_3v6,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
+CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim
 
-.PHONY: all rtl check signoff crossings clean
+.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic clean
 
 all: rtl
 	signoff sim $(CONFIG) reg --corner $(CORNER)
@@ -13,11 +18,28 @@ $(VVP): rtl/polrail_tm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# doc/layout_BLOCK.png, written by layout/snapshot.py from the built GDS
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/layout_$$cell.png; done
+
 check: rtl
 	tests/run
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# crossings: outside CI, about half an hour of the machine
+crossings: rtl layout
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+crossings-schematic: rtl
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
 
 clean:
 	rm -rf build spec

@@ -7,11 +7,14 @@ let drift_mv = max(v1_hi - v1_lo, v10_hi - v10_lo) * 1000
 meas tran vout_1ma avg v(vout) from=18u to=19.9u
 meas tran vout_10ma avg v(vout) from=26u to=28u
 * power-up with vcore late and the logic in reset
-meas tran vout_peak max v(vout) from=0 to=19.9u
+meas tran peak max v(vout) from=0 to=19.9u
+let vout_peak = peak
+* avg clamps a window past the end of the run: print only from a run that reached it
+meas tran v_end find v(vout) at=27.9u
 echo "drift_mv = $&drift_mv"
 echo "vout_peak = $&vout_peak"
 * no vector named vout: it would hide the node from later measures
-if drift_mv lt 0.5
+if (drift_mv lt 0.5) and (v_end gt 0)
   echo "vout = $&vout_1ma"
   echo "vout = $&vout_10ma"
 end

@@ -7,8 +7,20 @@ xm2a vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
 xm2b vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
 xm2c vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
 xm2d vgn vg vs vs sg13_hv_pmos w=40u l=1u ng=4
-* 16 kohm, 5 ua unit at tt; 2u wide for matching
-xrb vin vs vss rppd w=2u l=125.75u b=0
+* 16.7 kohm, 5 ua unit at tt; 2u wide for matching
+* twelve segments as drawn, their heads counted
+xrb1 vin rb1 vss rppd w=2u l=10.48u b=0
+xrb2 rb1 rb2 vss rppd w=2u l=10.48u b=0
+xrb3 rb2 rb3 vss rppd w=2u l=10.48u b=0
+xrb4 rb3 rb4 vss rppd w=2u l=10.48u b=0
+xrb5 rb4 rb5 vss rppd w=2u l=10.48u b=0
+xrb6 rb5 rb6 vss rppd w=2u l=10.48u b=0
+xrb7 rb6 rb7 vss rppd w=2u l=10.48u b=0
+xrb8 rb7 rb8 vss rppd w=2u l=10.48u b=0
+xrb9 rb8 rb9 vss rppd w=2u l=10.48u b=0
+xrb10 rb9 rb10 vss rppd w=2u l=10.48u b=0
+xrb11 rb10 rb11 vss rppd w=2u l=10.48u b=0
+xrb12 rb11 vs vss rppd w=2u l=10.48u b=0
 * 1:1 mirror, long for matching and low clm
 xm3 vg vgn vss vss sg13_hv_nmos w=4u l=4u ng=1
 xm4 vgn vgn vss vss sg13_hv_nmos w=4u l=4u ng=1

@@ -58,11 +58,9 @@ xrsense4 rsense3 sense vss rppd w=2u l=76u b=0
 
 xls vin vss vcore tm tm_b nrm nrm_b tst tst_b lshift
 
-* wire-load estimates
+* wire-load estimates between blocks; bias, ea and comp bring their own, extracted
 cwg g vss 60f
 cwout vout vss 150f
 cwfb fb vss 10f
 cwinp inp vss 10f
-cwn1 n1 vss 5f
-cwvbp vbp vss 20f
 .ends polrail

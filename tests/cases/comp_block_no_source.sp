@@ -1,0 +1,11 @@
+comp block measure: without the n1 source there is no current to read
+* expect-fail
+vx n1 0 dc 0.8 ac 1
+r1 n1 nc 20k
+c1 nc g 0.73p
+vg g 0 2.0
+.control
+ac lin 1 200meg 200meg
+.include ../../bench/comp_block_meas.inc
+.endc
+.end

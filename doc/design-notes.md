@@ -4,32 +4,49 @@
 
 The error amplifier (spice/ea.spice) is a PMOS pair (80 um / 1 um a side, gm/id about 15)
 on a 20 uA tail, with an NMOS mirror load (12 um / 2 um) and an NMOS common-source second
-stage (xm7, 72 um / 0.6 um) on a 200 uA PMOS load (xm6, 40 bias units). For no systematic
+stage (xm7, 72 um / 0.6 um) on a 240 uA PMOS load (xm6, 48 bias units). For no systematic
 offset (Two-Stage CMOS Opamp lecture notes, Systematic Offset Voltage), xm7 has 20 times
-the w/l of xm4 for 20 times its current. The pass
-device (spice/pass.spice) is one sg13_hv_nmos follower, 8000 um / 0.6 um in 800 fingers,
-body at vss. The divider (spice/divider.spice) is two legs of six 2 um x 75 um rppd
-segments (58.7 kOhm a leg) with 0.40 pF across the upper leg and 0.25 pF at fb, so that
-r1 c1 = r2 (c2 + the pair's input).
+the w/l of xm4 for 20 times its current, and the other 40 uA of xm6 flows in xm7b, a
+separately biased copy. The pass device (spice/pass.spice) is one sg13_hv_nmos follower,
+8000 um / 0.6 um in 800 fingers, body at vss. The divider (spice/divider.spice) is two legs
+of six 2 um x 75 um rppd segments (58.7 kOhm a leg) with 0.40 pF across the upper leg and
+0.25 pF at fb, so that r1 c1 = r2 (c2 + the pair's input).
 
-Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1.25 um / 1 um) with
-Cc = 0.90 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
+Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1 um / 1 um) with
+Cc = 0.73 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
 current and equal length, so vgs13 = vgs7 and veff16 = veff12 (one bias unit through xm12).
 Rc gm7 is then a ratio of sizes and currents, and the zero wz = 1/(Cc (Rc - 1/gm7)) (same
-notes, Compensating the 2-Stage Opamp) follows wt over
-process and temperature: the ac bench reads wz/wt = 1.30 to 1.38 at all four corners
-(signoff run signoff/polrail.toml). An 18 pF gate-node capacitor (xcg) puts p2 = gm7/Cg close to the zero,
-which the zero then cancels, and holds the pass gate against its own Cgs during a load step.
+notes, Compensating the 2-Stage Opamp) follows wt over process and temperature. A 4 pF
+gate-node capacitor (xcg) holds the pass gate against the pass device's Cgs in the first
+nanoseconds of a load step.
 
-The second stage's pull-up is not a plain current source. xm6's gate is fed from vbp
-through 100 kOhm (rppd) and coupled to vout by 4 pF, so a droop on vout raises the pull-up
-current at once, while the first stage is still slewing. The time constant, about 0.6 us,
-is far longer than a droop, and in steady state xm6 mirrors vbp exactly.
+The ac bench measures the zero without reading device parameters. It runs the loop sweep,
+then a second sweep with 1 A injected at the gate. Kirchhoff's current law at the gate in
+both sweeps, gm7 v(n1) + (v(g) - v(n1)) Yc + v(g) YL = I, with YL unknown and
+Yc = s Cc / (1 + s Rc Cc), leaves gm7 - Yc = 1 / (v(n1b) - v(gb) v(n1a) / v(ga)). The ratio
+s Rc Cc is read across xm16 and Cc (at node nc), so the real and imaginary parts give gm7 and
+Cc, and then Rc. At tt the measured gm7 is within 0.1% of the device's own gm on the
+schematic.
 
-Figures at tt, from `signoff sim signoff/polrail.toml BENCH --corner tt` on the schematic:
-loop unity gain 8.0 MHz, phase margin 93 to 96 deg (64 to 70 deg in test mode, beta = 1),
-DC loop gain 59 dB, undershoot 90.6 mV, settling 30 ns, PSRR 53 dB at 100 kHz, quiescent
-current 248 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
+The second stage is driven push-pull on a load step. xm6's gate (b6) is fed from vbp through
+20 kOhm and coupled to vout by 14.7 pF (two 70 um MIM units), about five times its own gate
+capacitance, so a droop lowers b6 almost as far as vout and raises the pull-up current at
+once. xm7b's gate (a) sits on a copy of xm13's bias through 100 kOhm and is coupled to vout
+by 2 pF, so the same droop turns xm7b off. Both act while the first stage is still slewing,
+and both reverse on a release. In steady state b6 equals vbp and a equals na, so xm6 and
+xm7b mirror their references exactly.
+
+A soft start takes the amplifier's target. xm2s, a quarter-width second (+) input device,
+has its gate on vsoft, which is held at ground until the bias core runs (rst, the bias
+block's start-up node) and then charges from a current that flows only while xm7 conducts.
+While vsoft is below inp, the loop regulates vout to about twice vsoft. If vin is too low for
+that, the loop drops out, xm7 turns off and vsoft stops, so the target never runs ahead of
+what the loop can deliver. vsoft ends at vin, where xm2s is off.
+
+Figures from `signoff run signoff/polrail.toml` on the schematic, at tt: loop unity gain
+8.2 MHz, phase margin 108 to 111 deg (89 to 93 deg in test mode, beta = 1), wz/wt 1.29 to
+1.31, undershoot 78.8 mV, release overshoot 69.4 mV, settling 34 ns, PSRR 53 dB at
+100 kHz, quiescent current 294 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
 
 The reference input is filtered on chip (2 x 9.8 kOhm rppd and 0.73 pF). With the 10 kOhm
 source of vref its time constant equals the divider's (r1 || r2)(c1 + c2 + the pair's
@@ -68,18 +85,44 @@ Failures met and fixed:
 - At ss_cold the AC operating point did not converge. Cause: the level shifter's latch at
   -40 C (see below). Fix: rshunt = 1e12 in the project's [spice] options.
 
+- Power-up overshoot: a 10 us vin ramp at ss_cold peaked at 1.43 V and a 200 us ramp at
+  1.39 V. Cause: the bias start-up leg stacked a diode, a long PMOS and the kick device's
+  threshold above vgn, so at ss_cold the core did not start until vin reached 2.45 V. Until
+  then the first stage was starved while the pull-up lifted the gate, so vout followed vin.
+  On 1 us ramps a second cause remained once the core started early: the first stage came
+  out of dropout with n1 far below its operating point and took 100 to 300 ns to turn xm7
+  on, while vin still rose at up to 3 V/us. Fix: the start-up pull-up is one long PMOS gated
+  by vgn, so the core runs from 1.6 V of vin at ss_cold, and the soft start described above
+  keeps the loop out of dropout. The peak is now at most 1.250 V (startup_peak, ff_hot,
+  1 us ramp, 1.2 kOhm), and 1 and 10 ms ramps at four corners, run once with a longer copy
+  of bench/startup.sp, peak at 1.20 V.
+- Undershoot margin: 116.8 mV at ss_hot against 120 mV. Cause: within the 10 ns edge the
+  gate first fell, pulled by the pass device's Cgs as vout dropped, and the pull-up boost
+  from 4 pF of coupling was too weak to lift it. A larger coupling capacitor alone bought
+  8 mV. Removing the 18 pF gate capacitor did not help, and doubling or halving the pass
+  device moved the undershoot by a few millivolts only. Fix: 14.7 pF of coupling to xm6's
+  gate, 48 bias units in xm6, the xm7b branch coupled to vout, and a 4 pF gate capacitor,
+  which was the best of 0, 4, 9.6 and 18 pF. Undershoot at ss_hot is now 100.4 mV (signoff
+  run on the schematic).
+- The step bench flattered the undershoot by about 8 mV. Cause: it stepped at 4 us, while
+  b6 still lagged vbp by up to 140 mV after power-up (cf had to charge through 100 kOhm,
+  and vbp itself sagged while it supplied that charge), so xm6 was overdriven. Fix: rb6 is
+  one 20 kOhm segment, the step starts at 8.5 us, and its figures are printed only once the
+  output and b6 have moved less than 0.5 mV over the 0.5 us before the step.
+- With the push-pull gate drive in place the unity gain fell to 5.1 MHz at ss_hot and wz/wt
+  rose to 1.7. Cause: the xm6 and xm7b coupling paths load the gate node, so the second
+  stage's gain at wt falls and with it the Miller multiplication of Cc. Fix: Cc from 0.90 to
+  0.73 pF and xm16 from 1.25 um to 1 um wide. The unity gain is 6.7 MHz at ss_hot, and wz/wt
+  is 1.25 to 1.34 at every corner and load.
+
 Open:
 
-- Power-up overshoot. A 1 us vin ramp with a 10 mA resistive load peaks at 1.36 V (tt,
-  ss_hot, ff_hot), and a 200 us ramp at ss_cold peaks at 1.39 V (bench startup, figure
-  vout_peak). Cause: below about 2.6 V of vin at ss_cold the bias and tail currents are too
-  small for the first stage to turn xm7 on, while xm6 still lifts the gate, so vout follows
-  vin until the amplifier wakes up. No row of the specification bounds it; a soft start or a
-  gate clamp is the likely fix.
-- Undershoot at ss_hot is 116.3 mV against the 120 mV limit, with little margin. The 90 mV
-  stretch row is missed at ss_hot, ss_cold and ff_hot.
-- The test-mode entry and exit keep vout between 1.187 and 1.247 V over the corners
-  (signoff run), 11 mV inside the lower limit at ss_cold.
+- The 90 mV undershoot stretch row is missed at ss_hot (100.4 mV on the schematic). At
+  125 C the follower's own Vgs shift from 1 to 10 mA is 145 mV, so the gate has to rise by
+  more than 55 mV inside the 10 ns edge, which would take roughly twice the present gate
+  drive.
+- Quiescent current at tt is 294 uA, under the 350 uA limit but above the 280 uA planned,
+  because of the extra 40 uA in the second stage.
 
 ## Test-mode logic
 
@@ -121,24 +164,28 @@ spice/bias.spice is a beta multiplier: xm1 (sg13_hv_pmos 40u/1u, ng=4) diode-con
 copies of it (xm2a-d) with xrb (rppd 2u x 125.75u, about 16.3 kOhm) in their common source,
 and a 1:1 NMOS mirror (xm3, xm4, 4u/4u) below. xm1 runs at 5 uA, the current density of the
 input pair (80u/1u at 10 uA), so the pair's gm tracks 1/rb. xm5 copies xm4 into the unit
-diode xm6 (8u/2u, ng=2), whose gate is vbp. Start-up: xm10 and xm7 (0.5u/20u each, xm7
-gated by vgn) pull ns up while vgn is low, xm9 then feeds current from vg into vgn; once the
-core runs, xm8 (a copy of xm4) holds ns near 0 and xm9 is off with vgs of about -0.9 V.
+diode xm6 (8u/2u, ng=2), whose gate is vbp. Start-up: xm7 (0.5u/40u, gated by vgn) pulls ns
+up while vgn is low, and xm9 then feeds current from vg into vgn. Once the core runs, xm8 (a
+copy of xm4) holds ns near 0 and xm9 is off with vgs of about -0.9 V. ns is also a port: it
+holds the amplifier's soft start at zero until the core runs.
 
 bench/bias.sp ramps vin in {tramp} (1 us default), then in 200 us, with 40 unit gates on
-vbp, and reads the unit current, the block's supply current and the start-up time.
+vbp, and reads the unit current, the block's supply current, the start-up time, the drop
+across rb and ns. Figures from `signoff run signoff/polrail.toml` on the schematic:
 
-| corner | iunit_ua | ibias_ua | t_start_us (1 us ramp) | istart_ua | rb_kohm | gm_rb |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 5.00 | 14.83 | 0.61 | 0.044 | 16.29 | 1.241 |
-| ss_cold | 3.51 | 10.41 | 3.00 | 0.006 | 17.74 | 1.236 |
-| ss_hot | 5.91 | 17.58 | 0.50 | 0.018 | 18.28 | 1.227 |
-| ff_hot | 7.55 | 22.42 | 0.18 | 0.105 | 14.96 | 1.238 |
+| corner | iunit_ua | ibias_ua | t_start_us (1 us ramp) | vrb_mv | ns_mv |
+| --- | --- | --- | --- | --- | --- |
+| tt | 5.00 | 15.32 | 0.35 | 79.1 | 14.0 |
+| ss_cold | 3.51 | 10.79 | 0.70 | 60.7 | 11.5 |
+| ss_hot | 5.91 | 17.81 | 0.32 | 106.0 | 7.1 |
+| ff_hot | 7.55 | 22.92 | 0.25 | 109.6 | 14.6 |
 
 On the 200 us ramp the unit current is within 2% of its final value before vin reaches
-90% at every corner (printed as t_start_slow_us = 0.001). gm_rb is above 1 because xm1 is
-in moderate inversion (gm/id about 15 /V); it holds within 1.2% over the corners, so the
-unit current moves (3.5 to 7.5 uA) and the pair's gm does not.
+90% at every corner (printed as t_start_slow_us = 0.001). With the earlier device-parameter
+reads, gm of xm1 times rb was 1.23 to 1.24 over the corners (xm1 in moderate inversion,
+gm/id about 15 /V), so the unit current moves (3.5 to 7.5 uA) and the pair's gm does not.
+That figure is no longer printed, because extracted devices are renumbered and the bench
+reads only node voltages and source currents.
 
 Failures met and fixed:
 
@@ -152,6 +199,11 @@ Failures met and fixed:
 - Forcing vg = vgn = 0 with vs at vin as an initial state stopped ngspice at the first step
   (timestep too small). Cause: numerics of that unphysical state, not the circuit; with a
   10 ps first step it starts like every other state tried.
+- At ss_cold the core did not start until vin reached 2.45 V. Cause: the start-up pull-up
+  (the diode xm10 in series with xm7) and the kick device xm9, whose source sits at vgn,
+  stacked three thresholds. Fix: xm10 is gone and xm7 is 40 um long, so ns rises with vin
+  and the core starts from 1.6 V. xm7 now draws up to 0.6 uA once the core runs, and the
+  block takes 22.9 uA at ff_hot against its 25 uA row.
 
 ## Level shifter and switches
 
