@@ -291,3 +291,79 @@ Open:
 - Unloaded, on a 20 ns vin ramp with vcore at 0, nrm and tst both follow vin capacitively to
   0.4-0.6 V while vin is below 1 V. This is below the switches' threshold, and the real gate
   load makes it smaller.
+
+## Layout
+
+The error amplifier, the bias block and the compensation network are drawn, each by one
+Magic Tcl script under layout/ that places the kit's device generators and wires them by
+hand. `make layout` writes build/layout/BLOCK.gds. Each block is signed by its own
+configuration, signoff/BLOCK.toml (kind analog: zero errors in the kit's DRC deck, an LVS
+match and a C-only extraction), with one row on the block alone, and signoff/polrail.toml
+simulates the three extracted netlists in every whole-circuit bench.
+
+| block | size | wiring capacitance | block row |
+|---|---|---|---|
+| ea | 144.4 x 135.2 um | 562 fF | offset as a 0.6 V buffer, at most 2 mV |
+| bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
+| comp | 81.4 x 53.2 um | 34 fF | nulling resistance at 200 MHz, 10 to 30 kOhm |
+
+The input pair is one row of 18 fingers (a dummy, A B B A four times, a dummy) with the
+tail as a shared source, in one n-well tied to the tail through its guard ring, and xm2s
+in the same well. The mirror load is dummy, A B B A, dummy with shared sources. In the
+bias block the two xm2 pairs flank xm1 (xm2a xm2b, xm1, xm2c xm2d), each side in its own
+well tied to vs and xm1 in a well tied to vin, with dummies at every well's ends and a
+substrate ring round the group. rb is twelve straight 2 um x 10.48 um segments. In comp,
+xm12, xm16 and xm13 sit in one row in the same orientation inside one substrate ring. The
+MIM capacitors take about 60% of the ea's area.
+
+Every port is labelled on metal in each block's top cell, and so are the internal nets
+that benches probe or may probe: tail, n1a, b6, a, na, vsoft and nss in ea; vg, vgn and vs
+in bias; nb, ns and nc in comp.
+
+The kit's LU.b rule (every part of an N+ area outside a well within 20 um of a substrate
+tie) and its wide-line spacing rules (M1.e/f, M2 to M5.e/f, TM2.bR) are rules of the kit's
+KLayout deck, which signoff's drc runs on every drawn block, so the project keeps no
+second checker of them.
+
+Failures met and fixed:
+
+- Every device landed at the origin. Cause: the kit's generators draw at the cell origin
+  whatever the box, and cap_cmim_draw ignores the box too. Fix: each device is drawn in a
+  cell of its own and placed with getcell.
+- Magic never returned in batch mode. Cause: `port NAME make` is not a valid form, and with
+  standard input from /dev/null Magic waited at full load. Fix: select the label, then
+  `port make`.
+- rb6 was reported as no device. Cause: Magic writes rppd without its extension block, and
+  a mask-hint property holding two rectangles in the top cell came out as one. Fix: each
+  resistor cell carries its own MASKHINTS_EXTBLOCK.
+- LVS compares a resistor's length. Twelve rb segments shortened to allow for their heads
+  gave 122.8 um against 125.75 um and failed. Fix: 10.48 um each, and the schematic now
+  lists the same twelve segments, so the eleven extra head pairs (about 385 Ohm) are
+  simulated too. The unit current fell by 2.8%.
+- DRC, each from the generators' defaults next to hand wiring: M2.b beside the generator's
+  own gate bar (conn_gates 1, replaced by a hand-drawn bar 0.22 um clear), pSD.j next to a
+  gate end without its bottom contact, M2.d minimum area on rppd heads and small via pads
+  (grown to 0.144 um2), M1.b where one gate contact shifts the diffusion by 0.095 um,
+  TGO.f on 0.30 um tap rings (now 0.34 um), NW.e1 and NW.b1 between wells of different
+  nets. Each was mended in the script that drew it.
+- vs was shorted to vgn in the bias block. Cause: a dummy-tie procedure ignored the row's
+  y position. LVS caught it.
+- Pads around xss4 were misplaced. Cause: Tcl integer division made w/2 zero for w = 1.
+  Fix: divide by 2.0.
+- The vout label was refused. Cause: it sat on TopMetal1 inside a subcell. Fix: it is on
+  the TopMetal1 bridge in the top cell.
+
+## Benches and measures
+
+Every bench that reads the output after power-up prints its figures only when the output
+has moved less than 0.5 mV over the 0.5 us before the read (dc, step, testmode, reg), and
+step also requires the pull-up bias b6 to be still. A settled read that is voided prints no
+figure, so signoff reports the run as giving no value.
+
+Failures met and fixed:
+
+- A short run printed a zero offset and a zero quiescent current. Cause: ngspice's avg
+  measure clamps a window that lies past the end of the run and returns 0 without failing.
+  Fix: dc, reg and the ea block bench also find the output just before the end of the run
+  and print nothing when that measure fails (tests/cases dc_short_run, reg_short_run,
+  ea_block_short_run).
