@@ -6,6 +6,8 @@ DRAWN := ea bias comp
 JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,ff_cold_3v6,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
 CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim
+# accuracy (dc) and offset_read (testmode) at 20 fixed mismatch seeds a crossing
+MISMATCH_BENCHES := dc testmode
 
 .PHONY: all rtl check signoff layout layout-png crossings crossings-schematic clean
 
@@ -37,9 +39,11 @@ signoff: rtl layout
 # crossings: outside CI, about half an hour of the machine
 crossings: rtl layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	signoff sim bench/crossings.toml $(MISMATCH_BENCHES) --corner $(CROSSINGS) --samples 20 -j $(JOBS) --out build/crossings-mismatch
 
 crossings-schematic: rtl
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
+	signoff sim bench/crossings.toml $(MISMATCH_BENCHES) --corner $(CROSSINGS) --schematic --samples 20 -j $(JOBS) --out build/crossings-schematic-mismatch
 
 clean:
 	rm -rf build spec

@@ -179,15 +179,17 @@ device cfb cap_cmim 108.8 99.6 {w 70 l 70}
 device ca cap_cmim 125.55 43.15 {w 36.5 l 36.5}
 device css cap_cmim 133 11.4 {w 21.6 l 21.6}
 
-# pair straps, abba by finger
+# pair straps: odd stripes and both ends on the tail, the eight drains shared
+# by finger pairs A B B A A B B A (A = inn, drain n1a), so n1a and n1 carry the
+# same drain area and the dummies sit wholly on the tail
 horizontal metal3 9.9 2.3 50.5 0.8
 horizontal metal3 7.5 1.5 32.3 1.0
 horizontal metal3 5.0 6.4 43.4 0.8
 for {set k 0} {$k <= 18} {incr k} {
-  if {$k == 0 || $k == 18 || $k % 4 == 1} {
-    drop pair $k 9.9
-  } elseif {$k % 2 == 0} {
+  if {$k % 2 == 1 || $k == 0 || $k == 18} {
     drop pair $k 7.5
+  } elseif {$k in {2 8 10 16}} {
+    drop pair $k 9.9
   } else {
     drop pair $k 5.0
   }
@@ -200,7 +202,7 @@ ringtap pair 7.5
 horizontal metal3 12.72 [expr {[gate pair 1] - 0.3}] [expr {[gate pair 16] + 0.3}]
 horizontal metal3 2.28 [expr {[gate pair 2] - 0.3}] [expr {[gate pair 15] + 0.3}]
 for {set j 1} {$j <= 16} {incr j} {
-  if {($j - 1) % 4 == 0 || ($j - 1) % 4 == 3} {
+  if {$j in {1 2 7 8 9 10 15 16}} {
     via via2 [gate pair $j] 12.72 0.3 0.29
   } else {
     via via2 [gate pair $j] 2.28 0.3 0.29

@@ -13,7 +13,9 @@ xr2d r2c r2d vss rppd w=2u l=75u b=0
 xr2e r2d r2e vss rppd w=2u l=75u b=0
 xr2f r2e bot vss rppd w=2u l=75u b=0
 
-* r1 c1 = r2 c2, with the amplifier's input counted in c2
-xc1 vout fb cap_cmim w=16.3u l=16.3u
-xc2 fb vss cap_cmim w=12.9u l=12.9u
+* r1 c1 = r2 c2, with the amplifier's input counted in c2 (0.8 pF, 0.65 pF):
+* fb falls in about 45 ns on leaving test mode, slowly enough that the pair's
+* tail and drain capacitance do not kick n1 and dip vout
+xc1 vout fb cap_cmim w=23.1u l=23.1u
+xc2 fb vss cap_cmim w=20.8u l=20.8u
 .ends divider

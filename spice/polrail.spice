@@ -36,9 +36,10 @@ xtgref vref refs nrm nrm_b vin vss tgate ng=1
 
 * reference filter: with the 10 kOhm source its time constant equals the
 * divider's (r1 || r2)(c1 + c2), so inp and fb fall together on leaving test mode
+* (about 45 ns, slow enough that the common-mode fall does not dip vout)
 xrref1 refs rref1 vss rppd w=2u l=75u b=0
 xrref2 rref1 inp vss rppd w=2u l=75u b=0
-xcref inp vss cap_cmim w=22.1u l=22.1u
+xcref inp vss cap_cmim w=32.8u l=32.8u
 
 * test-mode switches
 * force enters ahead of the reference filter, and fb follows vout through

@@ -307,7 +307,8 @@ simulates the three extracted netlists in every whole-circuit bench.
 | bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
 | comp | 81.4 x 53.2 um | 34 fF | nulling resistance at 200 MHz, 10 to 30 kOhm |
 
-The input pair is one row of 18 fingers (a dummy, A B B A four times, a dummy) with the
+The input pair is one row of 18 fingers (a dummy, A A B B B B A A twice, a dummy, the
+drains shared by finger pairs and both ends and the dummies on the tail) with the
 tail as a shared source, in one n-well tied to the tail through its guard ring, and xm2s
 in the same well. The mirror load is dummy, A B B A, dummy with shared sources. In the
 bias block the two xm2 pairs flank xm1 (xm2a xm2b, xm1, xm2c xm2d), each side in its own
@@ -346,6 +347,20 @@ Failures met and fixed:
   (grown to 0.144 um2), M1.b where one gate contact shifts the diffusion by 0.095 um,
   TGO.f on 0.30 um tap rings (now 0.34 um), NW.e1 and NW.b1 between wells of different
   nets. Each was mended in the script that drew it.
+- With ea extracted, test-mode exit dipped vout to 1.171 V at ss_cold and 1.174 V at tt
+  (the schematic: 1.190 V at tt), against 1.176 V. On exit both inputs fall 0.6 V in
+  common mode within about 20 ns; the tail follows and its capacitance to n1a kicks the
+  mirror, so n1 rises and g falls. Swapping in the schematic of one block at a time showed
+  the ea alone was the cause; removing its wiring capacitance on inp, inn, n1 and n1a
+  gained only 1 mV. The extracted pair carried 54.6 um2 of drain diffusion on n1a against
+  19.0 um2 on n1: the row ran dummy, A B B A by finger, dummy, so the end stripes and both
+  dummies sat on n1a. Fix, in two parts: the pair's drains are now shared by finger pairs
+  (A A B B B B A A twice) with odd stripes and both ends on the tail, so n1a and n1 carry
+  equal drain area and the dummies sit wholly on the tail; and the divider's c1 and c2
+  and the reference filter's capacitor are doubled in step (0.8, 0.65 and 1.6 pF), so the
+  common-mode fall takes about 45 ns with beta still flat. Scratch runs of the extracted
+  core at tt: with the capacitors 1.5 times 1.187 V, twice 1.191 V; with both fixes
+  1.197 V at tt and ss_cold (signoff sim testmode).
 - vs was shorted to vgn in the bias block. Cause: a dummy-tie procedure ignored the row's
   y position. LVS caught it.
 - Pads around xss4 were misplaced. Cause: Tcl integer division made w/2 zero for w = 1.
@@ -367,3 +382,8 @@ Failures met and fixed:
   Fix: dc, reg and the ea block bench also find the output just before the end of the run
   and print nothing when that measure fails (tests/cases dc_short_run, reg_short_run,
   ea_block_short_run).
+- The ac operating point failed in one run in 32 at fs, -40 C, and not on every repeat.
+  Cause: with rshunt = 1e12 the op of the latch and the floating switch nodes was near a
+  fold, and the order of the Newton steps decided it. Fix: rshunt = 1e10 (a 10 GOhm shunt
+  at each node, below a picoampere at 3.6 V) in every configuration's [spice] options; the
+  figures of the signed corners moved by less than 0.02%.
