@@ -31,6 +31,12 @@ xitmbt vcore tmt_b vcore 0 core_inv
 xdt vin 0 vcore voutt vreft forcet senset tmt tmt_b polrail
 ilt voutt 0 {iload}
 
+* starting points: the operating point failed at ff, -40 C, 3.6 V with the shifter
+* latches left to find their own state
+.nodeset v(vout)=1.2 v(voutt)=1.2 v(xdut.fb)=0.6 v(xdt.fb)=1.2
+.nodeset v(xdut.nrm)={vdd} v(xdut.tst)=0 v(xdut.xls.x)={vdd} v(xdut.xls.y)=0
+.nodeset v(xdt.nrm)=0 v(xdt.tst)={vdd} v(xdt.xls.x)=0 v(xdt.xls.y)={vdd}
+
 .control
 set num_threads=1
 .include ac_meas.inc

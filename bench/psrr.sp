@@ -18,6 +18,10 @@ xitmb 0 tm_b vcore 0 core_inv
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
 il vout 0 {iload}
 
+* starting points, as in ac
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+.nodeset v(xdut.nrm)={vdd} v(xdut.tst)=0 v(xdut.xls.x)={vdd} v(xdut.xls.y)=0
+
 .control
 set num_threads=1
 ac dec 20 1k 10meg

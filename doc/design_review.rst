@@ -9,8 +9,10 @@ severity, the fix and the run or row that shows it now.
 
 Runs are ``signoff run signoff/polrail.toml`` (every corner, mismatch where the row asks)
 unless another command is named. ``make crossings`` runs ``bench/crossings.toml`` at the
-sixteen crossing corners, and doc/crossings.md keeps its figures. Each figure says whether
-it comes from the schematic or from the extracted core.
+fifteen crossing corners, and doc/crossings.md keeps its figures. Each figure says whether
+it comes from the schematic or from the extracted core (ea, bias and comp drawn and
+extracted, the rest schematic). Extracted figures are from revision 4a7b7d7, schematic
+figures from revision 7982ec2.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ it comes from the schematic or from the extracted core.
        coupled to vout by 14.7 pF and an NMOS branch (xm7b) coupled to vout lets go, so
        the gate rises inside the edge. A 4 pF gate capacitor holds the gate against the
        pass device's Cgs in the first nanoseconds.
-     - Row undershoot at every corner. Schematic: 73.9 to 100.4 mV, worst at ss_hot
+     - Row undershoot at every corner. Extracted core: 74.7 to 101.5 mV, worst at ss_hot
        (limit 120). qg_pc is printed.
    * - R2
      - wt without the follower gain, and Rc = 1/(1.2 gm1), misplace the zero.
@@ -42,7 +44,7 @@ it comes from the schematic or from the extracted core.
      - high
      - One tm edge, break-before-make in the vin domain, tg_fbs, force preset, the
        reference filter, 32 kOhm in the fb path and 40 kOhm in the sense path (S2).
-     - Rows testmode_vout_low and testmode_vout_high. Schematic: 1.187 to 1.240 V.
+     - Rows testmode_vout_low and testmode_vout_high. Extracted core: 1.191 to 1.238 V.
    * - R4
      - A reset with tck stopped leaves the switches open.
      - medium
@@ -93,7 +95,7 @@ it comes from the schematic or from the extracted core.
      - The CI budget.
      - medium
      - Short benches, faults only on short benches.
-     - The whole signoff run on the schematic takes about 5 minutes on 8 cores.
+     - The whole signoff run on the extracted core takes about 11 minutes on 8 cores.
    * - S1
      - offset_read bounded only above: a divider 1.5% off with a zero offset reads -9 mV
        and passes.
@@ -119,8 +121,9 @@ it comes from the schematic or from the extracted core.
        device whose gate charges only while xm7 conducts, so the target never runs ahead
        of what the loop can deliver and n1 never sits in dropout.
      - Row startup_peak: ramps of 1, 10 and 200 us into 120 Ohm and 1.2 kOhm. Row
-       reg_power_up_peak. Schematic: at most 1.250 V (ff_hot, 1 us, 1.2 kOhm). Ramps of
-       1 and 10 ms were run once at four corners by hand and peaked at 1.2 V.
+       reg_power_up_peak. Extracted core: at most 1.253 V (ff_hot, 1 us, 1.2 kOhm).
+       Ramps of 1 and 10 ms were run once on the schematic at four corners and peaked at
+       1.2 V.
    * - R14
      - Undershoot margin. 116.8 mV at ss_hot and 116.1 mV at sf, 125 C, 3.0 V before
        extraction. The step bench also read its level while the pull-up bias was still
@@ -129,14 +132,15 @@ it comes from the schematic or from the extracted core.
      - Push-pull gate drive and a smaller gate capacitor (R1). The step now starts at
        8.5 us and its figures are printed only when the output and the pull-up bias have
        moved less than 0.5 mV over the 0.5 us before it.
-     - Row undershoot. Schematic: 100.4 mV at ss_hot, the worst of the signed corners
-       and crossings. The 90 mV stretch row is missed at ss_hot, ss_cold is met.
+     - Row undershoot. Extracted core: 101.5 mV at ss_hot, the worst of the signed
+       corners (schematic 100.4 mV); crossings in doc/crossings.md. The 90 mV stretch
+       row is missed at ss_hot and met at ss_cold.
    * - R15
      - Release overshoot unbounded. 10 to 1 mA in 10 ns peaked at 1.314 V.
      - medium
      - The step bench prints the overshoot above the settled 10 mA level. The push-pull
        branch pulls the gate down on a rise of vout.
-     - Row release_overshoot. Schematic: 89.3 mV at ss_hot (limit 120).
+     - Row release_overshoot. Extracted core: 90.7 mV at ss_hot (limit 120).
    * - R16
      - The technique had no figure of its own, and its measure read device internals,
        which fail on extracted, renumbered devices.
@@ -144,8 +148,8 @@ it comes from the schematic or from the extracted core.
      - ac runs a second sweep with 1 A injected at the gate. KCL at the gate in both
        sweeps gives gm7 and Cc from node voltages alone, and Rc follows from the voltage
        ratio across Rc and Cc. bias.sp reads only node voltages and source currents.
-     - Row zero_tracking (0.96 to 1.44). Schematic: 1.25 to 1.34 at every corner and both
-       loads.
+     - Row zero_tracking (0.96 to 1.44). Extracted core: 1.07 to 1.15 at every signed
+       corner and both loads (schematic 1.25 to 1.34).
    * - R17
      - A crossings configuration inside signoff/ would run in CI, and its expected
        failures would turn every landing red.
@@ -153,19 +157,25 @@ it comes from the schematic or from the extracted core.
      - bench/crossings.toml includes signoff/polrail.toml and adds its own corners.
        ``make crossings`` runs it on the extracted core, ``make crossings-schematic`` on
        the schematic.
-     - doc/crossings.md.
+     - doc/crossings.md: every row met at the crossings except the comp block's own row
+       at ff with slow passives (in signoff/pending). The ac operating-point failure at
+       ff, -40 C, 3.6 V was mended and kept as the signed corner ff_cold.
    * - R18
      - Schematic copies beside extracted blocks.
      - medium
      - The top subcircuit stands alone in spice/polrail.spice. spice/blocks.inc lists the
        blocks for the benches.
-     - The model bench, once built, includes spice/polrail.spice beside the netlist.
+     - Every bench includes spice/blocks.inc, and signoff drops the schematic copies of
+       the drawn blocks. The model bench, not built yet, is to include spice/polrail.spice
+       alone beside the netlist.
    * - R19
      - Circuit faults planted in drawn blocks are not simulated.
      - medium
      - Circuit faults go into blocks that stay schematic, or into the schematic and the
        layout script together.
-     - The two circuit [[fault]] entries.
+     - [[fault]] divider_no_c1 (a block that stays schematic), caught by row
+       zero_tracking. The second circuit fault, which must move a model figure, is not
+       built yet and stands in signoff/pending.
    * - R20
      - Early reads after a slower start.
      - medium
@@ -180,7 +190,14 @@ it comes from the schematic or from the extracted core.
        70 x 70 um devices.
      - drc of the comp and ea layouts.
    * - R22
-     - Test-mode dip at a crossing: vout_min 1.178 V at sf, 125 C, 3.0 V.
+     - Test-mode dip at a crossing: vout_min 1.178 V at sf, 125 C, 3.0 V. Extracted, the
+       exit dipped to 1.171 V at ss_cold, a signed corner: the pair's drain diffusion on
+       n1a was three times that on n1, and both inputs fell 0.6 V in 20 ns.
      - medium
-     - The new gate drive holds the gate through the switch break.
-     - Crossings run. Schematic: 1.192 V at sf, 125 C, 3.0 V.
+     - The push-pull gate drive holds the gate through the switch break. The pair's drains
+       are shared by finger pairs so n1a and n1 carry equal diffusion, and the divider's
+       and reference filter's capacitors are doubled in step, so the common-mode fall
+       takes about 45 ns.
+     - Rows testmode_vout_low and testmode_vout_high. Extracted core: at least 1.191 V at
+       the signed corners, 1.190 V at the crossings (ss, 125 C, fast passives) and 1.193 V
+       at sf, 125 C, 3.0 V (doc/crossings.md).

@@ -10,79 +10,110 @@ into a unity-gain buffer of a tester-forced 1.20 V, so a production tester reads
 amplifier offset at a sense pin and screens each die's accuracy in microseconds.
 
 ```
- vin ──┬──────────────┬─────────────────────────┬──────────────────── vin
-   ┌───┴───┐ vbp  ┌───┴──────────────────┐      │ ┌────────────┐
-   │ bias  ├─────▶│ ea: PMOS pair, NMOS  │  g   │ │ pass       │
-   │ beta  │      │ mirror, NMOS CS 2nd  ├──────┴▶│ NMOS       ├──┬────────┬────────── vout
-   │ mult. ├──┐   │ stage, vout-coupled  │        │ follower   │  │        │
-   └───────┘  │   │ PMOS pull-up         │◀── vout└────────────┘  cout     r1 ┤├ c1
-              │   └──┬──────┬─────┬──────┘                       50 pF     │
-              │   n1 │   inp│     │inn = fb ◀────────────────────────────────┤── 32k ── tg_fbs ── vout
-              │  ┌───┴────┐ │     │                                       r2 ┤├ c2
-              └─▶│ comp:  │ ├─ 19.6k ─┬─ tg_ref ─── vref (0.6 V)             tg_div x 6
-                 │ Q16,Cc,│ │ 0.73 pF │                                      vss
-                 │ Q12/13,│ │         └─ tg_force ─ force (tester, 1.20 V)
-                 │ Cg     │ vout ── tg_sense ── 40k ── sense (tester)
-                 └────────┘
+ vin ──┬──────────────┬──────────────────────────┬─────────────────── vin
+   ┌───┴───┐ vbp  ┌───┴───────────────────┐      │ ┌────────────┐
+   │ bias  ├─────▶│ ea: PMOS pair, NMOS   │  g   │ │ pass       │
+   │ beta  │ rst  │ mirror, NMOS CS 2nd   ├──────┴▶│ NMOS       ├──┬────────┬──────── vout
+   │ mult. ├─────▶│ stage, push-pull gate │        │ follower   │  │        │
+   │ start │      │ drive coupled to vout,│◀── vout└────────────┘  cout     r1 ┤├ c1
+   └───────┘      │ soft start            │                        50 pF     │
+        │ vbp     └──┬──────┬─────┬───────┘                                  │
+        │         n1 │   inp│     │inn = fb ◀────────────────────────────────┤── 32k ── tg_fbs ── vout
+        │  ┌─────────┴┐     │     │                                       r2 ┤├ c2
+        └─▶│ comp:    │     ├─ 19.6k ─┬─ tg_ref ─── vref (0.6 V)               tg_div x 6
+           │ Q16, Cc, │     │ 1.6 pF  │                                      vss
+           │ Q12/Q13, │     │         └─ tg_force ─ force (tester, 1.20 V)
+           │ Cg       │     vout ── tg_sense ── 40k ── sense (tester)
+           └──────────┘
   tm, tm_b (vcore logic) ─▶ lshift: level shifter, vcore-good detector, break-before-make ─▶ switches
   tck, tdi, rst_n ─▶ polrail_tm (rtl/polrail_tm.sv) ─▶ tm, tm_b
 ```
 
 ## Results
 
-Every figure below is the worst over the corners (tt 3.3 V 27 C; ss 3.0 V -40 C and 125 C;
-ff 3.6 V 125 C) and, where the row asks, over 20 fixed-seed mismatch samples. All come
-from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on this revision, on the
-schematic netlists with wire-load estimates; nothing is from a model or an extracted layout
-yet. The verdict of that run is SIGNOFF OPEN: every row below is met, and the open items are
-the parts in signoff/pending.
+The error amplifier (ea), the bias block and the compensation network (comp) are drawn
+in Magic and every whole-circuit bench simulates their extracted netlists (C only); the
+pass device, the divider, the switches, the level shifter and the top stay schematic.
+signoff therefore labels each whole-circuit row "met on the schematic" (not every cell
+has a layout), although the core in it is the extracted one.
 
-| requirement | limit | worst | where |
+Every figure below is the worst over the signed corners (tt 3.3 V 27 C; ss 3.0 V -40 C
+and 125 C; ff 3.6 V 125 C) and, where the row asks, over 20 fixed-seed mismatch samples.
+All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on revision
+4a7b7d7, with the core extracted. The verdict of that run is SIGNOFF OPEN: every row below
+is met, and the open items are the parts in signoff/pending. ff at -40 C and 3.6 V became
+a signed corner after that run (its ac operating point needed nodesets); its figures are
+in doc/crossings.md, and every landing's CI run judges it. The crossings (sf and fs at
+both ends of supply and temperature, ss and ff at the other ends, and transistors against
+passives) are in doc/crossings.md.
+
+| requirement | limit | worst, extracted core | where |
 |---|---|---|---|
 | output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 V | ff_hot, 10 mA, 3.0 V |
-| phase margin, 1 and 10 mA | >= 55 deg | 89.0 deg | ff_hot, 1 mA |
-| unity-gain frequency, 10 mA | >= 5 MHz | 6.54 MHz | ss_hot |
-| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 116.3 mV | ss_hot |
-| recovery to within 10 mV | <= 1 us | 0.084 us | ss_cold |
-| supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.7 dB | ss_hot |
-| quiescent current (tt) | <= 350 uA | 247.9 uA | tt, 10 mA |
-| test-mode prediction error, 1 mA | <= 4 mV | 1.653 mV | ff_hot, sample 13 |
-| screen time | <= 1000 us | 5.337 us | ss_hot, sample 5 |
-| regulates after power-up, typical | 1.176 to 1.224 V | 1.1997 V | tt |
-| regulates after power-up | 1.176 to 1.224 V | 1.1996 V | ff_hot |
-| start-up after 1 us and 200 us ramps | <= 50 us | 0.011 us | ss_hot, 1 us ramp |
-| phase margin, stretch | >= 65 deg | 89.0 deg (met) | ff_hot, 1 mA |
-| undershoot, stretch | <= 90 mV | 116.3 mV (missed) | ss_hot |
-| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1869 to 1.2471 V | ss_cold, ff_hot |
-| vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1997 to 1.1999 V | ff_hot, ss_hot |
-| phase margin in test mode | >= 45 deg | 58.3 deg | ff_hot, 1 mA |
+| phase margin, 1 and 10 mA | >= 55 deg | 106.2 deg | ff_hot, 1 mA |
+| unity-gain frequency, 10 mA | >= 5 MHz | 7.58 MHz | ss_hot |
+| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 101.5 mV | ss_hot |
+| recovery to within 10 mV | <= 1 us | 0.055 us | ss_hot |
+| supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.6 dB | ss_hot |
+| quiescent current (tt) | <= 350 uA | 285.9 uA | tt, 10 mA |
+| test-mode prediction error, 1 mA | <= 4 mV | 1.688 mV | ff_hot, sample 2 |
+| screen time | <= 1000 us | 5.339 us | ss_hot, sample 2 |
+| regulates after power-up, typical | 1.176 to 1.224 V | 1.1998 V | tt |
+| regulates after power-up | 1.176 to 1.224 V | 1.1997 V | ff_hot |
+| start-up after 1 us and 200 us ramps | <= 50 us | 0.067 us | ff_hot, 1 us ramp |
+| phase margin, stretch | >= 65 deg | 106.2 deg (met) | ff_hot, 1 mA |
+| undershoot, stretch | <= 90 mV | 101.5 mV (missed) | ss_hot |
+| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1909 to 1.2382 V | ss_hot, ff_hot |
+| vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1998 to 1.2000 V | ff_hot, ss_hot |
+| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2532 V | ff_hot, 1 us, 1.2 kOhm |
+| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2033 V | ss_cold |
+| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 90.7 mV | ss_hot |
+| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.071 to 1.145 | ss_hot, 1 mA |
+| phase margin in test mode | >= 45 deg | 86.3 deg | ff_hot, 1 mA |
 
-The model agreement, the logic bench and reset test, and the flow's rows have no bench yet;
-they stand in signoff/pending with the other parts not built. Design notes, with each failure
-met and its fix, are in docs/design-notes.md; the review's findings and the runs that show
-them are in docs/design-review.md.
+The blocks' own rows (bias current and start-up, the shifter's break-before-make and its
+current, the logic's reset in the analog run) are met too; signoff prints them. The drawn
+blocks are signed by their own configurations: signoff/ea.toml (offset as a 0.6 V buffer),
+signoff/bias.toml (unit current) and signoff/comp.toml (nulling resistance), each with
+the kit's DRC deck, LVS and a C-only extraction. The model agreement, the logic bench and
+reset test, and the flow's rows have no bench yet; they stand in signoff/pending with the
+other parts not built. Design notes, with each failure met and its fix, are in
+doc/design-notes.md; the review's findings and the runs that show them are in
+doc/design_review.rst.
 
 ## Use
 
     make            # the whole regulator with its logic at typical (bench reg)
     make check      # the project's tests: the logic's unit test and the bench measurements
 
-`make signoff` runs `signoff run signoff/polrail.toml`, every corner and sample, in about five
-minutes on 8 cores. While designing, `signoff sim signoff/polrail.toml BENCH --corner tt`
-runs one bench at one corner.
+`make layout` writes build/layout/ea.gds, bias.gds and comp.gds from the Magic scripts
+in layout/, and `make signoff` runs `signoff run signoff/polrail.toml` on them, every
+corner and sample, in about 13 minutes on 8 cores. `make crossings` runs the whole-circuit
+benches and the ea and comp block benches at the fifteen crossing corners of
+bench/crossing_corners.toml, with the rows' 20 mismatch samples for accuracy and
+offset_read, on the extracted core (about an hour; `make crossings-schematic` runs the
+whole-circuit benches on the schematic). `make layout-png` draws doc/layout_BLOCK.png.
+While designing, `signoff sim signoff/polrail.toml BENCH --corner tt` runs one bench at
+one corner.
 
 ## Tools
 
 The project needs the `signoff` command, which is the project's sign-off: only a last line
 of SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and the Icarus
-co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6, and the IHP SG13G2 kit
-under $PDK_ROOT.
+co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6, Magic (layout and extraction),
+netgen (LVS), KLayout and its Python module (the kit's DRC deck and the layout plots),
+and the IHP SG13G2 kit under $PDK_ROOT.
+
+The kit's LU.b rule (every N+ area outside a well within 20 um of a substrate tie) and its
+wide-line spacing rules are judged by signoff's drc with the kit's own KLayout deck on
+every drawn block, so the project keeps no second checker of them.
 
 | path | contents |
 |---|---|
-| spice/ | one block a file: bias, ea, comp, pass, divider, tgate, lshift, and the top polrail |
-| bench/ | ngspice decks, their measurement includes, and the logic's co-simulation harness |
+| spice/ | one block a file: bias, ea, comp, pass, divider, tgate, lshift, and the top polrail; blocks.inc lists them for the benches |
+| bench/ | ngspice decks, their measurement includes, the logic's co-simulation harness, and the crossings' configurations and table script |
+| layout/ | one Magic Tcl script a drawn block (ea, bias, comp), and the plot script |
 | rtl/ | polrail_tm.sv, the test-mode key logic |
-| signoff/ | polrail.toml, the locked limits, and the pending list |
-| tests/ | the logic's unit test, and known-answer cases for the bench measurements |
-| docs/ | design notes and the design review |
+| signoff/ | polrail.toml, ea.toml, bias.toml, comp.toml, the locked limits, and the pending list |
+| tests/ | the logic's unit test, known-answer cases for the bench measurements (cases/), and the planted faults (faults/) |
+| doc/ | design notes, the design review table, the crossings, and the layout plots |

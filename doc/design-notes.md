@@ -387,3 +387,14 @@ Failures met and fixed:
   fold, and the order of the Newton steps decided it. Fix: rshunt = 1e10 (a 10 GOhm shunt
   at each node, below a picoampere at 3.6 V) in every configuration's [spice] options; the
   figures of the signed corners moved by less than 0.02%.
+- At ff, -40 C and 3.6 V the ac operating point failed at both loads (a crossing, make
+  crossings), and at 1 mA still failed with nodesets on vout and fb alone. Cause: the two
+  level-shifter latches (one held normal, one in test mode) were left to find their state
+  in a Newton search. Fix: ac and psrr give nodesets to the latch nodes x, y, nrm and tst
+  as well as to vout and fb; the op then converges in seconds and the figures at the
+  other corners did not move. The case is kept as the signed corner ff_cold.
+- The comp block's own row misses at ff with slow passives (44.8 kOhm against 10 to
+  30 kOhm, make crossings). The block bench holds n1 at 0.8 V, while the replica puts the
+  loop's n1 lower at that corner, so xm16 has less overdrive on the bench than in the
+  loop. zero_tracking holds there (1.10 to 1.18). The row stays as written, and the
+  crossing stands in signoff/pending with its figure.
