@@ -7,7 +7,7 @@ JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
 CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim
 
-.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic clean
+.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic flow datasheet model-params model-psrr model-screen clean
 
 all: rtl
 	signoff sim $(CONFIG) reg --corner $(CORNER)
@@ -45,6 +45,29 @@ crossings: rtl layout
 crossings-schematic: rtl
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
 	tclsh bench/crossings_table.tcl build/crossings-schematic/spec/values.csv > build/crossings-schematic/matrix.md
+
+MODEL_RECORDS := build/model-records
+MODEL_PARAMS = $(MODEL_RECORDS)/char/spec/model/$(CORNER)/model.params
+
+# the model's parameters at $(CORNER), from the model bench on the extracted core
+model-params: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(MODEL_RECORDS)/char
+
+# model records: outside CI, a few minutes each; doc/model-records.md keeps them
+model-psrr: model-params
+	tclsh bench/model_records.tcl psrr $(MODEL_PARAMS) $(MODEL_RECORDS)/psrr-$(CORNER) > $(MODEL_RECORDS)/psrr-$(CORNER).md && cat $(MODEL_RECORDS)/psrr-$(CORNER).md
+
+model-screen: model-params
+	signoff sim signoff/ea.toml ea_block --corner $(CORNER) --samples 20 -j $(JOBS) --out $(MODEL_RECORDS)/offset-$(CORNER)
+	tclsh bench/model_records.tcl screen $(MODEL_PARAMS) $(MODEL_RECORDS)/offset-$(CORNER) $(CORNER) $(MODEL_RECORDS)/screen-$(CORNER) > $(MODEL_RECORDS)/screen-$(CORNER).md && cat $(MODEL_RECORDS)/screen-$(CORNER).md
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
+
+# doc/datasheet.md and its plots from the last whole signoff run
+datasheet:
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build spec

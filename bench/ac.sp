@@ -40,5 +40,6 @@ ilt voutt 0 {iload}
 .control
 set num_threads=1
 .include ac_meas.inc
+wrdata loop.dat loop_db loop_deg
 .endc
 .end

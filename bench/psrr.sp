@@ -27,5 +27,6 @@ set num_threads=1
 ac dec 20 1k 10meg
 let rejection = -db(v(vout))
 meas ac psrr_db find rejection at=100k
+wrdata psrr.dat rejection
 .endc
 .end

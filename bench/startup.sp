@@ -26,5 +26,6 @@ set num_threads=1
 save v(vout) v(mark)
 tran 20n 300u
 .include startup_meas.inc
+wrdata startup.dat v(vout) v(mark)
 .endc
 .end

@@ -28,5 +28,6 @@ save v(vout) v(xdut.xea.b6) i(vdq) i(vgq)
 tran 1n 12u
 let pullup = v(xdut.xea.b6)
 .include step_meas.inc
+wrdata step.dat v(vout)
 .endc
 .end

@@ -32,5 +32,6 @@ set num_threads=1
 save v(vout) v(sense) v(force) v(tm)
 tran 2n 16u
 .include testmode_meas.inc
+wrdata testmode.dat v(vout) v(sense) v(force) v(tm)
 .endc
 .end

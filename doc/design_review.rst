@@ -63,8 +63,10 @@ figures from revision 7982ec2.
      - medium
      - The key is accepted only as the first 16 clocks after reset. A wrong key locks out
        until reset.
-     - tests/rtl (wrong, partial and shifted keys, a key after a wrong one). The bench
-       around the model is not built yet and stands in signoff/pending.
+     - tests/rtl (wrong, partial and shifted keys, a key after a wrong one). Row
+       logic_bench: tests/logic/tb_logic.sv drives the logic and the model through right,
+       wrong, partial and shifted keys, glitches on tck and tdi and a reset with tck held.
+       [[fault]] tm_sliding_window (the key compared on a sliding window) is caught by it.
    * - R7
      - The shifter's weakest case (vcore 1.08 V, vin 3.6 V, -40 C, ss) is never simulated.
      - medium
@@ -89,8 +91,10 @@ figures from revision 7982ec2.
    * - R11
      - A model without the gate node misses the droop.
      - medium
-     - Not built yet.
-     - Row model_agreement, in signoff/pending.
+     - model/polrail.sv keeps g as its own charge node, with the pass device's Cgs to vout
+       and the gate capacitance both against vgs, the push-pull drive from tables taken on
+       the extracted core, and the pass device's gate resistance.
+     - Row model_agreement at every corner (limit 15 mV); figures in README.md.
    * - R12
      - The CI budget.
      - medium
@@ -166,16 +170,16 @@ figures from revision 7982ec2.
      - The top subcircuit stands alone in spice/polrail.spice. spice/blocks.inc lists the
        blocks for the benches.
      - Every bench includes spice/blocks.inc, and signoff drops the schematic copies of
-       the drawn blocks. The model bench, not built yet, is to include spice/polrail.spice
-       alone beside the netlist.
+       the drawn blocks. The model bench's decks include spice/polrail.spice alone beside
+       $SIGNOFF_NETLIST.
    * - R19
      - Circuit faults planted in drawn blocks are not simulated.
      - medium
      - Circuit faults go into blocks that stay schematic, or into the schematic and the
        layout script together.
      - [[fault]] divider_no_c1 (a block that stays schematic), caught by row
-       zero_tracking. The second circuit fault, which must move a model figure, is not
-       built yet and stands in signoff/pending.
+       zero_tracking, and [[fault]] pass_double_length (the pass device drawn at 1.2 um),
+       caught by row model_undershoot on the model characterised from it.
    * - R20
      - Early reads after a slower start.
      - medium

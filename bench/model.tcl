@@ -1,0 +1,128 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/model.tcl                   a signoff command bench, one corner
+#        tclsh bench/model.tcl -typical PARAMS   writes PARAMS into the model's defaults
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench model_measure.tcl]
+source [file join $root bench model_params.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# one ngspice run of a deck body on the signoff header and netlist
+proc spice {directory name title body parameters} {
+    set deck [file join $directory $name.sp]
+    set handle [open $deck w]
+    puts $handle "polrail model: $title"
+    puts $handle ".include \"[setting SIGNOFF_HEADER]\""
+    puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
+    dict for {key value} $parameters {
+        puts $handle ".param $key=$value"
+    }
+    puts $handle ".include \"$body\""
+    puts $handle ".end"
+    close $handle
+    set log [file join $directory $name.log]
+    set notes [file join $directory $name.err]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $deck > $log 2> $notes} message]
+    cd $here
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set handle [open $notes]
+    set note_text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice $name failed: $message"
+    }
+    foreach line [split "$text\n$note_text" \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|aborted|timestep too small} $line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return $text
+}
+
+proc model_run {directory vvp arguments} {
+    set log [file join $directory model_[dict get $arguments run].log]
+    set plusargs {}
+    dict for {key value} $arguments {
+        lappend plusargs +$key=$value
+    }
+    if {[catch {exec vvp -n $vvp {*}$plusargs >& $log} message]} {
+        error "model run [dict get $arguments run] failed: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase {fatal|error} $text]} {
+        error "model run [dict get $arguments run]: $text"
+    }
+}
+
+proc main {} {
+    global root
+    set directory [setting SIGNOFF_DIR]
+    set vdd [setting SIGNOFF_VDD]
+    file mkdir $directory
+
+    # transistor step: the reference figure and the 1 mA levels
+    set text [spice $directory step "transistor step" [file join $root bench model_step.inc] {}]
+    set reference [measure::figure $text undershoot_mv]
+    set reference_settle [measure::figure $text settle_us]
+    set levels [measure::echoed_op $text]
+    foreach name {vout g n1 vbp} {
+        if {![dict exists $levels $name]} {
+            error "the step run gave no level $name"
+        }
+    }
+
+    # open-loop characterisation at those levels
+    set text [spice $directory char "characterisation" [file join $root bench model_char.inc] \
+        [dict create vout_op [dict get $levels vout] g_op [dict get $levels g] \
+            n1_op [dict get $levels n1] vbp_op [dict get $levels vbp]]]
+    set params [params::characterise $directory $text $levels $vdd]
+    params::write $params [file join $directory model.params]
+
+    # the model's own step and test-mode read
+    set vvp [file join $directory model.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp [file join $root model polrail.sv] \
+            [file join $root bench model_tb.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    set wave [file join $directory model_step.txt]
+    model_run $directory $vvp [dict create run step params [file join $directory model.params] \
+        out $wave vdd $vdd]
+    set rows [measure::read_columns $wave 5]
+    set step [measure::step_response $rows 3000.0 5000.0]
+    if {[dict get $step drift_mv] >= 0.5} {
+        error "the model had not settled before the step: [dict get $step drift_mv] mV"
+    }
+    set v_normal [measure::window_mean $rows 1 2500.0 3000.0]
+    set v_sense [measure::window_mean $rows 2 9500.0 10000.0]
+
+    set undershoot [dict get $step undershoot_mv]
+    puts [format "undershoot_mv = %.3f" $undershoot]
+    puts [format "transistor_undershoot_mv = %.3f" $reference]
+    puts [format "undershoot_err_mv = %.3f" [expr {abs($undershoot - $reference)}]]
+    puts [format "settle_us = %.4f" [dict get $step settle_us]]
+    puts [format "transistor_settle_us = %.4f" $reference_settle]
+    puts [format "sense_offset_mv = %.4f" [expr {($v_sense - 1.2) * 1000.0}]]
+    puts [format "normal_error_mv = %.4f" [expr {($v_normal - 1.2) * 1000.0}]]
+    params::report $params
+}
+
+if {[lindex $argv 0] eq "-typical"} {
+    params::install [params::read [lindex $argv 1]] [file join $root model polrail.sv]
+    exit 0
+}
+if {[catch main message]} {
+    puts stderr "model: $message"
+    exit 1
+}

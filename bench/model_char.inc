@@ -1,0 +1,202 @@
+* the regulator with its loop held open at the 1 mA operating point of the step bench:
+* vout, g and n1 forced, so each source current is one block's response
+.include ../spice/polrail.spice
+.include core_inv.inc
+
+xitm vcore tm vcore 0 core_inv
+xitmb 0 tm_b vcore 0 core_inv
+xdut vin 0 vcore vout vref force sense tm tm_b polrail
+vcore vcore 0 {vcore}
+vforce force 0 1.2
+csense sense 0 5p
+
+* swept sources in series with the levels, so every sweep is relative
+vin vin vinx dc 0 ac 0
+vinb vinx 0 {vdd}
+vref vref refx dc 0
+vrefb refx 0 0.6
+vo vout voutx dc 0 ac 0
+vob voutx 0 {vout_op}
+vg xdut.g gx dc 0 ac 0
+vgb gx 0 {g_op}
+vn1 xdut.n1 n1x dc 0 ac 0
+vn1b n1x 0 {n1_op}
+ib6 0 xdut.xea.b6 dc 0 ac 0
+ia 0 xdut.xea.a dc 0 ac 0
+
+* switches held in normal mode: an operating point alone can leave the
+* level shifter's latch in either state
+vnrm xdut.nrm vin 0
+vnrmb xdut.nrm_b 0 0
+vtst xdut.tst 0 0
+vtstb xdut.tst_b vin 0
+
+* b6 and a held at ac ground only while the gate capacitance is split
+cb6h xdut.xea.b6 0 1e-18
+cah xdut.xea.a 0 1e-18
+
+* vbp held only while b6 is swept: 1 GOhm leaves it free
+rbp xdut.vbp vbpx 1e9
+vbp vbpx 0 {vbp_op}
+
+.control
+set num_threads=1
+option numdgt=10
+set wr_singlescale
+set wr_vecnames
+
+op
+let beta = v(xdut.fb) / v(vout)
+let vcm = (v(xdut.inp) + v(xdut.fb)) / 2
+let io = i(vo)
+let vbp = v(xdut.vbp)
+echo "op beta $&beta"
+echo "op vcm $&vcm"
+echo "op io $&io"
+echo "op vbp $&vbp"
+
+* first stage: output current against the differential input, n1 held,
+* at the normal common mode and at the test-mode one (vout doubled)
+dc vref 0 -0.4 -0.01
+let vd = v(xdut.inp) - v(xdut.fb)
+wrdata stage1_low.txt vd i(vn1)
+dc vref 0 0.4 0.01
+let vd = v(xdut.inp) - v(xdut.fb)
+wrdata stage1_high.txt vd i(vn1)
+alter vo dc = 1.2
+dc vref 0.55 0.65 0.01
+let vd = v(xdut.inp) - v(xdut.fb)
+wrdata stage1_test.txt vd i(vn1)
+alter vo dc = 0
+
+* second stage: net gate current and first-stage current against n1
+dc vn1 0 -0.76 -0.02
+wrdata stage2_low.txt v(xdut.n1) i(vg) i(vn1)
+dc vn1 0 0.8 0.02
+wrdata stage2_high.txt v(xdut.n1) i(vg) i(vn1)
+
+* xm7b against a, then the pull-up against b6 with vbp held
+dc ia 0 -8u -0.4u
+wrdata xm7b_low.txt v(xdut.xea.a) i(vg)
+dc ia 0 4u 0.4u
+wrdata xm7b_high.txt v(xdut.xea.a) i(vg)
+alter rbp resistance = 1e-3
+dc ib6 0 -15u -1u
+wrdata pullup_low.txt v(xdut.xea.b6) i(vg)
+dc ib6 0 15u 1u
+wrdata pullup_high.txt v(xdut.xea.b6) i(vg)
+alter rbp resistance = 1e9
+
+* follower: gate swept with vout at its level and 0.1 V below
+dc vg 0 -0.5 -0.005
+wrdata follower_low.txt v(xdut.g) i(vo) i(vg)
+dc vg 0 0.6 0.005
+wrdata follower_high.txt v(xdut.g) i(vo) i(vg)
+alter vo dc = -0.1
+dc vg -0.1 0.5 0.005
+wrdata follower_body.txt v(xdut.g) i(vo)
+alter vo dc = 0
+
+* supply: the forced nodes' currents against vin
+dc vin 0 0.05 0.05
+wrdata supply.txt v(vin) i(vo) i(vg) i(vn1)
+
+* n1 driven at 1 MHz: gm7, cc, rc and the n1 capacitance
+alter vn1 acmag = 1
+ac lin 1 1meg 1meg
+let nc_re = real(v(xdut.xcomp.nc))
+let nc_im = imag(v(xdut.xcomp.nc))
+let ig_re = real(i(vg))
+let ig_im = imag(i(vg))
+let i1_re = real(i(vn1))
+let i1_im = imag(i(vn1))
+echo "ac_n1 $&nc_re $&nc_im $&ig_re $&ig_im $&i1_re $&i1_im"
+alter vn1 acmag = 0
+
+* g driven at 1 MHz over the gate levels, alone and then with vout, b6 and a
+* held: read on the gate current alone, since the follower's own current lags its gate
+alter cb6h c = 1
+alter cah c = 1
+alter vg acmag = 1
+foreach dg -0.5 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
+  alter vg dc = $dg
+  alter vo acmag = 0
+  ac lin 1 1meg 1meg
+  let nc_re = real(v(xdut.xcomp.nc))
+  let nc_im = imag(v(xdut.xcomp.nc))
+  let ig_re = real(i(vg))
+  let ig_im = imag(i(vg))
+  let io_re = real(i(vo))
+  let io_im = imag(i(vo))
+  echo "ac_g $dg $&nc_re $&nc_im $&ig_re $&ig_im $&io_re $&io_im"
+  alter vo acmag = 1
+  ac lin 1 1meg 1meg
+  let ig_re = real(i(vg))
+  let ig_im = imag(i(vg))
+  let io_re = real(i(vo))
+  let io_im = imag(i(vo))
+  echo "ac_gout $dg $&ig_re $&ig_im $&io_re $&io_im"
+end
+alter vg dc = 0
+alter vg acmag = 0
+alter vo acmag = 0
+alter cb6h c = 1e-18
+alter cah c = 1e-18
+
+* vout driven: b6 and a coupling, output capacitance, and the first stage's
+* response to fb, whose mirror half lags
+alter vo acmag = 1
+foreach f 1meg 3meg 10meg 30meg 100meg 300meg
+  ac lin 1 $f $f
+  let b6_re = real(v(xdut.xea.b6))
+  let b6_im = imag(v(xdut.xea.b6))
+  let a_re = real(v(xdut.xea.a))
+  let a_im = imag(v(xdut.xea.a))
+  let io_re = real(i(vo))
+  let io_im = imag(i(vo))
+  let fb_re = real(v(xdut.fb))
+  let fb_im = imag(v(xdut.fb))
+  let i1_re = real(i(vn1))
+  let i1_im = imag(i(vn1))
+  let fr = real(frequency)
+  echo "ac_out $&fr $&b6_re $&b6_im $&a_re $&a_im $&io_re $&io_im $&fb_re $&fb_im $&i1_re $&i1_im"
+end
+alter vo acmag = 0
+
+* 1 A into b6, then into a: coupling capacitance to vout
+alter ib6 acmag = 1
+ac lin 1 1meg 1meg
+let z_re = real(v(xdut.xea.b6))
+let z_im = imag(v(xdut.xea.b6))
+let io_re = real(i(vo))
+let io_im = imag(i(vo))
+echo "ac_b6 $&z_re $&z_im $&io_re $&io_im"
+alter ib6 acmag = 0
+alter ia acmag = 1
+ac lin 1 1meg 1meg
+let z_re = real(v(xdut.xea.a))
+let z_im = imag(v(xdut.xea.a))
+let io_re = real(i(vo))
+let io_im = imag(i(vo))
+echo "ac_a $&z_re $&z_im $&io_re $&io_im"
+alter ia acmag = 0
+
+* vin driven: supply coupling into vout, g and n1, and b6 and a against their
+* references vbp and na, which follow vin
+alter vin acmag = 1
+foreach f 1meg 10meg
+  ac lin 1 $f $f
+  let fr = real(frequency)
+  let io_re = real(i(vo))
+  let io_im = imag(i(vo))
+  let ig_re = real(i(vg))
+  let ig_im = imag(i(vg))
+  let i1_re = real(i(vn1))
+  let i1_im = imag(i(vn1))
+  let b6_re = real(v(xdut.xea.b6) - v(xdut.vbp))
+  let b6_im = imag(v(xdut.xea.b6) - v(xdut.vbp))
+  let a_re = real(v(xdut.xea.a) - v(xdut.xea.na))
+  let a_im = imag(v(xdut.xea.a) - v(xdut.xea.na))
+  echo "ac_vin $&fr $&io_re $&io_im $&ig_re $&ig_im $&i1_re $&i1_im $&b6_re $&b6_im $&a_re $&a_im"
+end
+.endc

@@ -1,0 +1,243 @@
+#!/usr/bin/env tclsh
+# Runs the model bench's measurements on tests/cases/model_*. A case names its
+# measurement ("# measure KIND ARGS"), states "# expect NAME VALUE TOLERANCE" for each
+# figure, or "# expect-fail" when the measurement must refuse its input. Signals with a
+# closed form (the first stage's tanh, a tone) are made here.
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root bench model_measure.tcl]
+source [file join $root bench model_params.tcl]
+set cases [file join $root tests cases]
+set passed 0
+set failed 0
+
+proc check {name got expected} {
+    global passed failed
+    set problems {}
+    if {[dict exists $expected fail]} {
+        if {![dict exists $got error]} {
+            lappend problems "the measurement accepted its input"
+        }
+    } elseif {[dict exists $got error]} {
+        lappend problems "the measurement refused its input: [dict get $got error]"
+    } else {
+        foreach {figure value tolerance} [dict get $expected figures] {
+            if {![dict exists $got $figure]} {
+                lappend problems "$figure not measured"
+            } elseif {abs([dict get $got $figure] - $value) > $tolerance} {
+                lappend problems "$figure = [dict get $got $figure], expected $value +/- $tolerance"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        puts "FAIL $name: [join $problems {; }]"
+        incr failed
+    } else {
+        puts "ok   $name"
+        incr passed
+    }
+}
+
+proc measure_case {path kind arguments} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    switch -- $kind {
+        step {
+            return [measure::step_response [measure::read_columns $path 5] 3000.0 5000.0]
+        }
+        read {
+            set sense [measure::window_mean [measure::read_columns $path 5] 2 9500.0 10000.0]
+            return [dict create sense_offset_mv [expr {($sense - 1.2) * 1000.0}]]
+        }
+        figure {
+            set name [lindex $arguments 0]
+            return [dict create $name [measure::figure $text $name]]
+        }
+        echoed {
+            set found [measure::echoed $text {*}$arguments]
+            return [dict create lines [llength $found] first [lindex $found 0 1]]
+        }
+        compensation {
+            return [measure::compensation {*}[lindex [measure::read_columns $path 7 1] 0]]
+        }
+        node {
+            return [measure::coupled_node {*}[lindex [measure::read_columns $path 5 1] 0]]
+        }
+        screen {
+            return [measure::screen [measure::read_columns $path 5] 4.0]
+        }
+    }
+    error "unknown measurement $kind"
+}
+
+# cases from files
+foreach path [lsort [glob -directory $cases model_*.txt]] {
+    set name [file rootname [file tail $path]]
+    set expected [dict create figures {}]
+    set kind {}
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^#\s*measure\s+(\S+)\s*(.*)$} $line -> kind arguments]} {
+        } elseif {[regexp {^#\s*expect\s+(\S+)\s+(\S+)\s+(\S+)} $line -> figure value tolerance]} {
+            dict lappend expected figures $figure $value $tolerance
+        } elseif {[regexp {^#\s*expect-fail} $line]} {
+            dict set expected fail 1
+        }
+    }
+    close $handle
+    if {$kind eq "" || (![dict exists $expected fail] && [llength [dict get $expected figures]] == 0)} {
+        puts "FAIL $name: the case names no measurement or states no expectation"
+        incr failed
+        continue
+    }
+    if {[catch {measure_case $path $kind $arguments} got]} {
+        set got [dict create error $got]
+    }
+    check $name $got $expected
+}
+
+# a mismatch sample's offset from its log, and the spread of signed samples
+foreach {name expected} {
+    model_offset_log_known {figures {offset_mv -2.5 1e-9}}
+    model_offset_log_missing {fail 1}
+    model_offset_log_garbled {fail 1}
+} {
+    if {[catch {
+        set handle [open [file join $cases $name.log]]
+        set text [read $handle]
+        close $handle
+        dict create offset_mv [measure::sample_offset $text]
+    } got]} {
+        set got [dict create error $got]
+    }
+    check $name $got $expected
+}
+if {[catch {lassign [measure::spread {1.0 3.0 1.0 3.0}] mean sigma; dict create mean $mean sigma $sigma} got]} {
+    set got [dict create error $got]
+}
+check model_spread_known $got [dict create figures {mean 2.0 1e-12 sigma 1.1547005 1e-6}]
+if {[catch {measure::spread {1.0}} got]} {
+    set got [dict create error $got]
+}
+check model_spread_one $got [dict create fail 1]
+
+# tables for the model: a line y = 2 x + 1 on a 0.05 grid inside its data, and a
+# node swept by current injection, read against its level at zero injection
+set line {}
+for {set k 0} {$k <= 20} {incr k} {
+    set x [expr {0.013 + $k * 0.0245}]
+    lappend line [list $x [expr {2.0 * $x + 1.0}]]
+}
+if {[catch {
+    set table [params::uniform $line 0 1 0.05]
+    dict create x0 [dict get $table x0] count [llength [dict get $table values]] \
+        first [lindex [dict get $table values] 0] last [lindex [dict get $table values] end]
+} got]} {
+    set got [dict create error $got]
+}
+check model_table_line $got [dict create figures {x0 0.05 1e-12 count 10 0 first 1.1 1e-9 last 2.0 1e-9}]
+set injected {}
+for {set k -5} {$k <= 5} {incr k} {
+    set current [expr {$k * 1e-6}]
+    set node [expr {2.3 + $current * 2e4}]
+    lappend injected [list $current $node [expr {1e-4 - 2e-3 * ($node - 2.3)}]]
+}
+if {[catch {
+    set table [params::deviation $injected]
+    set values [dict get $table values]
+    dict create x0 [dict get $table x0] first [lindex $values 0] last [lindex $values end]
+} got]} {
+    set got [dict create error $got]
+}
+check model_table_deviation $got [dict create figures {x0 -0.1 1e-9 first 2e-4 1e-12 last -2e-4 1e-12}]
+set written [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_params_[pid].txt]
+if {[catch {
+    params::write [dict create gm1 1.5e-4 pass [params::table 0.3 0.005 {0.0 1e-6 2e-6}] report {}] $written
+    set back [params::read $written]
+    dict create gm1 [dict get $back gm1] x0 [dict get $back pass x0] third [dict get $back pass points 2]
+} got]} {
+    set got [dict create error $got]
+}
+file delete $written
+check model_params_file $got [dict create figures {gm1 1.5e-4 1e-15 x0 0.3 1e-12 third 2e-6 1e-15}]
+
+# missing file
+if {[catch {measure::read_columns [file join $cases model_no_such_case.txt] 5} got]} {
+    set got [dict create error $got]
+}
+check model_missing_file $got [dict create fail 1]
+
+# first stage: i = -itail tanh(gm1 (vd - vd0) / itail), itail = 20 uA, over +/-0.4 V (the
+# plateaus read 19.90 uA there), and the same with the inputs swapped
+proc tanh_rows {sign} {
+    set rows {}
+    for {set k -40} {$k <= 40} {incr k} {
+        set vd [expr {$k * 0.01}]
+        lappend rows [list $vd [expr {-$sign * 20e-6 * tanh(150e-6 * ($vd + 0.5e-3) / 20e-6)}]]
+    }
+    return $rows
+}
+if {[catch {measure::first_stage [tanh_rows 1]} got]} {
+    set got [dict create error $got]
+}
+check model_first_stage_known $got [dict create figures \
+    {gm1 150e-6 0.5e-6 isrc 19.900e-6 0.01e-6 isnk 19.902e-6 0.01e-6 vd0 -0.5e-3 1e-6}]
+if {[catch {measure::first_stage [tanh_rows -1]} got]} {
+    set got [dict create error $got]
+}
+check model_first_stage_swapped $got [dict create fail 1]
+
+# first-stage lag: i(vn1) = gm1 fb (a + (1 - a) / (1 + s tm)) / (1 + s t2), fb at 0.5 V
+proc lag_rows {a tm t2} {
+    set rows {}
+    foreach frequency {1e6 3e6 1e7 3e7 1e8 3e8} {
+        set w [expr {2.0 * acos(-1.0) * $frequency}]
+        # m = 1 / (1 + j w tm), h = (a + (1 - a) m) / (1 + j w t2)
+        set d [expr {1.0 + ($w * $tm) ** 2}]
+        set n_re [expr {$a + (1.0 - $a) / $d}]
+        set n_im [expr {-(1.0 - $a) * $w * $tm / $d}]
+        set e [expr {1.0 + ($w * $t2) ** 2}]
+        set h_re [expr {($n_re + $n_im * $w * $t2) / $e}]
+        set h_im [expr {($n_im - $n_re * $w * $t2) / $e}]
+        lappend rows [list $frequency 0.5 0.0 [expr {150e-6 * 0.5 * $h_re}] [expr {150e-6 * 0.5 * $h_im}]]
+    }
+    return $rows
+}
+if {[catch {measure::first_stage_dynamics [lag_rows 0.5 4e-9 0.5e-9] 150e-6} got]} {
+    set got [dict create error $got]
+}
+check model_lag_known $got [dict create figures {direct 0.5 0.005 tau_mirror 4e-9 0.05e-9 tau_stage 0.5e-9 0.03e-9}]
+if {[catch {measure::first_stage_dynamics [lag_rows 0.5 8e-9 0.5e-9] 150e-6} got]} {
+    set got [dict create error $got]
+}
+check model_lag_double $got [dict create figures {tau_mirror 8e-9 0.05e-9}]
+if {[catch {measure::first_stage_dynamics [lag_rows 0.5 4e-9 0.5e-9] -150e-6} got]} {
+    set got [dict create error $got]
+}
+check model_lag_sign $got [dict create fail 1]
+
+# a tone of 2 mV at 1 MHz over 3 us, with a 1.2 V offset; and at 4 mV
+proc tone_rows {amplitude} {
+    set rows {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1.0}]
+        lappend rows [list $t [expr {1.2 + $amplitude * sin(2.0 * acos(-1.0) * 1e-3 * $t + 0.3)}]]
+    }
+    return $rows
+}
+if {[catch {dict create amplitude [measure::tone [tone_rows 2e-3] 1 1e-3 0.0 3000.0]} got]} {
+    set got [dict create error $got]
+}
+check model_tone_known $got [dict create figures {amplitude 2e-3 1e-6}]
+if {[catch {dict create amplitude [measure::tone [tone_rows 4e-3] 1 1e-3 0.0 3000.0]} got]} {
+    set got [dict create error $got]
+}
+check model_tone_double $got [dict create figures {amplitude 4e-3 2e-6}]
+if {[catch {measure::tone [tone_rows 2e-3] 1 1e-3 0.0 500.0} got]} {
+    set got [dict create error $got]
+}
+check model_tone_short $got [dict create fail 1]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -38,48 +38,68 @@ signoff therefore labels each whole-circuit row "met on the schematic" (not ever
 has a layout), although the core in it is the extracted one.
 
 Every figure below is the worst over the signed corners (tt 3.3 V 27 C; ss 3.0 V -40 C
-and 125 C; ff 3.6 V 125 C) and, where the row asks, over 20 fixed-seed mismatch samples.
-All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on revision
-4a7b7d7, with the core extracted. The verdict of that run is SIGNOFF OPEN: every row below
-is met, and the open items are the parts in signoff/pending. ff at -40 C and 3.6 V became
-a signed corner after that run (its ac operating point needed nodesets); its figures are
-in doc/crossings.md, and every landing's CI run judges it. The crossings (sf and fs at
-both ends of supply and temperature, ss and ff at the other ends, and transistors against
-passives) are in doc/crossings.md.
+and 125 C; ff 3.6 V 125 C and -40 C) and, where the row asks, over 20 fixed-seed mismatch
+samples. All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on the
+revision that adds the model, the logic bench and the flow (the commit after 07d6f1b),
+whose last line is SIGNOFF PASS. The transistor rows are from the extracted core, the
+model rows from the real-number model characterised on it at each corner, and the flow's
+from the routed logic. signoff/pending still lists one crossing of the comp block's own
+row. The crossings (sf and fs at both ends of supply and temperature, ss and ff at the
+other ends, and transistors against passives) are in doc/crossings.md.
 
-| requirement | limit | worst, extracted core | where |
-|---|---|---|---|
-| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 V | ff_hot, 10 mA, 3.0 V |
-| phase margin, 1 and 10 mA | >= 55 deg | 106.2 deg | ff_hot, 1 mA |
-| unity-gain frequency, 10 mA | >= 5 MHz | 7.58 MHz | ss_hot |
-| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 101.5 mV | ss_hot |
-| recovery to within 10 mV | <= 1 us | 0.055 us | ss_hot |
-| supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.6 dB | ss_hot |
-| quiescent current (tt) | <= 350 uA | 285.9 uA | tt, 10 mA |
-| test-mode prediction error, 1 mA | <= 4 mV | 1.688 mV | ff_hot, sample 2 |
-| screen time | <= 1000 us | 5.339 us | ss_hot, sample 2 |
-| regulates after power-up, typical | 1.176 to 1.224 V | 1.1998 V | tt |
-| regulates after power-up | 1.176 to 1.224 V | 1.1997 V | ff_hot |
-| start-up after 1 us and 200 us ramps | <= 50 us | 0.067 us | ff_hot, 1 us ramp |
-| phase margin, stretch | >= 65 deg | 106.2 deg (met) | ff_hot, 1 mA |
-| undershoot, stretch | <= 90 mV | 101.5 mV (missed) | ss_hot |
-| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1909 to 1.2382 V | ss_hot, ff_hot |
-| vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1998 to 1.2000 V | ff_hot, ss_hot |
-| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2532 V | ff_hot, 1 us, 1.2 kOhm |
-| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2033 V | ss_cold |
-| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 90.7 mV | ss_hot |
-| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.071 to 1.145 | ss_hot, 1 mA |
-| phase margin in test mode | >= 45 deg | 86.3 deg | ff_hot, 1 mA |
+| requirement | limit | worst | where | from |
+|---|---|---|---|---|
+| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 V | ff_hot, 10 mA, 3.0 V | extracted core |
+| phase margin, 1 and 10 mA | >= 55 deg | 106.2 deg | ff_hot, 1 mA | extracted core |
+| unity-gain frequency, 10 mA | >= 5 MHz | 7.58 MHz | ss_hot | extracted core |
+| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 101.5 mV | ss_hot | extracted core |
+| recovery to within 10 mV | <= 1 us | 0.055 us | ss_hot | extracted core |
+| supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.6 dB | ss_hot | extracted core |
+| quiescent current (tt) | <= 350 uA | 285.9 uA | tt, 10 mA | extracted core |
+| test-mode prediction error, 1 mA | <= 4 mV | 1.688 mV | ff_hot, sample 2 | extracted core |
+| screen time | <= 1000 us | 5.339 us | ss_hot, sample 2 | extracted core |
+| regulates after power-up, typical | 1.176 to 1.224 V | 1.1998 V | tt | extracted core |
+| regulates after power-up | 1.176 to 1.224 V | 1.1997 V | ff_cold | extracted core |
+| start-up after 1 us and 200 us ramps | <= 50 us | 0.067 us | ff_hot, 1 us ramp | extracted core |
+| phase margin, stretch | >= 65 deg | 106.2 deg (met) | ff_hot, 1 mA | extracted core |
+| undershoot, stretch | <= 90 mV | 101.5 mV (missed) | ss_hot | extracted core |
+| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1909 to 1.2382 V | ss_hot, ff_hot | extracted core |
+| vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1997 to 1.2000 V | ff_cold, ss_hot | extracted core |
+| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2532 V | ff_hot, 1 us, 1.2 kOhm | extracted core |
+| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2033 V | ss_cold | extracted core |
+| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 90.7 mV | ss_hot | extracted core |
+| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.071 to 1.155 | ss_hot, ff_cold | extracted core |
+| phase margin in test mode | >= 45 deg | 86.3 deg | ff_hot, 1 mA | extracted core |
+| model undershoot less transistor undershoot | <= 15 mV | 6.09 mV | ff_hot | model and extracted core |
+| model undershoot | <= 110 mV | 95.6 mV | ss_hot | model |
+| failed checks of the logic bench around the model | 0 | 0 | | model and RTL |
+| unknown outputs after reset, Icarus | 0 | 0 | | RTL |
+| routing and DRC violations, stock OpenROAD flow | 0 | 0 | | routed logic |
+| setup slack, slow and fast, 5% derate | >= 0 ns | 38.52 ns | slow | routed logic |
+| hold slack, slow and fast, 5% derate | >= 0 ns | 0.14 ns | fast | routed logic |
+
+The flow's violation count leaves out the kit deck's chip-wide density rules, which a block
+this small cannot meet on its own die and which the chip's fill answers; the flow prints
+how many it left out (doc/design-notes.md, Flow).
 
 The blocks' own rows (bias current and start-up, the shifter's break-before-make and its
 current, the logic's reset in the analog run) are met too; signoff prints them. The drawn
 blocks are signed by their own configurations: signoff/ea.toml (offset as a 0.6 V buffer),
 signoff/bias.toml (unit current) and signoff/comp.toml (nulling resistance), each with
-the kit's DRC deck, LVS and a C-only extraction. The model agreement, the logic bench and
-reset test, and the flow's rows have no bench yet; they stand in signoff/pending with the
-other parts not built. Design notes, with each failure met and its fix, are in
-doc/design-notes.md; the review's findings and the runs that show them are in
-doc/design_review.rst.
+the kit's DRC deck, LVS and a C-only extraction. Design notes, with each failure met and
+its fix, are in doc/design-notes.md; the review's findings and the runs that show them are
+in doc/design_review.rst, and doc/datasheet.md gives every row over the corners.
+
+## Views
+
+| view | what it is | command |
+|---|---|---|
+| SPICE | one hand-written subcircuit a block under spice/, simulated by the benches in bench/ | `signoff sim signoff/polrail.toml BENCH --corner tt --schematic` |
+| extracted core | ea, bias and comp drawn by layout/*.tcl and extracted with C only, simulated in every whole-circuit bench | `make layout`, then `make signoff` |
+| model | model/polrail.sv, a real-number model for the chip's simulations, its parameters taken by bench/model.tcl from the extracted core at a corner | `signoff sim signoff/polrail.toml model --corner tt`; records in doc/model-records.md by `make model-psrr` and `make model-screen` |
+| RTL | rtl/polrail_tm.sv, the test-mode key logic, with its unit test, its bench around the model and its reset test | `make check`; `tclsh tests/logic/run.tcl` |
+| flow | the logic through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5% derate | `make flow` |
+| datasheet | doc/datasheet.md and its plots, written from the last whole run | `make signoff`, then `make datasheet` |
 
 ## Use
 
@@ -100,9 +120,10 @@ one corner.
 
 The project needs the `signoff` command, which is the project's sign-off: only a last line
 of SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and the Icarus
-co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6, Magic (layout and extraction),
-netgen (LVS), KLayout and its Python module (the kit's DRC deck and the layout plots),
-and the IHP SG13G2 kit under $PDK_ROOT.
+co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6 with tcllib, Magic (layout and
+extraction), netgen (LVS), KLayout and its Python module (the kit's DRC deck and the
+layout plots), OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME, gnuplot
+(Debian's gnuplot-nox, for the datasheet's plots), and the IHP SG13G2 kit under $PDK_ROOT.
 
 The kit's LU.b rule (every N+ area outside a well within 20 um of a substrate tie) and its
 wide-line spacing rules are judged by signoff's drc with the kit's own KLayout deck on
@@ -114,6 +135,8 @@ every drawn block, so the project keeps no second checker of them.
 | bench/ | ngspice decks, their measurement includes, the logic's co-simulation harness, and the crossings' configurations and table script |
 | layout/ | one Magic Tcl script a drawn block (ea, bias, comp), and the plot script |
 | rtl/ | polrail_tm.sv, the test-mode key logic |
+| model/ | polrail.sv, the real-number model |
+| flow/ | the OpenROAD flow script of the logic, its configuration and constraints |
 | signoff/ | polrail.toml, ea.toml, bias.toml, comp.toml, the locked limits, and the pending list |
-| tests/ | the logic's unit test, known-answer cases for the bench measurements (cases/), and the planted faults (faults/) |
-| doc/ | design notes, the design review table, the crossings, and the layout plots |
+| tests/ | the logic's unit test, bench and reset test, the scripts' own tests with their cases (cases/), and the planted faults (faults/) |
+| doc/ | design notes, the design review table, the crossings, the model records, the datasheet, its script and plots, and the layout plots |

@@ -158,6 +158,76 @@ Failures met and fixed:
 - The unit test flagged x on clean outputs. Cause: Icarus 13 returns 1 for $isunknown of a
   concatenation. Fix: test each output on its own.
 
+## Logic bench
+
+tests/logic/tb_logic.sv runs rtl/polrail_tm.sv with the real-number model (model/polrail.sv)
+behind it, tm and tm_b driving the model's switches. The supplies and inputs are those of
+the test-mode bench: vin 3.3 V, vcore 1.2 V, vref 0.6 V, force 1.20 V (driven before entry)
+and a 1 mA load. tck runs at 10 MHz with tdi changed 5 ns after each falling edge. Every
+failed check adds one to a count, and the bench prints `bench_failures = N` as its last line,
+only when it has run to its end. tests/logic/tb_reset.sv is the reset test and prints
+`reset_unknowns = N`. tests/logic/run.tcl compiles both with `iverilog -g2012`, runs them,
+and prints the two lines (signoff's command bench logic). It exits non-zero when a compile
+or a run fails or a line is missing, and then prints no figure for that testbench.
+
+Alongside its own checks the bench holds tm, at every nanosecond, to the key rule written
+plainly: tm rises when the first 16 bits after reset equal the key. It also holds tm_b to
+the complement of tm, allows no unknown after the first reset, and keeps vout within
+1.176 to 1.32 V through each sequence. A level is read once vout and sense have both stayed
+within 20 uV over five reads 100 ns apart.
+
+| sequence | logic must | model must |
+|---|---|---|
+| right key | enter on the 16th edge, not before, and stay in through further clocks | keep vout in band through entry, read and exit |
+| offset read | | give sense equal to vout within 0.1 mV, and sense - force within 1 mV of vout/2 - vref read in normal mode before entry |
+| offset read with the model's vos raised by 3 mV | | move the read by 3 mV (within 0.3 mV) |
+| exit by rst_n, tck held high or low | drop tm within 1 ps | bring vout back within 1 mV of its level before entry |
+| after exit, force at 0 V and vref 10 mV up | | follow vref alone (vout up 20 mV within 1 mV) and leave sense at its held value |
+| every single-bit error, 8 random wrong keys, 0000, ffff | stay out, and stay out for a right key that follows without reset | |
+| 1 to 15 bits, then idle | stay out, and after a reset let the remaining bits stay out and a full key enter | |
+| 1 to 8 extra leading bits (0 or 1), then the key twice | stay out | |
+| 2 ns pulses on tdi in each phase of tck | ignore them | |
+| a 2 ns pulse on tck before clock 1 to 16 | count it as an edge | |
+| a 2 ns reset pulse with tck held high | drop tm, then accept a right key | |
+
+The 1 mV read tolerance is 2 mV at vout, since the tester predicts vout as 2 (vref + read),
+which is half the 4 mV prediction error allowed on the transistors. The model's typical
+offset is near zero, so the bench raises the model's vos (the offset that a screen sets) by
+3 mV for one more read. The read must move by 3 mV and still agree with the normal output.
+Only the size of the move is checked, because the sign follows the model's convention for vos.
+
+A pulse on tdi that ends before the rising edge of tck is never sampled, so the key still
+enters. A pulse on tck is a clock edge to the logic, which has no filter. During the key it
+shifts one bit more and the key then fails, except where the pulse itself samples the last
+bit of a right key as the 16th edge. In test mode or after a lockout it changes nothing. A
+glitch on tck can therefore lock a right key out, but it can never let a wrong one in or drop
+test mode, and a reset recovers.
+
+The reset test has nine copies of the logic that see their first reset with tck and tdi each
+at x, 0 or 1 before any clock, and one copy with the model behind it that gets 200 trials
+of random tck and tdi (x and z included, fixed seed, a right key in about one trial in four)
+before each reset. tm and tm_b are sampled at the falling edge of rst_n, while it is held
+with tck and tdi moving, and after its release before any clock. A real output counts as
+unknown when it is not a finite number. The run stops with an error if no trial reached
+test mode before its reset.
+
+With the model at its typical parameters, `tclsh tests/logic/run.tcl` gives
+bench_failures = 0 (391 checks) and reset_unknowns = 0. vout stays within 1.1938 to
+1.2029 V in every sequence, and the read moves by -2.97 mV when vos is raised by 3 mV. The
+two testbenches take about 2.5 minutes of one core, nearly all of it in the model's 50 ps
+steps.
+
+The planted fault tests/faults/tm_sliding_window.patch compares the key with a shift
+register at every edge. The bench catches it (bench_failures = 55) through the right key
+after a wrong one, the shifted keys and a tck pulse before the first clock.
+
+Failures met and fixed:
+
+- A sense still driven in normal mode passed the exit checks. Cause: with a zero offset and
+  force at twice vref, vout hardly moves on exit, so a sense that follows vout stays at its
+  held value. Fix: after exit the bench releases force and raises vref by 10 mV, so vout
+  moves by 20 mV while sense must not.
+
 ## Bias
 
 spice/bias.spice is a beta multiplier: xm1 (sg13_hv_pmos 40u/1u, ng=4) diode-connected, four
@@ -398,3 +468,134 @@ Failures met and fixed:
   loop's n1 lower at that corner, so xm16 has less overdrive on the bench than in the
   loop. zero_tracking holds there (1.10 to 1.18). The row stays as written, and the
   crossing stands in signoff/pending with its figure.
+
+## Flow
+
+flow/flow.tcl runs the stock OpenROAD flow ($FLOW_HOME's own Makefile) on rtl/polrail_tm.sv
+for ihp-sg13g2, in $SIGNOFF_DIR under signoff and in build/flow otherwise, and then the
+flow's KLayout DRC. Synthesis reads the RTL with slang on the typical library. Placement,
+the clock tree, routing and timing repair use the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners of the 1.2 V core library together, with a hold margin of 0.1 ns.
+flow/constraint.sdc sets tck to 10 MHz and a 5% derate (0.95 early, 1.05 late) on cells and
+nets. tdi and rst_n arrive between 0 and 60 ns after the rising edge of tck at the pins, since
+the tester moves tdi on the falling edge. The clock tree takes clusters of 8 at most, for the
+Liberty fanout limit, and the tracks are laid on the cell grid (0.48 um in x, 0.42 um in y).
+
+The script prints three figures. violations is the sum of the detailed router's last count,
+the antenna check's net violations and the items of the KLayout deck. setup_slack_ns and
+hold_slack_ns are the worst slacks of the final report's path checks, each of which names
+its corner, slow or fast. A report that is missing, cut short or names no corner stops the
+script with a non-zero exit and no figure (tests/flow/run.tcl). One run takes about one
+minute on two threads.
+
+| figure | value | corner |
+|---|---|---|
+| violations | 0 | |
+| setup_slack_ns | 38.52 | slow, tdi to ok |
+| hold_slack_ns | 0.14 | fast, cnt[4] to cnt[0] |
+
+The input budgets count from the tck pin, not from the mean clock arrival that signoff uses
+for a block it times itself. signoff only reads this bench's figures, and a tester drives tdi
+and rst_n against its own tck. The flow's hold repair adds a delay gate on rst_n to cover
+the tree's latency.
+
+Failures met and fixed:
+
+- Floorplan stopped with PDN-0185: at 20% utilisation the core was 53 um wide, too narrow
+  for the platform's TopMetal1 straps. Fix: a fixed 125 um square die with a 90 um core.
+- The KLayout deck reported 15 items, each a global density rule (AFil.g, GFil.g, M1 to
+  M5 .j/k, M1Fil to M5Fil .h/k, TM1 and TM2 .c/d) over the whole 125 um die. Density fill
+  (USE_FILL = 1) still left 13, because the platform fills only metal. These rules belong to
+  the chip, whose fill is drawn at the top level. Fix: the script counts every other rule
+  of the deck and prints the number of density items left to the chip as a note.
+
+## Model
+
+model/polrail.sv is a real-number model of the regulator for the chip's simulations
+(module polrail_model, ports as the top cell's, plus the load current iload in A). It
+integrates with a fixed step, 0.1 ns by default, and each state update is one line.
+
+| part | model |
+|---|---|
+| first stage | tanh of gm1 times the error, limited to the tail currents (slew plus or minus Itail/Cc); the mirror's share lags by its gate pole, and the whole by a small second pole |
+| compensation | Rc in series with Cc from n1 to g, with C1 at n1 |
+| gate node | the currents of xm7 against n1, of the pull-up against b6 and of xm7b against a, from tables, within their source and sink limits; the gate capacitance to ground and the pass device's Cgs to vout, both against vgs |
+| b6 and a | each a node coupled to vout (14.5 pF and 2 pF at tt), relaxing to vbp or na, and lagging vin |
+| follower | current against vgs from a table, with body effect and drain conductance, behind the pass device's gate resistance |
+| output | cout and the divider's load; fb through the divider or, in test mode, through tg_fbs |
+| test mode | tm, tm_b and vcore as the level shifter reads them, a 3 ns break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
+
+Its parameters have the typical corner's values, written into the model by
+`tclsh bench/model.tcl -typical FILE` from a tt run, and a parameter file given as
++params=FILE replaces them. The model takes vos, an input offset, for mismatch screens.
+
+The command bench bench/model.tcl characterises the blocks at the run's corner on the
+extracted core. It first runs the step bench's stimulus (bench/model_step.inc, with
+bench/step_meas.inc) for the transistor figure and the 1 mA levels. bench/model_char.inc
+then holds vout, g and n1 at those levels, so each forced source's current is one block's
+response. DC sweeps give the first stage (gm1, the two slew currents, the offset at the
+normal and the test-mode common mode), xm7 against n1, the pull-up against b6 with vbp
+held, xm7b against a, and the follower at vout and 0.1 V below. AC runs at 1 MHz give Cc,
+Rc and gm7 from Kirchhoff at g with n1 driven, as in the ac bench. The gate capacitance is
+read on the gate current alone, first with g driven and then with g and vout driven
+together and b6 and a held, so the difference is Cgs. The follower's current lags its gate
+by Rg Cgs, and Rg (about 37 Ohm) is read from that lag. Injected currents into b6 and a
+give their coupling to vout, their capacitance and resistance, and a sweep of fb from
+1 MHz to 300 MHz gives the mirror's lag. Every parameter comes from node voltages and source
+currents. The model then runs the same step in Icarus, and the bench prints both figures.
+
+| corner | model undershoot | transistors | difference | model settling | test-mode read |
+|---|---|---|---|---|---|
+| tt | 74.4 mV | 79.5 mV | 5.1 mV | 37 ns | -0.09 mV |
+| ss_cold | 69.8 mV | 74.7 mV | 4.9 mV | 40 ns | -0.09 mV |
+| ss_hot | 95.6 mV | 101.5 mV | 6.0 mV | 60 ns | 0.03 mV |
+| ff_hot | 86.1 mV | 92.2 mV | 6.1 mV | 36 ns | -0.06 mV |
+
+From `signoff sim build/scratch/model/x.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 1
+--out build/scratch/model/final`, on a scratch configuration that includes
+signoff/polrail.toml and adds the model bench, with the core extracted. The bench takes
+about 45 s of CPU a corner, of which the transistor step is 30 s. The model reads 5 to 6 mV
+low at every corner. Its undershoot is most sensitive to Cgs (20% more Cgs adds 6 mV at
+tt), so the lag is most likely in how the follower's gate charge moves within the first
+nanoseconds. With the pass device drawn at twice its length the difference grows to
+17 to 22 mV.
+
+The planted fault tests/faults/pass_double_length.patch draws the pass device at 1.2 um.
+The model then reads 142.6, 139.4, 175.4 and 157.7 mV at tt, ss_cold, ss_hot and ff_hot
+(the transistors 157 to 196 mV), against 110 mV on the row model_undershoot. A pass device
+at half its width moved the model by only 1 to 2 mV, since Cgs halves as the drive needed
+grows, so it was not kept as the fault.
+
+Failures met and fixed:
+
+- The first model read 66.8 mV against 79.5 mV at tt. Cause: the follower answered its
+  gate at once, and the first stage delivered its whole current at once. The transistor
+  output fell faster in the first 3 ns while n1 fell more slowly. Fix: the follower sits
+  behind its gate resistance, and the first stage's mirror half lags by 5.5 ns (about 44%
+  of the current comes directly). The model now reads 74.4 mV.
+- Cgs read from the current into the vout source came out near zero and then negative as the
+  current rose. Cause: the follower's lagging transconductance adds -gm Rg Cgs to the
+  imaginary part there. Fix: Cgs from the gate current alone, as the difference of the two
+  drives.
+- With vout and g driven together, the gate current carried the pull-up's response. Cause:
+  b6 and a follow vout through their coupling capacitors. Fix: 1 F from b6 and a to ground
+  during that run only (1e-18 F otherwise).
+- An open-loop fixture of three regulator copies took 4.5 minutes. Cause: every operating
+  point fell back to a transient one. Fix: one copy, vbp held through a resistor switched
+  between 1 GOhm and 1 mOhm, and the test-mode common mode reached by doubling vout.
+- At vin 50 mV low, the operating point had inp at 0 V and fb on vout. Cause: the level
+  shifter's latch settled in a mixed state. Fix: the switch controls are held in normal
+  mode by sources, and every sweep starts at the operating point and runs outward.
+- A simulator note broke into an echoed line. Cause: stdout and stderr went to one file.
+  Fix: they are written apart, and a garbled line is refused (case model_echo_garbled).
+- The model's supply rejection read 82 dB at 100 kHz against 52.8 dB on the transistors.
+  Cause: b6 was held to a fixed vbp, so vin never reached the pull-up's gate drive. Fix: b6
+  and a lag vbp and na by a factor read at 1 MHz with vin driven. The model now reads
+  55.7 dB.
+- force is a keyword of the language. The port is the escaped identifier \force, so a bench
+  connects it as .\force (net).
+- A case statement on a string variable failed in vvp (%cmp/u operand width mismatch). Fix:
+  if and else on string equality in the testbench.
+- The test-mode read was 16 mV low. Cause: sense charges from 0 V through 0.4 us and was read
+  1.5 us after entry. Fix: the read is taken 3.5 us after entry, and the mismatch screen
+  reads once before its first die.
