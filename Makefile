@@ -35,15 +35,16 @@ signoff: rtl layout
 	signoff run $(CONFIG)
 
 # crossings: outside CI, about an hour of the machine; dc and testmode run their
-# rows' 20 mismatch samples at every crossing
+# rows' 20 mismatch samples at every crossing. A missed row is a record here, not a
+# stop, so the tables are written either way.
 crossings: rtl layout
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
-	signoff sim bench/crossings_ea.toml ea_block --corner $(CROSSINGS) -j $(JOBS) --out build/crossings-ea
-	signoff sim bench/crossings_comp.toml comp_block --corner $(CROSSINGS) -j $(JOBS) --out build/crossings-comp
+	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	-signoff sim bench/crossings_ea.toml ea_block --corner $(CROSSINGS) -j $(JOBS) --out build/crossings-ea
+	-signoff sim bench/crossings_comp.toml comp_block --corner $(CROSSINGS) -j $(JOBS) --out build/crossings-comp
 	for run in crossings crossings-ea crossings-comp; do tclsh bench/crossings_table.tcl build/$$run/spec/values.csv > build/$$run/matrix.md; done
 
 crossings-schematic: rtl
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
+	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
 	tclsh bench/crossings_table.tcl build/crossings-schematic/spec/values.csv > build/crossings-schematic/matrix.md
 
 MODEL_RECORDS := build/model-records

@@ -373,7 +373,7 @@ simulates the three extracted netlists in every whole-circuit bench.
 
 | block | size | wiring capacitance | block row |
 |---|---|---|---|
-| ea | 144.4 x 135.2 um | 562 fF | offset as a 0.6 V buffer, at most 2 mV |
+| ea | 144.4 x 135.2 um | 554 fF | offset as a 0.6 V buffer, at most 2 mV |
 | bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
 | comp | 81.4 x 53.2 um | 34 fF | nulling resistance at 200 MHz, 10 to 30 kOhm |
 
