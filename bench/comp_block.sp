@@ -5,15 +5,19 @@ vin vin 0 {vdd}
 xbias vin 0 vbp softstart bias
 xdut vin 0 vbp n1 g comp
 
-* n1 near its operating level, g held at a quiet dc
-vn1 n1 0 dc 0.8 ac 1
+* n1 held where the loop holds it: a diode copy of xm7 at xm7's 200 ua
+* (40 bias units), so n1 tracks the replica's vgs13 over the corners
+xsrc n1d vbp vin vin sg13_hv_pmos w=320u l=2u ng=40
+xm7c n1d n1d 0 0 sg13_hv_nmos w=72u l=0.6u ng=12
+* all of the probe current enters the comp block's n1 port
+vn1 n1 n1d dc 0 ac 1
 vg g 0 dc 2.0
 
 .control
 set num_threads=1
 save v(n1) i(vn1) v(vbp) v(xdut.nb) v(xdut.ns)
 op
-print v(vbp) v(xdut.nb) v(xdut.ns)
+print v(n1) v(vbp) v(xdut.nb) v(xdut.ns)
 * the real part drops cc (about 1.1 kohm at 200 mhz) and leaves rc, read a little low through the n1 drain capacitance
 ac lin 1 200meg 200meg
 .include comp_block_meas.inc
