@@ -66,8 +66,9 @@ model-screen: model-params
 flow:
 	tclsh flow/flow.tcl
 
-# doc/datasheet.md and its plots from the last whole signoff run
-datasheet:
+# doc/datasheet.md and its plots from the last whole signoff run, the layout plots
+# from the GDS that make layout builds now
+datasheet: layout-png
 	tclsh doc/datasheet.tcl
 
 clean:

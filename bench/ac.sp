@@ -17,6 +17,8 @@ xitmb 0 tm_b vcore 0 core_inv
 
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
 il vout 0 {iload}
+* extra load capacitance, swept by the measure include
+cext vout 0 1f
 
 * second sweep: 1 A into the gate node, for the compensation zero
 iinj 0 xdut.g dc 0 ac 0

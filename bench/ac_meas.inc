@@ -52,3 +52,38 @@ echo "pm_deg = $&pm_deg"
 echo "pm_test_deg = $&pm_test_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "gain_db = $&gain_dc"
+
+* gain margin at the first phase crossing of -180 deg, printed only where the sweep has one
+let phase_low = vecmin(loop_deg)
+if phase_low lt -180
+  meas ac f180 when loop_deg=-180 fall=1
+  meas ac loop_at_180 find loop_db at=f180
+  let gain_margin_db = -loop_at_180
+  echo "gain_margin_db = $&gain_margin_db"
+end
+
+* extra capacitance at vout: the largest step that keeps 55 deg, steps in pF
+alter vrefs acmag=1
+alter iinj acmag=0
+set cext_held = 0
+set cext_ok = 1
+foreach step 100 200 500 1000 1500 2000 3000 5000
+  let cext_f = $step * 1e-12
+  alter cext = $&cext_f
+  ac dec 20 1meg 1g
+  let extra = v(xdut.fb) / (v(xdut.inp) - v(xdut.fb))
+  let extra_db = db(extra)
+  let extra_deg = 180 / pi * cph(extra)
+  meas ac ugf_extra when extra_db=0 fall=1
+  meas ac phase_extra find extra_deg at=ugf_extra
+  let pm_extra = 180 + phase_extra
+  echo "extra $step pF: pm $&pm_extra deg"
+  if pm_extra lt 55
+    set cext_ok = 0
+  end
+  if $cext_ok = 1
+    set cext_held = $step
+  end
+end
+echo "cext_max_pf = $cext_held"
+setplot $loopplot

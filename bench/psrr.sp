@@ -1,4 +1,4 @@
-polrail psrr: supply rejection at 100 kHz
+polrail psrr: supply rejection at 100 kHz, its curve to 100 MHz, and output noise
 .include ../spice/blocks.inc
 .include core_inv.inc
 
@@ -6,8 +6,8 @@ polrail psrr: supply rejection at 100 kHz
 
 vin vin 0 dc {vdd} ac 1
 vcore vcore 0 {vcore}
-vrefs vrefs 0 0.6
-rref vrefs vref 10k
+vrefs vrefs 0 dc 0.6 ac 0
+rref vrefs vref 10k noisy=0
 vforce vforces 0 1.2
 rforce vforces force 1k
 csense sense 0 5p
@@ -24,9 +24,13 @@ il vout 0 {iload}
 
 .control
 set num_threads=1
-ac dec 20 1k 10meg
-let rejection = -db(v(vout))
-meas ac psrr_db find rejection at=100k
+* output noise at 10 mA, the bench's reference and its 10 kohm kept quiet
+noise v(vout) vrefs dec 20 10 10meg
+.include noise_meas.inc
+
+ac dec 20 1k 100meg
+.include psrr_meas.inc
 wrdata psrr.dat rejection
+
 .endc
 .end

@@ -8,11 +8,14 @@ ac measure: two-pole loops, 65.6 deg at 9.10 MHz and (beta = 1 copy) 47.5 deg at
 * expect gm7_ms 1.5 0.01
 * expect cc_pf 1.0 0.005
 * expect rc_kohm 10.0 0.05
+* expect-none gain_margin_db
+* expect cext_max_pf 5000 1
 .include loop.inc
 vrefs drive 0 dc 0 ac 1
 iinj 0 xdut.g dc 0 ac 0
-xdut drive loop f2=20meg
-xdt drive loop f2=8meg
+xdut drive vout loop f2=20meg
+xdt drive voutt loop f2=8meg
+cext vout 0 1f
 .control
 .include ../../bench/ac_meas.inc
 .endc
