@@ -140,6 +140,14 @@ proc number {value} {
     return [format %.5g $value]
 }
 
+# a row's corners from its configuration, all where it names none
+proc row_corners {row} {
+    if {![dict exists $row corners]} {
+        return all
+    }
+    return [join [regexp -all -inline {[\w]+} [dict get $row corners]] ", "]
+}
+
 proc limit_text {row} {
     set parts {}
     if {[dict exists $row min]} {
@@ -226,9 +234,157 @@ proc worst_at {name item notes} {
     return {}
 }
 
+# figures that a bench prints beside its rows, from each run folder's log
+
+# conditions of a run folder: CORNER, then _KEY_VALUE pairs signoff appends
+proc folder_conditions {folder} {
+    set keys {iload vdd sample tramp rload}
+    set tokens [split $folder _]
+    set first 0
+    while {$first < [llength $tokens] && [lindex $tokens $first] ni $keys} {
+        incr first
+    }
+    set found [dict create corner [join [lrange $tokens 0 [expr {$first - 1}]] _]]
+    set rest [lrange $tokens $first end]
+    if {[dict get $found corner] eq {} || [llength $rest] % 2} {
+        error "run folder $folder does not read as CORNER_KEY_VALUE"
+    }
+    foreach {key value} $rest {
+        if {$key ni $keys || $value eq {}} {
+            error "run folder $folder does not read as CORNER_KEY_VALUE"
+        }
+        dict set found $key $value
+    }
+    return $found
+}
+
+# {folder value ...} for each run of bench that printed "name = number"
+proc run_figures {bench name} {
+    set found {}
+    foreach log [lsort [glob -nocomplain [file join $::spec $bench * run.log]]] {
+        set folder [file tail [file dirname $log]]
+        set value {}
+        foreach line [split [read_file $log] \n] {
+            if {[regexp "^\\s*$name\\s*=\\s*(\\S*)(?:\\s+(?:at|from)=.*)?\\s*$" $line -> text]} {
+                if {![string is double -strict $text]} {
+                    error "$log prints $name as '$text'"
+                }
+                set value $text
+            }
+        }
+        if {$value ne {}} {
+            lappend found $folder $value
+        }
+    }
+    return $found
+}
+
+# line regulation (mV/V, 3.0 to 3.6 V) and load regulation (mV/mA, 1 to 10 mA)
+# from dc's mismatch runs, each pair from the same corner and sample
+proc regulation {runs} {
+    set vout [dict create]
+    foreach {folder value} $runs {
+        set conditions [folder_conditions $folder]
+        if {![dict exists $conditions sample] || ![dict exists $conditions vdd] || ![dict exists $conditions iload]} {
+            continue
+        }
+        dict set vout [list [dict get $conditions corner] [dict get $conditions iload] \
+                           [dict get $conditions vdd] [dict get $conditions sample]] $value
+    }
+    set line {}
+    set load {}
+    dict for {key value} $vout {
+        lassign $key corner iload vdd sample
+        if {$vdd eq "3.0" && [dict exists $vout [list $corner $iload 3.6 $sample]]} {
+            set high [dict get $vout [list $corner $iload 3.6 $sample]]
+            lappend line $corner [expr {($high - $value) * 1000 / 0.6}]
+        }
+        if {$iload eq "1m" && [dict exists $vout [list $corner 10m $vdd $sample]]} {
+            set heavy [dict get $vout [list $corner 10m $vdd $sample]]
+            lappend load $corner [expr {($value - $heavy) * 1000 / 9}]
+        }
+    }
+    if {[llength $line] == 0 || [llength $load] == 0} {
+        error "dc runs hold no pair of supplies or of loads at one corner and sample"
+    }
+    return [dict create line $line load $load]
+}
+
+# min, typ (tt) and max of {corner value ...}
+proc spread {pairs} {
+    set all {}
+    set typical {}
+    foreach {corner value} $pairs {
+        lappend all $value
+        if {$corner eq "tt"} {
+            lappend typical $value
+        }
+    }
+    if {[llength $all] == 0} {
+        return {- - -}
+    }
+    return [list [number [tcl::mathfunc::min {*}$all]] \
+                 [expr {[llength $typical] ? [range_text $typical] : "-"}] \
+                 [number [tcl::mathfunc::max {*}$all]]]
+}
+
+# {corner value ...} from {folder value ...}
+proc by_corner {runs} {
+    set pairs {}
+    foreach {folder value} $runs {
+        lappend pairs [dict get [folder_conditions $folder] corner] $value
+    }
+    return $pairs
+}
+
+# area estimate of a schematic's own devices, in um2: gate and contacted
+# diffusion of each MOS, a resistor with its heads, a MIM plate with its margin
+proc device_area {path} {
+    set total 0
+    foreach line [split [string tolower [read_file $path]] \n] {
+        if {![regexp {^x\S+\s.*\s(sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim)\s+(.*)$} $line -> model params]} {
+            continue
+        }
+        if {![regexp {(?:^|\s)w=([0-9.]+)u} $params -> w] || ![regexp {(?:^|\s)l=([0-9.]+)u} $params -> l]} {
+            error "$path: no w and l in '$line'"
+        }
+        switch -- $model {
+            cap_cmim {
+                set area [expr {($w + 1.2) * ($l + 1.2)}]
+            }
+            rppd {
+                set area [expr {($w + 0.8) * ($l + 1.6)}]
+            }
+            default {
+                set area [expr {$w * ($l + 1.2)}]
+            }
+        }
+        set total [expr {$total + $area}]
+    }
+    return $total
+}
+
+# drawn cells' bounding boxes, {cell {width height} ...}
+proc drawn_boxes {cells} {
+    set paths {}
+    foreach cell $cells {
+        set path [file join $::root build layout $cell.gds]
+        if {![file isfile $path]} {
+            error "no $path: run `make layout` first"
+        }
+        lappend paths $path
+    }
+    set boxes {}
+    foreach line [split [string trim [exec $::env(PYTHON_EXE) [file join $::root layout area.py] {*}$paths]] \n] {
+        lassign $line cell width height
+        dict set boxes $cell [list $width $height]
+    }
+    return $boxes
+}
+
 # plots
 
-set colours {tt #000000 ss_cold #1f5fbf ss_hot #c0392b ff_hot #2e8b57}
+set colours {tt #000000 ss_cold #1f5fbf ss_hot #c0392b ff_hot #2e8b57 ff_cold #8e44ad}
 
 proc colour {corner} {
     if {[dict exists $::colours $corner]} {
@@ -323,7 +479,7 @@ unset multiplot"]
         dict set plots psrr [gnuplot psrr "
 set title 'Supply rejection at 10 mA'
 set logscale x
-set xrange \[1e3:1e7\]
+set xrange \[1e3:1e8\]
 set format x '10^{%L}'
 set xlabel 'frequency (Hz)'
 set ylabel 'rejection (dB)'
@@ -402,6 +558,137 @@ proc input_changes {report} {
     return [list $count [lsort -unique $changed]]
 }
 
+# integrator's sections, each naming the bench and run its figures come from
+proc integration_sections {values} {
+    set md {}
+    set run "the same signoff run"
+
+    lappend md "## Absolute maximum ratings"
+    lappend md ""
+    set stress [by_corner [run_figures reg vgs_tgdiv_max]]
+    lassign [spread $stress] - - tgdiv
+    set pass [by_corner [run_figures reg vgs_pass_max]]
+    lassign [spread $pass] - - gate
+    lappend md [table {Parameter Rating Basis} [list \
+        [list "vin to vss" "3.6 V" "Highest supply at which every row is simulated. Not characterised above it"] \
+        [list "vcore to vss" "1.32 V" "Highest core supply simulated"] \
+        [list "force, sense" "vss to vin" "Switch terminals on vin-domain gates"] \
+        [list "drain to source, any device" "5.3 V" "SG13G2 Process Specification, sections 2.4 and 2.5, BVDSS of the hv devices (minimum)"] \
+        [list "MIM capacitor voltage" "15 V" "SG13G2 Process Specification, section 2.12, BVMIM (minimum)"] \
+        [list "junction temperature" "-40 to 125 deg C" "Range of the signed corners"]]]
+    lappend md ""
+    lappend md "The SG13G2 Process Specification (sections 2.4 and 2.5) states a gate voltage of at most 3.3 V for the hv devices at 27 deg C (L at least 0.6 um for NMOS, 0.5 um for PMOS). Every hv gate that can see vin has at least that length. The level shifter's and the switches' gates swing to the full vin, up to 3.6 V at the fast corners, which is above that condition, so a product that runs vin above 3.3 V must accept it. The pass device's gate-source voltage reaches at most $gate V and tg_div's gate at most $tgdiv V (reg, $run)."
+    lappend md ""
+
+    lappend md "## Area"
+    lappend md ""
+    set drawn {ea bias comp}
+    set boxes [drawn_boxes $drawn]
+    set rows {}
+    set total 0
+    set measured 0
+    set estimated 0
+    foreach cell $drawn {
+        lassign [dict get $boxes $cell] width height
+        set area [expr {$width * $height}]
+        set measured [expr {$measured + $area}]
+        set ratio [expr {$area / [device_area [file join $::root spice $cell.spice]]}]
+        lappend rows [list $cell [format %.0f $area] "drawn, bounding box ${width} x ${height} um" [format %.2f $ratio]]
+    }
+    set factor 1.4
+    set undrawn {pass divider lshift}
+    foreach cell $undrawn {
+        set area [expr {$factor * [device_area [file join $::root spice $cell.spice]]}]
+        set estimated [expr {$estimated + $area}]
+        lappend rows [list $cell [format %.0f $area] "estimate" -]
+    }
+    set switches 0
+    foreach line [split [read_file [file join $::root spice polrail.spice]] \n] {
+        if {[regexp {^x\S+\s.*\stgate(\s|$)} $line]} {
+            incr switches
+        }
+    }
+    set area [expr {$factor * ([device_area [file join $::root spice polrail.spice]] + $switches * [device_area [file join $::root spice tgate.spice]])}]
+    set estimated [expr {$estimated + $area}]
+    lappend rows [list "top ($switches switches, output capacitor, reference filter, test-path resistors)" [format %.0f $area] "estimate" -]
+    lappend rows [list total [format %.0f [expr {$measured + $estimated}]] "[format %.0f $measured] drawn, [format %.0f $estimated] estimated" -]
+    lappend md [table {Block {Area (um2)} Source {Drawn over device area}} $rows]
+    lappend md ""
+    lappend md "An estimate is $factor times the area of the block's own devices in its schematic: each MOS gate with 1.2 um of contacted diffusion, each rppd with its heads, each MIM plate with a 1.2 um margin. The last column gives the same ratio for the drawn blocks. Bounding boxes are read from build/layout by layout/area.py, and the estimates from spice/ by this script."
+    lappend md ""
+
+    lappend md "## DC regulation"
+    lappend md ""
+    set both [regulation [run_figures dc vout]]
+    lappend md [table {Parameter Min Typ Max Unit Source} [list \
+        [concat [list "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA"] [spread [dict get $both line]] [list mV/V "dc, each mismatch sample, $run"]] \
+        [concat [list "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)"] [spread [dict get $both load]] [list mV/mA "dc, each mismatch sample, $run"]]]]
+    lappend md ""
+    lappend md "The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:"
+    lappend md ""
+    set rows {}
+    set iq [by_corner [run_figures dc iq_ua]]
+    foreach corner [lsort -unique [dict keys $iq]] {
+        set numbers {}
+        foreach {name value} $iq {
+            if {$name eq $corner} {
+                lappend numbers $value
+            }
+        }
+        lappend rows [list $corner [range_text $numbers] [llength $numbers]]
+    }
+    lappend md [table {Corner {Quiescent current (uA)} Runs} $rows]
+    lappend md ""
+    lappend md "Each figure is the input current less the load current from the dc bench in $run."
+    lappend md ""
+
+    lappend md "## Stability and output capacitance"
+    lappend md ""
+    set margin [by_corner [run_figures ac gain_margin_db]]
+    set extra [by_corner [run_figures ac cext_max_pf]]
+    lappend md [table {Parameter Min Typ Max Unit Source} [list \
+        [concat [list "gain margin, 1 and 10 mA"] [spread $margin] [list dB "ac, $run"]] \
+        [concat [list "largest extra capacitance at vout that keeps 55 deg, 1 and 10 mA"] [spread $extra] [list pF "ac, $run"]]]]
+    lappend md ""
+    lappend md "The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current."
+    lappend md ""
+
+    lappend md "## Supply rejection and noise"
+    lappend md ""
+    set low [by_corner [run_figures psrr psrr_min_db]]
+    set where [by_corner [run_figures psrr psrr_min_mhz]]
+    set noise [by_corner [run_figures psrr noise_uvrms]]
+    lappend md [table {Parameter Min Typ Max Unit Source} [list \
+        [concat [list "lowest supply rejection, 1 kHz to 100 MHz, 10 mA"] [spread $low] [list dB "psrr, $run"]] \
+        [concat [list "frequency of the lowest rejection"] [spread $where] [list MHz "psrr, $run"]] \
+        [concat [list "output noise, 10 Hz to 10 MHz, 10 mA"] [spread $noise] [list "uV rms" "psrr, .noise, $run"]]]]
+    lappend md ""
+    lappend md "Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only."
+    lappend md ""
+
+    lappend md "## Reference input"
+    lappend md ""
+    lappend md "vref must come from a source of about 10 kOhm, the value every bench uses. With it the on-chip reference filter (two rppd segments and a MIM capacitor) has the same time constant as the divider and its speed-up capacitors, so inp and fb fall together when test mode ends. A stiffer or weaker source changes the filter's time constant, and the test-mode rows (testmode_vout_low, testmode_vout_high) were not simulated with one."
+    lappend md ""
+
+    lappend md "## Model's validated range"
+    lappend md ""
+    set rows {}
+    foreach row [configuration spec] {
+        set name [dict get $row name]
+        if {![string match model* $name] || ![dict exists $values $name]} {
+            continue
+        }
+        set numbers [lmap value [dict get $values $name] {lindex $value 1}]
+        lappend rows [list $name [dict get $row about] [range_text $numbers] [dict get $row unit]]
+    }
+    lappend md [table {Row Comparison {Over the corners} Unit} $rows]
+    lappend md ""
+    lappend md "The real-number model is compared with the transistors only in these runs, at the signed corners, and doc/model-records.md adds its supply rejection against the transistors' sweep. Outside them (other edges, loads above 10 mA, supplies outside 3.0 to 3.6 V, test mode's analog path) the model is not validated."
+    lappend md ""
+    return $md
+}
+
 # document
 
 proc table {header rows} {
@@ -461,7 +748,7 @@ proc main {} {
             set high [expr {[llength $numbers] ? [number [tcl::mathfunc::max {*}$numbers]] : "-"}]
             set typ [expr {[llength $typical] ? [range_text $typical] : "-"}]
             lappend analog [list $name $about $low $typ $high $unit [limit_text $row] \
-                                [worst_at $name $item $notes] $mark $bench $status]
+                                [row_corners $row] [worst_at $name $item $notes] $mark $bench $status]
         }
     }
 
@@ -543,7 +830,7 @@ proc main {} {
         [list temperature [tcl::mathfunc::min {*}$temps] $typical_temp [tcl::mathfunc::max {*}$temps] "deg C"] \
         [list "tck frequency" - 10 - MHz]]]
     lappend md ""
-    lappend md "Every row is signed at these corners. res, cap and hbt name the kit's corners of resistors, MIM capacitors and bipolar devices."
+    lappend md "res, cap and hbt name the kit's corners of resistors, MIM capacitors and bipolar devices. Each row is judged at the corners in its Corners column, taken from the configuration, where all means every corner below."
     lappend md ""
     lappend md [table {Corner Process vin vcore {Temperature (deg C)} {res, cap, hbt}} $corner_rows]
     lappend md ""
@@ -565,7 +852,7 @@ proc main {} {
         lappend md "Extracted means that [join [lrange $step 0 end-1] {, }] and [lindex $step end] were simulated from their layouts (Magic, wiring capacitance), and [join [lrange $kept 0 end-1] {, }] and [lindex $kept end] from their schematics. signoff's own table calls these rows schematic, because not every cell has a layout. Schematic means that every cell was simulated from its schematic."
     }
     lappend md ""
-    lappend md [table {Row Parameter Min Typ Max Unit Limit {Worst at} Netlist Bench Status} $analog]
+    lappend md [table {Row Parameter Min Typ Max Unit Limit Corners {Worst at} Netlist Bench Status} $analog]
     lappend md ""
     lappend md "## Test-mode logic and model"
     lappend md ""
@@ -573,6 +860,7 @@ proc main {} {
     lappend md ""
     lappend md [table {Row Parameter Value Unit Limit Netlist Bench Status} $logic]
     lappend md ""
+    lappend md {*}[integration_sections $values]
     lappend md "## Typical characteristics"
     lappend md ""
     set captions {
@@ -627,7 +915,9 @@ proc main {} {
     }
 }
 
-if {[catch main message]} {
-    puts stderr "datasheet: $message"
-    exit 1
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
 }

@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# Tests of the datasheet script's readers of run folders, on tests/cases.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root doc datasheet.tcl]
+set cases [file join $root tests cases]
+set spec [file join $cases datasheet_run spec]
+
+set passed 0
+set failed 0
+
+proc check {name script expected {tolerance 0}} {
+    if {[catch {uplevel 1 $script} got]} {
+        set ok 0
+        set got "error: $got"
+    } elseif {$tolerance > 0} {
+        set ok 1
+        if {[llength $got] != [llength $expected]} {
+            set ok 0
+        }
+        foreach a $got b $expected {
+            if {![string is double -strict $a] || abs($a - $b) > $tolerance} {
+                set ok [expr {$ok && $a eq $b}]
+            }
+        }
+    } else {
+        set ok [expr {$got eq $expected}]
+    }
+    if {$ok} {
+        puts "ok   $name"
+        incr ::passed
+    } else {
+        puts "FAIL $name: got '$got', expected '$expected'"
+        incr ::failed
+    }
+}
+
+proc refuses {name script} {
+    if {[catch {uplevel 1 $script} got]} {
+        puts "ok   $name"
+        incr ::passed
+    } else {
+        puts "FAIL $name: accepted, gave '$got'"
+        incr ::failed
+    }
+}
+
+# run folders
+check folder_mismatch_run {folder_conditions ss_cold_iload_10m_vdd_3.0_sample_2} \
+    {corner ss_cold iload 10m vdd 3.0 sample 2}
+check folder_startup_run {folder_conditions tt_rload_1.2k_tramp_1u} {corner tt rload 1.2k tramp 1u}
+check folder_plain_corner {folder_conditions ff_cold} {corner ff_cold}
+refuses folder_key_without_value {folder_conditions tt_iload}
+refuses folder_without_corner {folder_conditions iload_1m}
+
+# figures from logs: the last print counts, a garbled one is refused
+check figures_known {dict get [run_figures dc iq_ua] tt_iload_1m_vdd_3.6_sample_1} 290.1 1e-9
+check figures_last_print {dict get [run_figures dc vout] ss_hot_iload_10m_vdd_3.0_sample_1} 1.1992 1e-9
+check figures_absent {dict exists [run_figures dc iq_ua] ss_hot_iload_1m_vdd_3.0_sample_1} 0
+check figures_no_bench {run_figures noise noise_uvrms} {}
+refuses figures_garbled {run_figures psrr noise_uvrms}
+check figures_meas_line {dict get [run_figures psrr psrr_min_db] tt_iload_10m} 6.548783 1e-9
+
+# regulation: tt rises 1 mV/V with vin, ss_hot falls 2 mV/V; load 0.1 and 0.2 mV/mA
+set both [regulation [run_figures dc vout]]
+check line_tt {lindex [dict get $both line] [expr {[lsearch [dict get $both line] tt] + 1}]} 1.0 1e-6
+check line_falls {lindex [dict get $both line] [expr {[lsearch [dict get $both line] ss_hot] + 1}]} -2.0 1e-6
+check load_tt {lindex [dict get $both load] [expr {[lsearch [dict get $both load] tt] + 1}]} 0.1 1e-6
+check load_ss_hot {lindex [dict get $both load] [expr {[lsearch [dict get $both load] ss_hot] + 1}]} 0.2 1e-6
+refuses regulation_no_pair {regulation {tt_iload_1m_vdd_3.0_sample_1 1.2 tt_iload_10m 1.19}}
+
+# spread: worst either way round, typ from tt
+check spread_low_first {spread {ss_hot 1 tt 2 ff_hot 3}} {1 2 3}
+check spread_low_last {spread {ff_hot 3 tt 2 ss_hot 1}} {1 2 3}
+check spread_empty {spread {}} {- - -}
+
+# corners of a row
+check corners_named {row_corners {name quiescent corners {["tt"]}}} tt
+check corners_all {row_corners {name undershoot}} all
+check corners_five {row_corners {corners {["tt", "ss_cold", "ff_cold"]}}} {tt, ss_cold, ff_cold}
+
+# area of a schematic's devices
+check area_known {device_area [file join $cases datasheet_area.spice]} 179.92 1e-6
+refuses area_no_width {device_area [file join $cases datasheet_area_no_width.spice]}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
