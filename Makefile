@@ -7,7 +7,7 @@ JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
 CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim
 
-.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic flow datasheet model-params model-psrr model-screen clean
+.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic startup-ms flow datasheet model-params model-psrr model-screen clean
 
 all: rtl
 	signoff sim $(CONFIG) reg --corner $(CORNER)
@@ -61,6 +61,10 @@ model-psrr: model-params
 model-screen: model-params
 	signoff sim signoff/ea.toml ea_block --corner $(CORNER) --samples 20 -j $(JOBS) --out $(MODEL_RECORDS)/offset-$(CORNER)
 	tclsh bench/model_records.tcl screen $(MODEL_PARAMS) $(MODEL_RECORDS)/offset-$(CORNER) $(CORNER) $(MODEL_RECORDS)/screen-$(CORNER) > $(MODEL_RECORDS)/screen-$(CORNER).md && cat $(MODEL_RECORDS)/screen-$(CORNER).md
+
+# power-up on 1 and 10 ms vin ramps at the signed corners: outside CI, a few minutes
+startup-ms: rtl layout
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at tramp=1m,10m -j $(JOBS) --out build/startup-ms
 
 # the logic through the stock OpenROAD flow, in build/flow
 flow:

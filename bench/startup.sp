@@ -21,10 +21,14 @@ rload vout 0 {rload}
 * end of the ramp, for the measure below
 vmark mark 0 pwl(0 0 {tramp} 1)
 
+* 300 us, or half the ramp again for the millisecond ramps of make startup-ms
+.csparam tstop={max(300u, 1.5*tramp)}
+.csparam tstep={max(20n, tramp/10000)}
+
 .control
 set num_threads=1
 save v(vout) v(mark)
-tran 20n 300u
+tran $&tstep $&tstop
 .include startup_meas.inc
 wrdata startup.dat v(vout) v(mark)
 .endc
