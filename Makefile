@@ -1,6 +1,6 @@
 CONFIG := signoff/polrail.toml
 CORNER ?= tt
-VVP := build/rtl/polrail_tm.vvp
+VVP := build/rtl/polrail_tm.vvp build/rtl/tm_harness.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ea bias comp
 JOBS ?= 8
@@ -14,9 +14,14 @@ all: rtl
 
 rtl: $(VVP)
 
-$(VVP): rtl/polrail_tm.sv
+build/rtl/polrail_tm.vvp: rtl/polrail_tm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the co-simulation's logic, powered from vcore (bench/tm_logic.inc)
+build/rtl/tm_harness.vvp: rtl/polrail_tm.sv bench/tm_harness.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s tm_harness -o $@ $^
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

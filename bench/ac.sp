@@ -15,7 +15,7 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 il vout 0 {iload}
 
 * second sweep: 1 A into the gate node, for the compensation zero
@@ -28,7 +28,7 @@ rreft vrefs vreft 10k
 csenset senset 0 5p
 xitmt 0 tmt vcore 0 core_inv
 xitmbt vcore tmt_b vcore 0 core_inv
-xdt vin 0 vcore voutt vreft forcet senset tmt tmt_b polrail
+xdt vin 0 vcore voutt vreft forcet senset tmt tmt_b por_nt polrail
 ilt voutt 0 {iload}
 
 * starting points: the operating point failed at ff, -40 C, 3.6 V with the shifter

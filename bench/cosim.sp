@@ -15,8 +15,10 @@ vrs rs 0 pwl(0 0 200n 0 201n 1.2 2200n 1.2 2201n 0)
 rck ck tck 50
 rdi di tdi 50
 rrs rs rst_n 50
+* no regulator here: power-on reset released
+rpor vcore por_n 50
 
-x1 tck tdi rst_n vcore 0 tm tm_b tm_logic
+x1 tck tdi rst_n por_n vcore 0 tm tm_b tm_logic
 
 * pin loads
 ctm tm 0 50f

@@ -16,7 +16,7 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 vil vout load 0
 il load 0 pwl(0 0 3u 0 4u {iload})
 

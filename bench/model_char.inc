@@ -5,7 +5,7 @@
 
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 vcore vcore 0 {vcore}
 vforce force 0 1.2
 csense sense 0 5p

@@ -13,7 +13,7 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 il vout 0 pwl(0 0 1.5u 0 2u 1m 8.5u 1m 8.51u 10m 11u 10m 11.01u 1m)
 
 * pass device alone: gate charge from 1 to 10 mA at vout = 1.2 V

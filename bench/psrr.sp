@@ -15,7 +15,7 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 il vout 0 {iload}
 
 * starting points, as in ac

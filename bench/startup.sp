@@ -13,7 +13,7 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 * digital load as a resistor, so it draws nothing before the output rises
 .param rload=120
 rload vout 0 {rload}

@@ -23,8 +23,8 @@ rck ck tck 50
 rdi di tdi 50
 rrs rs rst_n 50
 
-xlogic tck tdi rst_n vcore 0 tm tm_b tm_logic
-xdut vin 0 vcore vout vref force sense tm tm_b polrail
+xlogic tck tdi rst_n por_n vcore 0 tm tm_b tm_logic
+xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
 il vout 0 pwl(0 0 1.5u 0 2u 1m)
 
 .control

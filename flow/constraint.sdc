@@ -14,6 +14,10 @@ set inputs [get_ports {tdi rst_n}]
 set_input_delay -clock tck -max 60 $inputs
 set_input_delay -clock tck -min 0 $inputs
 
+# por_n comes from the regulator's vcore-good detector and is released at least 0.6 us
+# after vcore is good, before the tester's first clock, so its release is not timed
+set_false_path -from [get_ports por_n]
+
 # tm and tm_b feed the level shifter, which has no clock; the budget keeps their paths timed
 set_output_delay -clock tck -max 20 [all_outputs]
 set_output_delay -clock tck -min 0 [all_outputs]

@@ -7,6 +7,7 @@ module polrail_model (
   input  real  vref, \force ,
   output real  sense,
   input  logic tm, tm_b,
+  output logic por_n,
   input  real  iload
 );
 
@@ -189,6 +190,9 @@ module polrail_model (
     link = NORMAL;
     started = 0;
   end
+
+  // power-on reset of the logic, without the detector's release delay
+  assign por_n = started && vcore - vss > vcore_ok;
 
   // break-before-make on every change of the requested mode
   wire test_request = tm === 1'b1 && tm_b === 1'b0 && vcore - vss > vcore_ok;

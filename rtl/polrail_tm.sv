@@ -4,6 +4,7 @@ module polrail_tm (
     input  logic tck,
     input  logic tdi,
     input  logic rst_n,
+    input  logic por_n,
     output logic tm,
     output logic tm_b
 );
@@ -19,8 +20,12 @@ module polrail_tm (
   logic bit_ok;
   assign bit_ok = (tdi == KEY[~cnt[3:0]]);
 
-  always_ff @(posedge tck or negedge rst_n) begin
-    if (!rst_n) begin
+  // the regulator's power-on reset or the tester's
+  logic reset_n;
+  assign reset_n = rst_n & por_n;
+
+  always_ff @(posedge tck or negedge reset_n) begin
+    if (!reset_n) begin
       cnt <= 5'd0;
       ok  <= 1'b1;
       tm  <= 1'b0;

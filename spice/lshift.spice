@@ -1,4 +1,4 @@
-.subckt lshift vin vss vcore tm tm_b nrm nrm_b tst tst_b
+.subckt lshift vin vss vcore tm tm_b nrm nrm_b tst tst_b por_n
 * vcore detector, d high while vcore is absent
 * long l, gate on vcore: iq under 1 ua
 xmd1 d vcore vin vin sg13_hv_pmos w=0.3u l=20u ng=1
@@ -62,4 +62,24 @@ xct dt vss cap_cmim w=5u l=5u
 xmn7 dn nrm vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 xmn8 dn nrm vin vin sg13_hv_pmos w=1u l=3u ng=1
 xcn dn vss cap_cmim w=5u l=5u
+
+* power-on reset of the core logic, low until ok has held for the delay
+* dl falls slowly once ok is high, through a vcore-gated long device
+xpr1 dl ok vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xpr2 dl ok pr1 vss sg13_hv_nmos w=1u l=0.6u ng=1
+xpr3 pr1 vcore vss vss sg13_hv_nmos w=0.3u l=20u ng=1
+* dl follows a vin ramp
+xcpr vin dl cap_cmim w=5u l=5u
+* weak pull-up: dl crosses slowly, so the crowbar current stays near 1 ua
+xpr4 rel dl vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xpr5 rel dl vin vin sg13_hv_pmos w=0.3u l=10u ng=1
+
+* vcore domain: pb sits at vcore until rel is high, so por_n is low
+* whenever vin is absent
+xpr6 pb rel vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xpr7 pb rel vcore vcore sg13_hv_pmos w=2u l=0.5u ng=1
+* pb follows a vcore ramp while xpr7 is still below threshold
+xcpb vcore pb cap_cmim w=5u l=5u
+xpr8 por_n pb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpr9 por_n pb vcore vcore sg13_lv_pmos w=2u l=0.13u ng=1
 .ends lshift

@@ -1,4 +1,4 @@
-.subckt polrail vin vss vcore vout vref force sense tm tm_b
+.subckt polrail vin vss vcore vout vref force sense tm tm_b por_n
 xbias vin vss vbp rst bias
 xea vin vss vbp inp fb n1 g vout rst ea
 xcomp vin vss vbp n1 g comp
@@ -57,7 +57,7 @@ xrsense2 rsense1 rsense2 vss rppd w=2u l=76u b=0
 xrsense3 rsense2 rsense3 vss rppd w=2u l=76u b=0
 xrsense4 rsense3 sense vss rppd w=2u l=76u b=0
 
-xls vin vss vcore tm tm_b nrm nrm_b tst tst_b lshift
+xls vin vss vcore tm tm_b nrm nrm_b tst tst_b por_n lshift
 
 * wire-load estimates between blocks; bias, ea and comp bring their own, extracted
 cwg g vss 60f

@@ -6,6 +6,7 @@ module polrail_model (
   input  real  vref, \force ,
   output real  sense,
   input  logic tm, tm_b,
+  output logic por_n,
   input  real  iload
 );
   assign vout = vref * 2.0

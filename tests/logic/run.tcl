@@ -32,8 +32,8 @@ proc run {command log} {
     }
 }
 
-# compile and run one testbench, then give its figure
-proc simulate {top name sources includes work plusargs} {
+# compile and run one testbench, then give its figures
+proc simulate {top names sources includes work plusargs} {
     set image [file join $work $top.vvp]
     file delete $image [file join $work $top.log]
     set flags {}
@@ -47,11 +47,15 @@ proc simulate {top name sources includes work plusargs} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[string match FAIL* $line] || [string match UNKNOWN* $line]} {
+        if {[string match FAIL* $line] || [string match UNKNOWN* $line] || [string match {NOT CLEAR*} $line]} {
             puts stderr $line
         }
     }
-    return [figure $text $name]
+    set values {}
+    foreach name $names {
+        lappend values [figure $text $name]
+    }
+    return $values
 }
 
 if {[lindex $argv 0] eq "-parse"} {
@@ -72,6 +76,9 @@ if {[lindex $argv 0] eq "-parse"} {
 }
 
 set model [file join $root model polrail.sv]
+set logic [list [file join $root rtl polrail_tm.sv]]
+set given_logic {}
+set tops {}
 set plusargs {}
 if {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
@@ -84,25 +91,40 @@ if {[llength $argv] % 2} {
 foreach {option value} $argv {
     switch -- $option {
         -model {set model [file normalize $value]}
+        -logic {lappend given_logic [file normalize $value]}
+        -top {lappend tops $value}
         -params {lappend plusargs +params=[file normalize $value]}
         -work {set work [file normalize $value]}
         default {
-            puts stderr "usage: run.tcl ?-model FILE? ?-params FILE? ?-work DIR?"
+            puts stderr "usage: run.tcl ?-model FILE? ?-logic FILE?... ?-top tb_logic|tb_reset?... ?-params FILE? ?-work DIR?"
             exit 2
         }
     }
 }
 file mkdir $work
 
-set logic [file join $root rtl polrail_tm.sv]
+# the routed netlist and its cell models stand in for the RTL with -logic
+if {[llength $given_logic]} {
+    set logic $given_logic
+}
+set figures {tb_logic bench_failures tb_reset {reset_unknowns reset_not_clear}}
+if {[llength $tops] == 0} {
+    set tops [dict keys $figures]
+}
 set status 0
-foreach {top name} {tb_logic bench_failures tb_reset reset_unknowns} {
-    set sources [list $logic $model [file join $here $top.sv]]
-    if {[catch {simulate $top $name $sources [list [file dirname $model]] $work $plusargs} value]} {
-        puts stderr "$top: $value"
+foreach top $tops {
+    if {![dict exists $figures $top]} {
+        puts stderr "no testbench $top"
+        exit 2
+    }
+    set sources [list {*}$logic $model [file join $here $top.sv]]
+    if {[catch {simulate $top [dict get $figures $top] $sources [list [file dirname $model]] $work $plusargs} values]} {
+        puts stderr "$top: $values"
         set status 1
     } else {
-        puts "$name = $value"
+        foreach name [dict get $figures $top] value $values {
+            puts "$name = $value"
+        }
     }
 }
 exit $status

@@ -16,6 +16,7 @@ module tb_logic;
 
   logic tck, tdi, rst_n;
   logic tm, tm_b;
+  wire por_n;
 
   real vin = 3.3;
   real vss = 0.0;
@@ -25,13 +26,13 @@ module tb_logic;
   real iload = 1.0e-3;
   wire real vout, sense;
 
-  polrail_tm logic_block (.tck(tck), .tdi(tdi), .rst_n(rst_n), .tm(tm), .tm_b(tm_b));
+  polrail_tm logic_block (.tck(tck), .tdi(tdi), .rst_n(rst_n), .por_n(por_n), .tm(tm), .tm_b(tm_b));
 
   // force is a reserved word, so the model's port is the escaped identifier
   polrail_model regulator (
     .vin(vin), .vss(vss), .vcore(vcore), .vout(vout),
     .vref(vref), .\force (vforce), .sense(sense),
-    .tm(tm), .tm_b(tm_b), .iload(iload)
+    .tm(tm), .tm_b(tm_b), .por_n(por_n), .iload(iload)
   );
 
   int failures = 0;
@@ -51,8 +52,8 @@ module tb_logic;
   logic [15:0] rule_bits;
   logic rule_tm;
 
-  always @(posedge tck or negedge rst_n)
-    if (!rst_n) begin
+  always @(posedge tck or negedge rst_n or negedge por_n)
+    if (!rst_n || !por_n) begin
       rule_count = 0;
       rule_bits = '0;
       rule_tm = 1'b0;

@@ -57,5 +57,28 @@ foreach model {logic_model_syntax logic_model_fatal} {
     }
 }
 
+# a logic whose reset leaves tm set: known outputs, but not clear
+set work [file join $root build logic-tests logic_reset_sets_tm]
+file mkdir $work
+if {[catch {
+    exec tclsh $runner -logic [file join $cases logic_reset_sets_tm.sv] -top tb_reset -work $work 2>/dev/null
+} output]} {
+    outcome 0 logic_reset_sets_tm "the runner failed: $output"
+} else {
+    set clear [regexp -line {^reset_not_clear = ([0-9]+)$} $output -> count]
+    outcome [expr {$clear && $count > 0}] logic_reset_sets_tm "tm set after reset not counted: $output"
+    set known [regexp -line {^reset_unknowns = 0$} $output]
+    outcome $known logic_reset_sets_tm "unknowns counted: $output"
+}
+
+# the same test on the project's logic counts nothing
+set work [file join $root build logic-tests logic_reset_clear]
+file mkdir $work
+if {[catch {exec tclsh $runner -top tb_reset -work $work 2>/dev/null} output]} {
+    outcome 0 logic_reset_clear "the runner failed: $output"
+} else {
+    outcome [regexp -line {^reset_not_clear = 0$} $output] logic_reset_clear "read $output"
+}
+
 puts "logic runner: $passed passed, $failed failed"
 exit [expr {$failed != 0}]

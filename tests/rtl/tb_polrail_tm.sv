@@ -5,7 +5,7 @@ module tb_polrail_tm;
   localparam logic [15:0] KEY = 16'hB4E1;
   localparam real HALF = 50.0;
 
-  logic tck, tdi, rst_n;
+  logic tck, tdi, rst_n, por_n;
   logic tm, tm_b;
 
   int passed = 0;
@@ -14,7 +14,12 @@ module tb_polrail_tm;
   int pair_bad = 0;
   int x_bad = 0;
 
-  polrail_tm dut (.tck(tck), .tdi(tdi), .rst_n(rst_n), .tm(tm), .tm_b(tm_b));
+  polrail_tm dut (.tck(tck), .tdi(tdi), .rst_n(rst_n), .por_n(por_n), .tm(tm), .tm_b(tm_b));
+
+  // power-up with rst_n tied high: only the power-on reset clears the flops
+  logic up_por_n;
+  logic up_tm, up_tm_b;
+  polrail_tm dut_up (.tck(1'b0), .tdi(1'b0), .rst_n(1'b1), .por_n(up_por_n), .tm(up_tm), .tm_b(up_tm_b));
 
   task automatic check(input bit cond, input string what);
     if (cond) passed++;
@@ -60,9 +65,15 @@ module tb_polrail_tm;
     tck = 1'b0;
     tdi = 1'b0;
     rst_n = 1'b1;
-    #10 rst_n = 1'b0;
+    por_n = 1'b1;
+    up_por_n = 1'bx;
+    #5 up_por_n = 1'b0;
+    #5 rst_n = 1'b0;
     #10 armed = 1;
     check(!($isunknown(tm) || $isunknown(tm_b)), "no x in reset");
+    check(up_tm === 1'b0 && up_tm_b === 1'b1, "power-on reset clears tm, rst_n high");
+    up_por_n = 1'b1;
+    #1 check(up_tm === 1'b0 && up_tm_b === 1'b1, "tm stays clear after power-on reset, rst_n high");
     rst_n = 1'b1;
     #(HALF);
 
@@ -141,6 +152,59 @@ module tb_polrail_tm;
     #(HALF) tck = 1'b0;
     shift(KEY, 16);
     check(tm === 1'b1, "entry after reset with tck high");
+
+    // power-on reset alone, rst_n high throughout
+    reset();
+    shift(KEY, 16);
+    check(tm === 1'b1, "entry before power-on reset");
+    #100 por_n = 1'b0;
+    #0.01 check(tm === 1'b0 && tm_b === 1'b1, "por_n clears tm, tck low");
+    #100 por_n = 1'b1;
+    #100 check(tm === 1'b0, "stays out after por_n release");
+    shift(KEY, 16);
+    check(tm === 1'b1, "key after por_n release enters");
+    tck = 1'b1;
+    #100 por_n = 1'b0;
+    #0.01 check(tm === 1'b0 && tm_b === 1'b1, "por_n clears tm, tck high");
+    #100 por_n = 1'b1;
+    #100 tck = 1'b0;
+    #100 check(tm === 1'b0, "no edge counted on por_n release");
+
+    // key clocked while por_n is low is not taken
+    por_n = 1'b0;
+    shift(KEY, 16);
+    check(tm === 1'b0, "key during power-on reset stays out");
+    por_n = 1'b1;
+    #(HALF);
+    shift(KEY, 16);
+    check(tm === 1'b1, "key after power-on reset enters");
+
+    // a wrong key after power-on reset locks out as after rst_n
+    por_n = 1'b0;
+    #100 por_n = 1'b1;
+    #(HALF);
+    shift(~KEY, 16);
+    shift(KEY, 16);
+    check(tm === 1'b0, "right key after wrong key, power-on reset only, stays out");
+
+    // both resets at once, released in either order
+    rst_n = 1'b0;
+    por_n = 1'b0;
+    #100 rst_n = 1'b1;
+    #100 check(tm === 1'b0, "held by por_n after rst_n release");
+    shift(KEY, 16);
+    check(tm === 1'b0, "key while por_n holds stays out");
+    por_n = 1'b1;
+    #(HALF);
+    rst_n = 1'b0;
+    por_n = 1'b0;
+    #100 por_n = 1'b1;
+    #100 shift(KEY, 16);
+    check(tm === 1'b0, "key while rst_n holds stays out");
+    rst_n = 1'b1;
+    #(HALF);
+    shift(KEY, 16);
+    check(tm === 1'b1 && tm_b === 1'b0, "key after both released enters");
 
     check(pair_bad == 0, $sformatf("tm_b complement (%0d samples equal)", pair_bad));
     check(x_bad == 0, $sformatf("no x/z after reset (%0d samples)", x_bad));
