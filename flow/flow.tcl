@@ -43,35 +43,35 @@ proc antenna_violations {log} {
     return [lindex $counts end]
 }
 
-# KLayout deck items, as {counted N chip M}
+# The kit deck's density rules, by name as the flow's deck reports them. Global density
+# and 800 um window coverage are rules of the whole chip, whose fill (Activ and GatPoly
+# included) is drawn at the top level; this block leaves them there.
+set density_rules {
+    AFil.g/g1 AFil.g2/g3 GFil.g
+    M1.j/k M2.j/k M3.j/k M4.j/k M5.j/k
+    M1Fil.h/k M2Fil.h/k M3Fil.h/k M4Fil.h/k M5Fil.h/k
+    TM1.c/d TM2.c/d
+}
+
+# KLayout deck items, as {counted N density M}
 proc deck_violations {lyrdb} {
     if {![regexp {<report-database>.*</items>\s*</report-database>\s*$} $lyrdb]} {
         error "the DRC report is not a whole report database"
     }
-    set rules [regexp -all -inline {<name>([^<]*)</name>\s*<description>([^<]*)</description>} $lyrdb]
-    if {[llength $rules] == 0} {
+    if {![regexp {<categories>\s*<category>\s*<name>} $lyrdb]} {
         error "the DRC report names no rules"
     }
 
-    # Global density and 800 um window coverage are rules of the whole chip, whose fill
-    # (Activ and GatPoly included) is drawn at the top level. This block leaves them there.
-    set chip {}
-    foreach {match name description} $rules {
-        if {[regexp -nocase {global|chip area} $description]} {
-            lappend chip $name
-        }
-    }
-
     set counted 0
-    set left 0
+    set density 0
     foreach {match rule} [regexp -all -inline {<category>'?([^<']*)'?</category>} $lyrdb] {
-        if {$rule in $chip} {
-            incr left
+        if {$rule in $::density_rules} {
+            incr density
         } else {
             incr counted
         }
     }
-    return [dict create counted $counted chip $left]
+    return [dict create counted $counted density $density]
 }
 
 # worst path slack of the final report's max and min checks, each path at slow or fast
@@ -121,8 +121,67 @@ proc read_figures {work} {
 
     set violations [expr {[route_violations $route] + [antenna_violations $route]
                           + [dict get $deck counted]}]
-    return [dict create violations $violations chip [dict get $deck chip] \
+    return [dict create violations $violations density [dict get $deck density] \
                 setup [dict get $slacks setup] hold [dict get $slacks hold]]
+}
+
+# failures of the logic's unit test, from its closing line
+proc unit_failures {text} {
+    set lines [regexp -all -inline -line {^\s*\d+ passed, \d+ failed\s*$} $text]
+    if {[llength $lines] != 1} {
+        error "the unit test printed [llength $lines] closing lines"
+    }
+    regexp {(\d+) failed} [lindex $lines 0] -> failed
+    return [scan $failed %d]
+}
+
+# unknown and not-clear outputs of the reset test, added
+proc reset_failures {text} {
+    set total 0
+    foreach name {reset_unknowns reset_not_clear} {
+        set values [regexp -all -inline -line "^$name = (\\S*)\\s*\$" $text]
+        if {[llength $values] != 2} {
+            error "the reset test printed $name [expr {[llength $values] / 2}] times"
+        }
+        set value [lindex $values 1]
+        if {![string is digit -strict $value]} {
+            error "unreadable $name: $value"
+        }
+        incr total [scan $value %d]
+    }
+    return $total
+}
+
+# the unit test and the reset test on the routed netlist with the kit's cell models
+proc netlist_tests {work} {
+    global root
+    set netlist [file join $work results $::platform $::design base 6_final.v]
+    if {![file isfile $netlist]} {
+        error "no routed netlist $netlist"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set cells [list [file join $models sg13g2_stdcell.v] [file join $models sg13g2_udp.v]]
+    set tests [file join $work netlist]
+    file mkdir $tests
+
+    set image [file join $tests tb_polrail_tm.vvp]
+    if {[catch {exec iverilog -g2012 -o $image {*}$cells $netlist \
+                    [file join $root tests rtl tb_polrail_tm.sv] 2>@1} message]} {
+        error "the unit test on the netlist does not compile: $message"
+    }
+    # the unit test stops with an error when a check fails, after its closing line
+    catch {exec vvp -n $image 2>@1} unit
+
+    set arguments {}
+    foreach file [list {*}$cells $netlist] {
+        lappend arguments -logic $file
+    }
+    catch {exec tclsh [file join $root tests logic run.tcl] {*}$arguments -top tb_reset \
+               -work $tests 2>@1} reset
+    return [dict create unit [unit_failures $unit] reset [reset_failures $reset]]
 }
 
 proc run_flow {work} {
@@ -169,14 +228,15 @@ proc main {} {
     set start [clock seconds]
     run_flow $work
     set figures [read_figures $work]
+    set tests [netlist_tests $work]
 
     puts "flow: $::design on $::platform, slow and fast corners, [expr {[clock seconds] - $start}] s, in $work"
-    if {[dict get $figures chip] > 0} {
-        puts "note: [dict get $figures chip] items of global density rules left to the chip's fill"
-    }
     puts "violations = [dict get $figures violations]"
+    puts "density_items = [dict get $figures density]"
     puts "setup_slack_ns = [dict get $figures setup]"
     puts "hold_slack_ns = [dict get $figures hold]"
+    puts "netlist_unit_failures = [dict get $tests unit]"
+    puts "netlist_reset_failures = [dict get $tests reset]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -62,9 +62,21 @@ check route_known {
 } {route 3 antenna 1}
 check route_unfinished {route_violations [case_text flow_route_unfinished.log]} fail
 
-# KLayout deck
-check drc_known {deck_violations [case_text flow_drc_known.lyrdb]} {counted 2 chip 2}
+# KLayout deck: density rules by name, whatever their descriptions say
+check drc_known {deck_violations [case_text flow_drc_known.lyrdb]} {counted 2 density 2}
+check drc_named {deck_violations [case_text flow_drc_named.lyrdb]} {counted 2 density 2}
 check drc_truncated {deck_violations [case_text flow_drc_truncated.lyrdb]} fail
+
+# the logic's tests on the routed netlist
+check unit_known {dict create failed [unit_failures [case_text flow_unit_known.txt]]} {failed 0}
+check unit_failed {dict create failed [unit_failures [case_text flow_unit_failed.txt]]} {failed 9}
+check unit_no_summary {unit_failures [case_text flow_unit_no_summary.txt]} fail
+check unit_twice {unit_failures [case_text flow_unit_twice.txt]} fail
+check unit_empty {unit_failures ""} fail
+check reset_known {dict create failed [reset_failures [case_text flow_reset_known.txt]]} {failed 11}
+check reset_no_clear {reset_failures [case_text flow_reset_no_clear.txt]} fail
+check reset_garbled {reset_failures [case_text flow_reset_garbled.txt]} fail
+check reset_twice {reset_failures [case_text flow_reset_twice.txt]} fail
 
 # a work folder laid out as the flow leaves it
 set work [file join $root build tests flow_work]
@@ -74,11 +86,12 @@ file mkdir [file join $work reports {*}$tail] [file join $work logs {*}$tail]
 file copy [file join $cases flow_finish_known.rpt] [file join $work reports {*}$tail 6_finish.rpt]
 file copy [file join $cases flow_drc_known.lyrdb] [file join $work reports {*}$tail 6_drc.lyrdb]
 file copy [file join $cases flow_route_known.log] [file join $work logs {*}$tail 5_2_route.log]
-check work_known {read_figures $work} {violations 6 chip 2 setup 41.07 hold 0.21}
+check work_known {read_figures $work} {violations 6 density 2 setup 41.07 hold 0.21}
 
 file delete [file join $work reports {*}$tail 6_drc.lyrdb]
 check work_no_drc_report {read_figures $work} fail
 check work_missing {read_figures [file join $root build tests flow_nowhere]} fail
+check netlist_missing {netlist_tests $work} fail
 file delete -force $work
 
 puts "$passed passed, $failed failed"
