@@ -127,11 +127,22 @@ Open:
 ## Test-mode logic
 
 rtl/polrail_tm.sv takes a 16-bit key (16'hB4E1) on tdi, msb first, on the first 16 rising
-edges of tck after rst_n rises. A 5-bit counter stops at 16, a flag holds "all bits so far
+edges of tck after reset. A 5-bit counter stops at 16, a flag holds "all bits so far
 match", and tm is set on the 16th edge only if the flag and the last bit agree. A miss locks
 the logic out until the next reset; clocks after the 16th do nothing, so there is no sliding
-window. rst_n clears all flops asynchronously. tm_b is the complement of the tm flop, so the
-two switch together. Seven flops in all.
+window. The flops are cleared asynchronously by rst_n AND por_n: rst_n is the tester's
+reset and por_n the regulator's power-on reset (the top's por_n port, see Level shifter and
+switches), so after any power-up test mode stays off until a full key is clocked in,
+whatever rst_n does and whatever state the flops come up in. tm_b is the complement of the
+tm flop, so the two switch together. Seven flops in all.
+
+| port | dir | meaning |
+|---|---|---|
+| tck | in | tester clock, 10 MHz |
+| tdi | in | key data, sampled on the rising edge of tck |
+| rst_n | in | tester reset, asynchronous, active low |
+| por_n | in | power-on reset from polrail's por_n, asynchronous, active low |
+| tm, tm_b | out | test-mode request and its complement, to polrail |
 
 Build and unit test, from the project root:
 
@@ -139,10 +150,16 @@ Build and unit test, from the project root:
     tests/rtl/run.sh
 
 The co-simulation harness bench/tm_logic.inc runs the RTL in ngspice through d_cosim
-(Icarus, `simulation="ivlng"`), reads tck, tdi and rst_n at 0.6 V, and drives tm and tm_b
-through two sg13_lv inverters on vcore and 2 kOhm each, so both pins are low while vcore
-is absent. The logic must see rst_n low at t=0, as on silicon; without a reset the flops
-stay unknown and both pins read high.
+(Icarus, `simulation="ivlng"`), reads tck, tdi, rst_n, por_n and vcore at 0.6 V, and drives
+tm and tm_b through two sg13_lv inverters on vcore and 2 kOhm each, so both pins are low
+while vcore is absent. The RTL sits inside bench/tm_harness.sv (build/rtl/tm_harness.vvp,
+made by `make rtl`). Its inputs are unknown until vcore first reads high. At that moment
+the flops take a start state, set by the subcircuit's parameter start (1: a full key taken
+and tm set, the default; 0: all clear), and only then do the pins' levels reach the RTL.
+A reset held low at power-up therefore arrives as a falling edge and clears the flops, as
+the level would on silicon, and a reset that is not held leaves the start state in place.
+The harness forces the RTL's own flops (cnt, ok, tm) by name, so a change of those names
+must be carried into it.
 
 Failures met and fixed:
 
@@ -157,6 +174,45 @@ Failures met and fixed:
   tm_b 1) into the output bridges until the RTL outputs are known.
 - The unit test flagged x on clean outputs. Cause: Icarus 13 returns 1 for $isunknown of a
   concatenation. Fix: test each output on its own.
+- The 1 ns power-on pulse above reset the flops in every run, so no bench could show a
+  power-up with rst_n high: the pulse stood in for a power-on reset that the circuit did
+  not have. Fix: the pulse and the forced output levels are gone; the harness makes the
+  inputs unknown until vcore is up and starts the flops in a chosen state, and the reset
+  now comes from por_n (the power-up bench below).
+- Four copies of the logic in one deck failed: ngspice's Icarus shim runs one simulation
+  a process, and every d_cosim instance after the first got no ports ("This VVP simulation
+  has already run and can not be reused"). Fix: the power-up bench runs one copy, and its
+  four cases (vin or vcore first, flops started either way) are four runs.
+
+### Power-up with rst_n high
+
+bench/por.sp powers the whole circuit with rst_n at 1.2 V from t = 0, tck and tdi low, the
+force pad unbonded (1 pF and 1 GOhm) and a 1.2 kOhm load. With vcore_first = 0, vin ramps
+in 5 us and vcore from 8 to 9 us; with vcore_first = 1, vcore ramps in 1 us and vin from 1
+to 6 us. start sets the flops' state at power-up. The bench prints the lowest output from
+1 us after both supplies are up, the highest over the whole run, whether nrm stayed above
+90% of vin and tst below 10% over the same window (por_normal, 1 = held), and por_hold_us,
+the time from vcore reaching 0.6 V to por_n reaching 0.6 V, both read as the logic's pins
+are. The rows por_vout_low (1.176 V), por_vout_high (1.32 V), por_switches_normal and
+por_hold (at least 0.2 us) hold it at every corner. bench/por_meas.inc is tested by the
+tests/cases/por_*.sp decks.
+
+From `signoff sim signoff/polrail.toml por --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2
+--out build/sim/por`, on the extracted core. Both start states give the same figures.
+
+| corner | vout, vin first | vout, vcore first | switches normal | por_hold, vin first | por_hold, vcore first |
+|---|---|---|---|---|---|
+| tt | 1.1998 to 1.2027 V | 1.1994 to 1.2027 V | 1 | 1.00 us | 1.98 us |
+| ss_cold | 1.1999 to 1.2033 V | 1.1995 to 1.2033 V | 1 | 1.77 us | 2.39 us |
+| ss_hot | 1.2000 to 1.2031 V | 1.1995 to 1.2031 V | 1 | 1.33 us | 2.07 us |
+| ff_hot | 1.1998 to 1.2027 V | 1.1994 to 1.2027 V | 1 | 0.76 us | 1.73 us |
+| ff_cold | 1.1997 to 1.2031 V | 1.1993 to 1.2031 V | 1 | 0.77 us | 1.85 us |
+
+With por_n cut from the logic (the logic's por_n pin tied to vcore in a scratch copy of the
+deck, not kept) and the flops started with a full key, the same bench at tt entered test
+mode at power-up and vout fell to 0.597 V (vin first) and 0.673 V (vcore first), with the
+switches in test; started clear, it stayed normal. The case is caught by the start state,
+not by the harness.
 
 ## Logic bench
 
@@ -165,10 +221,13 @@ behind it, tm and tm_b driving the model's switches. The supplies and inputs are
 the test-mode bench: vin 3.3 V, vcore 1.2 V, vref 0.6 V, force 1.20 V (driven before entry)
 and a 1 mA load. tck runs at 10 MHz with tdi changed 5 ns after each falling edge. Every
 failed check adds one to a count, and the bench prints `bench_failures = N` as its last line,
-only when it has run to its end. tests/logic/tb_reset.sv is the reset test and prints
-`reset_unknowns = N`. tests/logic/run.tcl compiles both with `iverilog -g2012`, runs them,
-and prints the two lines (signoff's command bench logic). It exits non-zero when a compile
-or a run fails or a line is missing, and then prints no figure for that testbench.
+only when it has run to its end. The logic's por_n comes from the model's por_n output, as
+the chip will wire it. tests/logic/tb_reset.sv is the reset test and prints
+`reset_unknowns = N` and `reset_not_clear = N`. tests/logic/run.tcl compiles both with
+`iverilog -g2012`, runs them, and prints the three lines (signoff's command bench logic).
+It exits non-zero when a compile or a run fails or a line is missing, and then prints no
+figure for that testbench. `-logic FILE` (repeated) puts other sources in place of the RTL,
+such as the routed netlist with the cell models, and `-top tb_reset` runs one testbench.
 
 Alongside its own checks the bench holds tm, at every nanosecond, to the key rule written
 plainly: tm rises when the first 16 bits after reset equal the key. It also holds tm_b to
@@ -203,16 +262,21 @@ bit of a right key as the 16th edge. In test mode or after a lockout it changes 
 glitch on tck can therefore lock a right key out, but it can never let a wrong one in or drop
 test mode, and a reset recovers.
 
-The reset test has nine copies of the logic that see their first reset with tck and tdi each
-at x, 0 or 1 before any clock, and one copy with the model behind it that gets 200 trials
-of random tck and tdi (x and z included, fixed seed, a right key in about one trial in four)
-before each reset. tm and tm_b are sampled at the falling edge of rst_n, while it is held
-with tck and tdi moving, and after its release before any clock. A real output counts as
-unknown when it is not a finite number. The run stops with an error if no trial reached
-test mode before its reset.
+The reset test has two groups of nine copies of the logic that see their first reset with
+tck and tdi each at x, 0 or 1 before any clock, one group reset by rst_n with por_n high and
+one by por_n with rst_n high, and one copy with the model behind it that gets 200 trials of
+random tck and tdi (x and z included, fixed seed, a right key in about one trial in four)
+before each reset by rst_n, por_n or both. tm and tm_b are sampled at the falling edge of
+the reset, while it is held with tck and tdi moving, and after its release before any
+clock. A real output counts as unknown when it is not a finite number. A known tm that is
+high, or a known tm_b that is low, counts in reset_not_clear (row logic_reset_clear, at
+most 0). The run stops with an error if no trial reached test mode before its reset.
+tests/logic/test_run.tcl runs the reset test on tests/cases/logic_reset_sets_tm.sv, a copy
+of the logic whose reset sets tm, and requires a non-zero reset_not_clear with no unknown.
 
 With the model at its typical parameters, `tclsh tests/logic/run.tcl` gives
-bench_failures = 0 (391 checks) and reset_unknowns = 0. vout stays within 1.1938 to
+bench_failures = 0 (391 checks), reset_unknowns = 0 and reset_not_clear = 0 (1455 samples,
+54 trials in test mode before their reset). vout stays within 1.1938 to
 1.2029 V in every sequence, and the read moves by -2.97 mV when vos is raised by 3 mV. The
 two testbenches take about 2.5 minutes of one core, nearly all of it in the model's 50 ps
 steps.
@@ -313,6 +377,27 @@ at ss -40 C, 3.6 V. It has no hysteresis. Static vin current with vcore good is 
 cmim from vin to d makes d follow a fast vin ramp. Losing vcore while in test returns to
 normal 116 to 204 ns later, with the normal gap.
 
+Power-on reset: por_n, a port of the top in the vcore domain, is low while vin is absent
+or the detector reads vcore bad, and goes high once ok has held for a delay. The delay node
+dl is pulled to vin at once while ok is low and falls once ok is high, through a 0.3 um /
+20 um NMOS gated by vcore, against 37 fF of cmim to vin (so dl also follows a vin ramp).
+An inverter with a weak pull-up (0.3 um / 10 um) turns dl into rel. rel drives an hv
+NMOS and an hv PMOS whose source and well are on vcore, so pb sits at vcore, and por_n,
+an sg13_lv inverter on vcore, is low, unless rel is high. The PMOS cannot turn on before
+vcore is above its threshold, so a 5 um x 5 um cmim from vcore to pb holds pb up on a
+vcore ramp. Assertion is fast (ok falling charges dl through a 1 um PMOS) and release slow.
+With vcore good nothing in it draws static current. The logic ANDs por_n with rst_n as its
+asynchronous reset, so the integrator only wires the port. Through a 1 us vcore ramp it is held 0.76 to 1.77 us past vcore
+reaching 0.6 V (por bench, Test-mode logic). On a 100 us vcore ramp with vin up, it
+released at vcore 0.73 to 0.90 V over the five corners (a scratch deck of lshift alone,
+not kept). With vcore first, ok rises as soon as vin can run the detector, so por_n is
+released at vin of about 1 V; the logic has then been held in reset since vcore came up.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| por_hold_us, vin first, 1 us vcore ramp | 1.00 | 1.77 | 1.33 | 0.76 | 0.77 |
+| por_hold_us, vcore first | 1.98 | 2.39 | 2.07 | 1.73 | 1.85 |
+
 bench/lshift.sp, `signoff sim signoff/polrail.toml lshift --corner C`. The *_wc figures are
 from a second copy at vin 3.6 V and vcore 1.08 V; at ss_cold that is the ss, -40 C worst case.
 
@@ -325,7 +410,11 @@ from a second copy at vin 3.6 V and vcore 1.08 V; at ss_cold that is the ss, -40
 | iq_ua | 0.49 | 0.42 | 0.27 | 0.52 |
 | normal_no_vcore | 1 | 1 | 1 | 1 |
 
-These figures are from `signoff run signoff/polrail.toml` with the 38 fF delay. The sf, fs and
+These figures are from `signoff run signoff/polrail.toml` with the 38 fF delay, before the
+power-on reset was added. With it, and the test request moved 3 us later,
+`signoff sim signoff/polrail.toml lshift --corner tt,ss_cold -j 2` gives gap_in_ns 3.24 and
+3.46, gap_out_ns 3.48 and 3.70, gap_in_wc_ns 2.90 and 2.72, gap_out_wc_ns 3.12 and 2.92,
+iq_ua 0.53 and 0.45, and normal_no_vcore 1 at tt and ss_cold. The sf, fs and
 -40 C at 3.6 V figures that follow were taken by hand with the earlier 73 fF delay: the smallest gap
 was 3.4 ns (ff, 3.6 V, -40 C), at least 2.8 ns on the PMOS gates, and 2.6 ns from the normal
 NMOS gate off to the test PMOS gate on. They have not been run again with 38 fF; the
@@ -349,6 +438,12 @@ Failures met and fixed:
   with tg_div and tg_fbs both open, fb floats on r1 and drifts up towards vout by about
   13 mV/ns, while inp holds. Fix: the delay capacitors cut from 73 fF to 38 fF, so the break
   is 3.2 to 5.8 ns; vout now stays above 1.187 V.
+- With the power-on reset added, iq_ua read 25.7 uA at tt and iq_test_ua 58 uA at ss_cold.
+  Cause: the inverter after the delay node had a 2 um / 0.5 um pull-up, and dl falls through
+  its threshold over some 200 ns, so it drew crowbar current; the bench also read its
+  currents 0.15 us after the vin ramp, while the delay was still running. Fix: a
+  0.3 um / 10 um pull-up (about 1 uA of crowbar at most), and the bench's test request and
+  current windows moved 3 us later, after por_n has let go.
 - The bench took 7-9 s of CPU with five copies and NOR gates. Fix: NAND non-overlap (one
   inverter fewer a side), a shorter timeline, and the vcore-loss case kept to scratch runs.
   It now takes 2.5-3.8 s.
@@ -481,18 +576,40 @@ nets. tdi and rst_n arrive between 0 and 60 ns after the rising edge of tck at t
 the tester moves tdi on the falling edge. The clock tree takes clusters of 8 at most, for the
 Liberty fanout limit, and the tracks are laid on the cell grid (0.48 um in x, 0.42 um in y).
 
-The script prints three figures. violations is the sum of the detailed router's last count,
-the antenna check's net violations and the items of the KLayout deck. setup_slack_ns and
-hold_slack_ns are the worst slacks of the final report's path checks, each of which names
-its corner, slow or fast. A report that is missing, cut short or names no corner stops the
-script with a non-zero exit and no figure (tests/flow/run.tcl). One run takes about one
-minute on two threads.
+The script prints six figures. violations is the sum of the detailed router's last count,
+the antenna check's net violations and the items of the KLayout deck, less the items of the
+deck's density rules. Those are left out by rule name: AFil.g/g1, AFil.g2/g3, GFil.g,
+M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d, the global densities and
+800 um window coverages of the kit's density deck as the flow's deck names them. They are
+rules of the whole chip, whose fill is drawn at the top level, and density_items counts
+their items (the stretch row flow_density_items, at most 0, printed and gating nothing).
+Every other rule counts, whatever its description says. setup_slack_ns and hold_slack_ns
+are the worst slacks of the final report's path checks, each of which names its corner,
+slow or fast. netlist_unit_failures and netlist_reset_failures come from the logic's unit
+test (tests/rtl/tb_polrail_tm.sv, its closing line "N passed, M failed") and the reset test
+(tests/logic/run.tcl -top tb_reset, reset_unknowns plus reset_not_clear), each run in
+Icarus on the routed netlist (6_final.v) with the kit's standard-cell Verilog models
+(sg13g2_stdcell.v and sg13g2_udp.v under $PDK_ROOT), without timing. Rows flow_netlist_unit
+and flow_netlist_reset hold them at 0. A report that is missing, cut short or names no
+corner, a netlist that does not compile, or a test output without its closing lines stops
+the script with a non-zero exit and no figure (tests/flow/run.tcl). One run takes about 75 s
+on one thread, of which the netlist tests are about 20 s.
+
+por_n is false-pathed in flow/constraint.sdc. It is released at least 0.6 us after vcore
+is good, before the tester's first clock, so its release is never near a tck edge.
 
 | figure | value | corner |
 |---|---|---|
 | violations | 0 | |
-| setup_slack_ns | 38.52 | slow, tdi to ok |
-| hold_slack_ns | 0.14 | fast, cnt[4] to cnt[0] |
+| density_items | 15 | |
+| setup_slack_ns | 38.48 | slow |
+| hold_slack_ns | 0.13 | fast |
+| netlist_unit_failures | 0 | |
+| netlist_reset_failures | 0 | |
+
+From `NUM_CORES=1 signoff sim signoff/polrail.toml flow --out build/sim/flow` on the logic
+with por_n. With the netlist's buffer on por_n tied high in a scratch copy (not kept), the
+same tests gave netlist_unit_failures = 9 and netlist_reset_failures = 810.
 
 The input budgets count from the tck pin, not from the mean clock arrival that signoff uses
 for a block it times itself. signoff only reads this bench's figures, and a tester drives tdi
@@ -508,6 +625,11 @@ Failures met and fixed:
   (USE_FILL = 1) still left 13, because the platform fills only metal. These rules belong to
   the chip, whose fill is drawn at the top level. Fix: the script counts every other rule
   of the deck and prints the number of density items left to the chip as a note.
+- The first exclusion matched "global|chip area" in the rules' descriptions, so any other
+  rule worded that way (the deck's LBE.i reads "Max. global LBE density") would have been
+  dropped unseen, and a reworded density rule counted. Fix: the rules are named in the
+  script, and their count is a printed figure with its own row
+  (tests/cases/flow_drc_named.lyrdb).
 
 ## Model
 
