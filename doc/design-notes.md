@@ -208,6 +208,12 @@ From `signoff sim signoff/polrail.toml por --corner tt,ss_cold,ss_hot,ff_hot,ff_
 | ff_hot | 1.1998 to 1.2027 V | 1.1994 to 1.2027 V | 1 | 0.76 us | 1.73 us |
 | ff_cold | 1.1997 to 1.2031 V | 1.1993 to 1.2031 V | 1 | 0.77 us | 1.85 us |
 
+At the crossing ss, -40 C, 3.6 V (`signoff sim bench/crossings.toml por testmode --corner
+ss_cold_3v6 --samples 0 -j 2`), where the delay is longest, por_hold_us is 2.15 us either
+way and vout stays within 1.1994 to 1.2040 V. The testmode bench's key starts at 6 us, about
+2.6 us after por_n lets go there, and its read is unchanged (pred_err_mv 0.11, t_read_us
+5.18). A bench that clocks a key must leave por_n that long after vcore is up.
+
 With por_n cut from the logic (the logic's por_n pin tied to vcore in a scratch copy of the
 deck, not kept) and the flops started with a full key, the same bench at tt entered test
 mode at power-up and vout fell to 0.597 V (vin first) and 0.673 V (vcore first), with the
