@@ -1,11 +1,11 @@
 CONFIG := signoff/polrail.toml
 CORNER ?= tt
-VVP := build/rtl/polrail_tm.vvp
+VVP := build/rtl/polrail_tm.vvp build/rtl/tm_harness.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ea bias comp
 JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
-CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim
+CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim por
 
 .PHONY: all rtl check signoff layout layout-png crossings crossings-schematic startup-ms flow datasheet model-params model-psrr model-screen clean
 
@@ -14,9 +14,14 @@ all: rtl
 
 rtl: $(VVP)
 
-$(VVP): rtl/polrail_tm.sv
+build/rtl/polrail_tm.vvp: rtl/polrail_tm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the co-simulation's logic, powered from vcore (bench/tm_logic.inc)
+build/rtl/tm_harness.vvp: rtl/polrail_tm.sv bench/tm_harness.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s tm_harness -o $@ $^
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
