@@ -1,0 +1,27 @@
+polrail line: vin 3.6 to 3.0 V and back, each edge in 1 us
+.include ../spice/blocks.inc
+.include core_inv.inc
+
+* vin follows its own steps between 3.0 and 3.6 V, so the corner's {vdd} is not used
+vin vin 0 pwl(0 0 1u 3.6 8u 3.6 9u 3.0 11.5u 3.0 12.5u 3.6)
+vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
+vrefs vrefs 0 0.6
+rref vrefs vref 10k
+vforce vforces 0 1.2
+rforce vforces force 1k
+csense sense 0 5p
+
+xitm vcore tm vcore 0 core_inv
+xitmb 0 tm_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b polrail
+il vout 0 pwl(0 0 1.5u 0 2u {iload})
+
+.control
+set num_threads=1
+save v(vout) v(xdut.xea.b6)
+tran 2n 15u
+let pullup = v(xdut.xea.b6)
+.include line_meas.inc
+.endc
+.end
