@@ -146,7 +146,9 @@ array set devices {}
 
 # input pair, tail well
 device pair sg13_hv_pmos 15 7.5 {w 10 l 1 nf 18 guard 1 conn_gates 0}
-device m2s sg13_hv_pmos 30.62 7.5 {w 10 l 1 nf 2 guard 1 conn_gates 0}
+# xm2s in a well of its own, so the pair's well edge lies 3.35 um from the
+# outer gates on both sides
+device m2s sg13_hv_pmos 31.99 7.5 {w 10 l 1 nf 2 guard 1 conn_gates 0}
 
 # nmos row
 device mirror sg13_hv_nmos 43.08 7.5 {w 6 l 2 nf 6 guard 1 conn_gates 0}
@@ -155,19 +157,22 @@ device m7b sg13_hv_nmos 67.6 7.5 {w 7.2 l 0.6 nf 2 guard 1 conn_gates 0}
 device m7d sg13_hv_nmos 71.39 7.5 {w 1.8 l 0.6 nf 1 guard 1}
 device ss1 sg13_hv_nmos 74.69 7.5 {w 0.5 l 0.6 nf 1 guard 1}
 device ss4 sg13_hv_nmos 77.99 7.5 {w 1 l 0.6 nf 1 guard 1}
+# xm6s on gates 0 to 3, xm6d on gate 4
+device m6s sg13_hv_nmos 104 10 {w 4 l 4 nf 5 guard 1 conn_gates 0}
 
 # pmos on vin
 device m6 sg13_hv_pmos 31.2 52 {w 8 l 2 nf 24 m 2 guard 1 conn_gates 0}
 device m5 sg13_hv_pmos 76.22 58 {w 4 l 2 nf 10 guard 1 conn_gates 0}
 device ss2 sg13_hv_pmos 67.5 48 {w 4 l 1 nf 1 guard 1}
 device ss3 sg13_hv_pmos 74 48.5 {w 1 l 1 nf 1 guard 1}
+# xm6r on gates 0 to 3, xm6u on gate 4
+device m6r sg13_hv_pmos 97.5 52 {w 8 l 2 nf 5 guard 1 conn_gates 0}
 
 # resistors
 device ra rppd 84.5 28.5 {w 0.5 l 48 nx 4 bar 0 guard 0}
-device rb6 rppd 89 33 {w 0.5 l 38.5 bar 0 guard 0}
 
 # rppd is written without its extension block: add it over the psd outline
-foreach {name outline} {ra "-1.9 -24.61 1.9 24.61" rb6 "-0.43 -19.86 0.43 19.86"} {
+foreach {name outline} {ra "-1.9 -24.61 1.9 24.61"} {
   load ea_$name
   property MASKHINTS_EXTBLOCK $outline
 }
@@ -180,15 +185,16 @@ device ca cap_cmim 125.55 43.15 {w 36.5 l 36.5}
 device css cap_cmim 133 11.4 {w 21.6 l 21.6}
 
 # pair straps: odd stripes and both ends on the tail, the eight drains shared
-# by finger pairs A B B A A B B A (A = inn, drain n1a), so n1a and n1 carry the
-# same drain area and the dummies sit wholly on the tail
+# by finger pairs A B B A B A A B (A = inn, drain n1a), so n1a and n1 carry the
+# same drain area, each input has one row end, and the dummies sit wholly on
+# the tail
 horizontal metal3 9.9 2.3 50.5 0.8
-horizontal metal3 7.5 1.5 32.3 1.0
+horizontal metal3 7.5 1.5 33.9 1.0
 horizontal metal3 5.0 6.4 43.4 0.8
 for {set k 0} {$k <= 18} {incr k} {
   if {$k % 2 == 1 || $k == 0 || $k == 18} {
     drop pair $k 7.5
-  } elseif {$k in {2 8 10 16}} {
+  } elseif {$k in {2 8 12 14}} {
     drop pair $k 9.9
   } else {
     drop pair $k 5.0
@@ -200,9 +206,9 @@ ringtap pair 7.5
 
 # pair gates, inn above
 horizontal metal3 12.72 [expr {[gate pair 1] - 0.3}] [expr {[gate pair 16] + 0.3}]
-horizontal metal3 2.28 [expr {[gate pair 2] - 0.3}] [expr {[gate pair 15] + 0.3}]
+horizontal metal3 2.28 [expr {[gate pair 1] - 0.3}] [expr {[gate pair 16] + 0.3}]
 for {set j 1} {$j <= 16} {incr j} {
-  if {$j in {1 2 7 8 9 10 15 16}} {
+  if {$j in {1 2 7 8 11 12 13 14}} {
     via via2 [gate pair $j] 12.72 0.3 0.29
   } else {
     via via2 [gate pair $j] 2.28 0.3 0.29
@@ -216,14 +222,17 @@ drop m2s 0 7.5
 drop m2s 2 7.5
 drop m2s 1 5.0
 gatebar m2s top
-stack 30.62 12.84 {via2 via3}
+stack 31.99 12.84 {via2 via3}
 
-# mirror, all gates on n1a
-rect metal1 [expr {[gate mirror 0] - 0.94}] 10.615 [expr {[gate mirror 5] + 0.94}] 10.825
-strap mirror 0 1
-strap mirror 4 5
-foreach k {0 1 5 6} { drop mirror $k 9.9 }
-foreach k {2 4} { drop mirror $k 7.5 }
+# mirror, active gates on n1a; the end dummies with gate and outer stripe on
+# vss, so no dummy sits wholly on n1a
+rect metal1 [expr {[gate mirror 1] - 0.94}] 10.615 [expr {[gate mirror 4] + 0.94}] 10.825
+via via2 [gate mirror 1] 10.72 0.3 0.29
+rect metal3 [expr {[gate mirror 1] - 0.2}] 9.9 [expr {[gate mirror 1] + 0.2}] 10.87
+strap mirror 0 0
+strap mirror 5 6
+foreach k {1 5} { drop mirror $k 9.9 }
+foreach k {0 2 4 6} { drop mirror $k 7.5 }
 drop mirror 3 5.0
 ringtap mirror 7.5
 
@@ -309,7 +318,7 @@ tie m5 10 56.5 59.5
 gatebar m5 bottom
 via via2 [gate m5 9] 55.66
 rect metal3 86.73 52.3 87.13 55.86
-rect metal3 86.73 52.3 89.25 52.7
+rect metal3 86.73 52.3 102.46 52.7
 
 # soft-start mirror, both on vin
 tie ss2 0 46.5 49.5
@@ -331,17 +340,11 @@ foreach x {83.03 84.01 84.99 85.97} {
   rect metal2 [expr {$x - 0.23}] 52.555 [expr {$x + 0.23}] 52.925
   rect metal2 [expr {$x - 0.23}] 4.075 [expr {$x + 0.23}] 4.445
 }
-rect metal2 88.77 52.305 89.23 52.675
-rect metal2 88.77 13.325 89.23 13.695
 rect metal1 82.8 52.595 84.24 52.885
 rect metal1 84.76 52.595 86.2 52.885
 rect metal1 83.78 4.115 85.22 4.405
 stack 83.03 4.26 {via2 via3}
 stack 85.97 4.26 {via2 via3}
-via via2 89.0 52.49
-via via2 89.0 13.51
-rect metal3 88.8 13.31 90.4 13.71
-via via3 90.2 13.51
 
 # n1 to the pull-down gates
 horizontal metal3 16 41.8 74.9
@@ -356,7 +359,7 @@ riser 65.5 18 59
 
 # vsoft out to its capacitor
 horizontal metal3 20 30.4 119.8
-riser 30.62 12.84 20
+riser 31.99 12.84 20
 riser 74.69 20 48.5
 riser 79.6 7.35 20
 stack 119.5 20 {via3 via4}
@@ -390,7 +393,7 @@ riser 60.5 9.9 58
 via via3 60.5 46
 
 # vin
-horizontal metal3 62.6 1.7 88.3
+horizontal metal3 62.6 1.7 96.6
 riser 2.0 49.5 62.6
 via via3 2.0 54.5
 riser 66.81 49 62.6
@@ -404,12 +407,44 @@ stack 120.6 1.5 {via3 via4}
 rect metal5 120.2 1.0 121.8 2.0
 
 # b6 and vout plates
-vertical metal4 90.2 13.36 63.45
+vertical metal4 90.2 10.85 63.45
 stack 90.2 63.3 {via4}
 rect metal5 89.7 62.9 90.7 64.3
 rect metal5 71.0 64.0 73.4 135.2
 rect metal6 70.0 95.0 74.4 105.0
 rect metal6 120.0 60.8 130.0 65.2
+
+# pull-up bias diode: sources on vin, drains and gates 0 to 3 on b6,
+# gate 4 on vbp, stripe 5 on nb6
+foreach k {0 2 4} { drop m6r $k 49.5 }
+horizontal metal3 49.5 91.35 101.47 0.8
+tie m6r 0 48.5 50.5
+riser 96.31 49.5 62.6
+foreach k {1 3} { drop m6r $k 54.5 }
+horizontal metal3 54.5 89.9 99.0 0.8
+via via3 90.2 54.5
+rect metal2 [expr {[gate m6r 0] - 0.89}] 56.19 [expr {[gate m6r 3] + 0.89}] 56.49
+via via2 97.5 56.34
+rect metal3 97.3 54.1 97.7 56.64
+via via2 [gate m6r 4] 47.78 0.3 0.29
+rect metal3 102.06 47.58 102.46 52.7
+drop m6r 5 51.0
+horizontal metal3 51.0 103.25 106.7 0.4
+riser 106.5 14 51
+
+# pull-up bias sink: sources on vss, drains 1 and 3 on b6, all gates on nb6
+foreach k {0 2 4} { drop m6s $k 9.0 }
+horizontal metal3 9.0 92.85 110.77 0.8
+tie m6s 0 8.5 10
+rect metal3 101.61 1.25 102.01 9.4
+foreach k {1 3} { drop m6s $k 11.0 }
+horizontal metal3 11.0 89.9 106.39 0.6
+via via3 90.2 11.0
+gatebar m6s top
+strap m6s 4 5
+drop m6s 5 10.5
+rect metal3 114.75 10.1 115.15 14.2
+horizontal metal3 14 106.3 115.15 0.4
 
 # ports and probed nets
 tag vin metal3 30 62.6
@@ -428,6 +463,7 @@ tag a metal3 95 22
 tag na metal3 78 26
 tag vsoft metal3 95 20
 tag nss metal3 70 24
+tag nb6 metal3 110 14
 
 gds write ea.gds
 quit -noprompt

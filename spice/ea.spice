@@ -10,6 +10,8 @@ xm5 tail vbp vin vin sg13_hv_pmos w=32u l=2u ng=8
 * mirror load, veff about 0.15 V, 24 um2 each for offset
 xm3 n1a n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
 xm4 n1 n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
+* row-end dummies, off: each shares its inner stripe with an xm3 drain
+xm3d n1a vss vss vss sg13_hv_nmos w=12u l=2u ng=2
 
 * second stage pull-up, 48 bias units
 xm6 g b6 vin vin sg13_hv_pmos w=384u l=2u ng=48
@@ -19,11 +21,22 @@ xm7 g n1 vss vss sg13_hv_nmos w=72u l=0.6u ng=12
 
 * push-pull on a load step: a droop on vout lowers b6 and a together,
 * so xm6 pulls harder and xm7b lets go while the first stage still slews
-* 14.7 pF against about 3 pF of cgs6; rb6 (cf + cgs6) about 0.35 us,
-* long against a droop, short enough that b6 settles soon after power-up
+* 14.7 pF against about 3 pF of cgs6
 xcfa vout b6 cap_cmim w=70u l=70u
 xcfb vout b6 cap_cmim w=70u l=70u
-xrb6 vbp b6 vss rppd w=0.5u l=38.5u b=0
+
+* b6 held by its own diode on vin, not by vbp through a resistor: cf
+* carries cf dvin/dt (9 uA at 0.6 V/us), which dragged vbp and the tail
+* with it and left b6 lagging vin by 0.3 V on a 1 us supply step
+* one bias unit, drawn as one finger beside xm6r, into a long nmos diode
+xm6u nb6 vbp vin vin sg13_hv_pmos w=8u l=2u ng=1
+xm6d nb6 nb6 vss vss sg13_hv_nmos w=4u l=4u ng=1
+* 4 x xm6d, 20 uA: twice cf's current on the supply step, so xm6r never
+* turns off; long, so the drain at b6 keeps the ratio
+xm6s b6 nb6 vss vss sg13_hv_nmos w=16u l=4u ng=4
+* xm6 over 12, fingers alike: b6 sits at vbp in steady state, and
+* 1/gm6r (cf + cgs6) about 0.1 us stays long against a droop
+xm6r b6 b6 vin vin sg13_hv_pmos w=32u l=2u ng=4
 * 8 x xm7d, 40 uA: the other 40 uA of xm6
 xm7b g a vss vss sg13_hv_nmos w=14.4u l=0.6u ng=2
 * one bias unit into a copy of xm13
