@@ -162,11 +162,11 @@ device m6s sg13_hv_nmos 104 10 {w 4 l 4 nf 5 guard 1 conn_gates 0}
 
 # pmos on vin
 device m6 sg13_hv_pmos 31.2 52 {w 8 l 2 nf 24 m 2 guard 1 conn_gates 0}
-device m5 sg13_hv_pmos 76.22 58 {w 4 l 2 nf 10 guard 1 conn_gates 0}
+device m5 sg13_hv_pmos 78.6 58 {w 4 l 2 nf 8 guard 1 conn_gates 0}
 device ss2 sg13_hv_pmos 67.5 48 {w 4 l 1 nf 1 guard 1}
 device ss3 sg13_hv_pmos 74 48.5 {w 1 l 1 nf 1 guard 1}
-# xm6r on gates 0 to 3, xm6u on gate 4
-device m6r sg13_hv_pmos 97.5 52 {w 8 l 2 nf 5 guard 1 conn_gates 0}
+# xm6t on gate 0, xm6r on gates 1 to 4, xm6u on gate 5
+device m6r sg13_hv_pmos 98.69 52 {w 8 l 2 nf 6 guard 1 conn_gates 0}
 
 # resistors
 device ra rppd 84.5 28.5 {w 0.5 l 48 nx 4 bar 0 guard 0}
@@ -304,21 +304,21 @@ rect metal5 30.7 51.7 31.7 64.5
 # tail source and copy
 horizontal metal3 57.0 64.0 88.4 0.8
 horizontal metal3 59.0 65.3 81.3 0.8
-for {set k 0} {$k <= 10} {incr k} {
+for {set k 0} {$k <= 8} {incr k} {
   if {$k % 2 == 0} {
     drop m5 $k 57.0
-  } elseif {$k < 9} {
+  } elseif {$k < 7} {
     drop m5 $k 59.0
   }
 }
-drop m5 9 59.0
+drop m5 7 59.0
 rect metal3 85.54 58.6 85.94 59.4
 tie m5 0 56.5 59.5
-tie m5 10 56.5 59.5
+tie m5 8 56.5 59.5
 gatebar m5 bottom
-via via2 [gate m5 9] 55.66
+via via2 [gate m5 7] 55.66
 rect metal3 86.73 52.3 87.13 55.86
-rect metal3 86.73 52.3 102.46 52.7
+rect metal3 86.73 52.3 104.84 52.7
 
 # soft-start mirror, both on vin
 tie ss2 0 46.5 49.5
@@ -393,7 +393,7 @@ riser 60.5 9.9 58
 via via3 60.5 46
 
 # vin
-horizontal metal3 62.6 1.7 96.6
+horizontal metal3 62.6 1.7 98.9
 riser 2.0 49.5 62.6
 via via3 2.0 54.5
 riser 66.81 49 62.6
@@ -414,23 +414,32 @@ rect metal5 71.0 64.0 73.4 135.2
 rect metal6 70.0 95.0 74.4 105.0
 rect metal6 120.0 60.8 130.0 65.2
 
-# pull-up bias diode: sources on vin, drains and gates 0 to 3 on b6,
-# gate 4 on vbp, stripe 5 on nb6
-foreach k {0 2 4} { drop m6r $k 49.5 }
-horizontal metal3 49.5 91.35 101.47 0.8
-tie m6r 0 48.5 50.5
-riser 96.31 49.5 62.6
-foreach k {1 3} { drop m6r $k 54.5 }
-horizontal metal3 54.5 89.9 99.0 0.8
+# pull-up bias diode: stripe 0 on tail, sources on vin, drains and gates 0
+# to 4 on b6, gate 5 on vbp, stripe 6 on nb6
+foreach k {1 3 5} { drop m6r $k 49.5 }
+horizontal metal3 49.5 90.54 103.85 0.8
+ringtap m6r 48.2
+rect metal3 90.54 48.0 90.94 49.9
+riser 98.69 49.5 62.6
+foreach k {2 4} { drop m6r $k 54.5 }
+horizontal metal3 54.5 89.9 101.47 0.8
 via via3 90.2 54.5
-rect metal2 [expr {[gate m6r 0] - 0.89}] 56.19 [expr {[gate m6r 3] + 0.89}] 56.49
+rect metal2 [expr {[gate m6r 0] - 0.89}] 56.19 [expr {[gate m6r 4] + 0.89}] 56.49
 via via2 97.5 56.34
 rect metal3 97.3 54.1 97.7 56.64
-via via2 [gate m6r 4] 47.78 0.3 0.29
-rect metal3 102.06 47.58 102.46 52.7
-drop m6r 5 51.0
-horizontal metal3 51.0 103.25 106.7 0.4
+via via2 [gate m6r 5] 47.78 0.3 0.29
+rect metal3 104.44 47.58 104.84 52.7
+drop m6r 6 51.0
+horizontal metal3 51.0 105.63 106.7 0.4
 riser 106.5 14 51
+
+# tail from xm6t over to the tail source strap
+drop m6r 0 51.5
+via via3 91.55 51.5
+vertical metal4 91.55 51.35 61.15
+via via3 91.55 61.0
+horizontal metal3 61.0 80.8 91.75 0.4
+riser 81.0 59.0 61.0
 
 # pull-up bias sink: sources on vss, drains 1 and 3 on b6, all gates on nb6
 foreach k {0 2 4} { drop m6s $k 9.0 }

@@ -4,8 +4,8 @@
 xm1 n1a inn tail tail sg13_hv_pmos w=80u l=1u ng=8
 xm2 n1 inp tail tail sg13_hv_pmos w=80u l=1u ng=8
 
-* tail, 4 bias units
-xm5 tail vbp vin vin sg13_hv_pmos w=32u l=2u ng=8
+* tail, 4 bias units: 3 here and one in xm6t
+xm5 tail vbp vin vin sg13_hv_pmos w=24u l=2u ng=6
 
 * mirror load, veff about 0.15 V, 24 um2 each for offset
 xm3 n1a n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
@@ -37,6 +37,10 @@ xm6s b6 nb6 vss vss sg13_hv_nmos w=16u l=4u ng=4
 * xm6 over 12, fingers alike: b6 sits at vbp in steady state, and
 * 1/gm6r (cf + cgs6) about 0.1 us stays long against a droop
 xm6r b6 b6 vin vin sg13_hv_pmos w=32u l=2u ng=4
+* the fourth tail unit, on b6: while vin ramps up before the bias core
+* runs, cf's charging current through xm6r starts the first stage with
+* the pull-up, so the soft start holds the gate
+xm6t tail b6 vin vin sg13_hv_pmos w=8u l=2u ng=1
 * 8 x xm7d, 40 uA: the other 40 uA of xm6
 xm7b g a vss vss sg13_hv_nmos w=14.4u l=0.6u ng=2
 * one bias unit into a copy of xm13

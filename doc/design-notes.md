@@ -28,13 +28,18 @@ s Rc Cc is read across xm16 and Cc (at node nc), so the real and imaginary parts
 Cc, and then Rc. At tt the measured gm7 is within 0.1% of the device's own gm on the
 schematic.
 
-The second stage is driven push-pull on a load step. xm6's gate (b6) is fed from vbp through
-20 kOhm and coupled to vout by 14.7 pF (two 70 um MIM units), about five times its own gate
-capacitance, so a droop lowers b6 almost as far as vout and raises the pull-up current at
-once. xm7b's gate (a) sits on a copy of xm13's bias through 100 kOhm and is coupled to vout
-by 2 pF, so the same droop turns xm7b off. Both act while the first stage is still slewing,
-and both reverse on a release. In steady state b6 equals vbp and a equals na, so xm6 and
-xm7b mirror their references exactly.
+The second stage is driven push-pull on a load step. xm6's gate (b6) sits on its own diode
+to vin, xm6r (a twelfth of xm6), which carries 20 uA from a long NMOS mirror (xm6u, xm6d,
+xm6s) of one bias unit, and is coupled to vout by 14.7 pF (two 70 um MIM units), about five
+times its own gate capacitance. A droop lowers b6 almost as far as vout and raises the
+pull-up current at once, and b6 relaxes back through 1/gm of xm6r in about 0.1 us. On a
+supply step b6 follows vin, since the coupling capacitor's current is taken by xm6r and
+never reaches vbp. xm7b's gate (a) sits on a copy of xm13's bias through 100 kOhm and is
+coupled to vout by 2 pF, so the same droop turns xm7b off. Both act while the first stage
+is still slewing, and both reverse on a release. In steady state xm6r runs at the bias
+unit's current density, so b6 equals vbp within the mirrors' mismatch, and a equals na.
+One of the tail's four bias units (xm6t) hangs on b6 rather than vbp, which matters only
+during power-up (see below).
 
 A soft start takes the amplifier's target. xm2s, a quarter-width second (+) input device,
 has its gate on vsoft, which is held at ground until the bias core runs (rst, the bias
@@ -109,6 +114,46 @@ Failures met and fixed:
   and vbp itself sagged while it supplied that charge), so xm6 was overdriven. Fix: rb6 is
   one 20 kOhm segment, the step starts at 8.5 us, and its figures are printed only once the
   output and b6 have moved less than 0.5 mV over the 0.5 us before the step.
+- A falling supply starved the pull-up. vin from 3.6 to 3.0 V in 1 us at 10 mA took vout to
+  1.098 V at ss_cold and 1.176 V at ss_hot, and the rising edge took it to 1.278 V at
+  ss_cold (bench line). Cause: b6 was fed from vbp through 20 kOhm, so the current that the
+  coupling capacitor needs to follow vin (14.7 pF at 0.6 V/us, about 9 uA) flowed into vbp,
+  the bias block's 5 uA diode node. vin - vbp fell from 0.98 to 0.73 V and b6 lagged
+  further behind it, so xm6 and the tail lost current together. n1 fell to 0.04 V and g
+  still fell. Fix: b6 on its own diode xm6r to vin, with 20 uA (twice the capacitor's
+  current, so xm6r never turns off), and rb6 removed. The line row now holds at every
+  corner with at most 6 mV of deviation, and the load step did not move (table below).
+- The first cut of that fix overshot on power-up: a 1 us ramp into 120 Ohm at ss_cold peaked
+  at 1.392 V. Cause: with rb6 gone, the capacitor's charging current on the vin ramp (about
+  44 uA) flowed through xm6r alone, so xm6 pulled the gate up 12 times harder while the
+  bias core had not yet started and the first stage was starved (R13's failure). Before,
+  the same current had dragged vbp down and so started the tail early. Fix: one of the
+  tail's four units (xm6t) moved from vbp to b6, so that current starts the first stage
+  along with the pull-up, and the soft start holds the gate. A resistor from vbp to b6
+  kept beside xm6r fixed the peak too, but gave back the line figure (50 mV at ss_cold).
+
+  Extracted core, before (rb6 from vbp) and after (xm6r, xm6t), from `signoff sim
+  signoff/polrail.toml line|step|ac --corner ...`. Line figures are the worst of 1 and
+  10 mA. Before, the ss_cold and ss_hot line figures would be voided, since the output was
+  still moving (3.9 and 0.6 mV) 2 us after the falling edge; their raw extremes are given.
+
+  | figure | corner | before | after |
+  |---|---|---|---|
+  | line, lowest and highest vout | tt | 1.1507, 1.2526 V | 1.1961, 1.2037 V |
+  | | ss_cold | 1.0978, 1.2777 V | 1.1953, 1.2059 V |
+  | | ss_hot | 1.1759, 1.2219 V | 1.1954, 1.2045 V |
+  | | ff_hot | 1.1942, 1.2061 V | 1.1966, 1.2027 V |
+  | | ff_cold | 1.1364, 1.2644 V | 1.1966, 1.2029 V |
+  | | sf, 125 C, 3.0 V (bench/crossings.toml) | | 1.1960, 1.2035 V |
+  | undershoot, overshoot, settling | tt | 79.5 mV, 70.2 mV, 36 ns | 79.3 mV, 69.0 mV, 39 ns |
+  | | ss_hot | 101.5 mV, 90.7 mV, 55 ns | 101.5 mV, 89.6 mV, 61 ns |
+  | phase margin, unity gain, wz/wt (1 and 10 mA) | ss_hot | 110.9 and 113.8 deg, 7.71 and 7.58 MHz, 1.071 and 1.096 | 110.4 and 113.1 deg, 7.56 and 7.49 MHz, 1.080 and 1.099 |
+  | | ff_hot | 106.2 and 109.7 deg, 11.00 and 10.82 MHz, 1.092 and 1.118 | 106.5 and 109.9 deg, 10.99 and 10.86 MHz, 1.079 and 1.098 |
+
+  The power-up peak is now at most 1.2065 V (ff_hot, 1 us into 1.2 kOhm; ss_cold and
+  ff_hot run), the quiescent current at tt 315.2 uA (before 285.9 uA, the extra 20 uA of
+  xm6r and 5 uA of xm6u), test-mode vout 1.1908 to 1.2223 V at ss_hot, and the model
+  bench at ss_hot 94.8 mV against 101.5 mV on the transistors.
 - With the push-pull gate drive in place the unity gain fell to 5.1 MHz at ss_hot and wz/wt
   rose to 1.7. Cause: the xm6 and xm7b coupling paths load the gate node, so the second
   stage's gain at wt falls and with it the Miller multiplication of Cc. Fix: Cc from 0.90 to
@@ -121,8 +166,8 @@ Open:
   125 C the follower's own Vgs shift from 1 to 10 mA is 145 mV, so the gate has to rise by
   more than 55 mV inside the 10 ns edge, which would take roughly twice the present gate
   drive.
-- Quiescent current at tt is 294 uA, under the 350 uA limit but above the 280 uA planned,
-  because of the extra 40 uA in the second stage.
+- Quiescent current at tt is 315 uA, under the 350 uA limit but above the 280 uA planned,
+  because of the extra 40 uA in the second stage and the 25 uA of the pull-up's own bias.
 
 ## Test-mode logic
 
@@ -377,10 +422,15 @@ simulates the three extracted netlists in every whole-circuit bench.
 | bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
 | comp | 81.4 x 53.2 um | 34 fF | nulling resistance at 200 MHz, 10 to 30 kOhm |
 
-The input pair is one row of 18 fingers (a dummy, A A B B B B A A twice, a dummy, the
-drains shared by finger pairs and both ends and the dummies on the tail) with the
-tail as a shared source, in one n-well tied to the tail through its guard ring, and xm2s
-in the same well. The mirror load is dummy, A B B A, dummy with shared sources. In the
+The input pair is one row of 18 fingers: a dummy, eight finger pairs A B B A B A A B
+(A = inn), a dummy. Each finger pair shares a drain, and the odd stripes, both ends and
+the dummies are on the tail, which is the shared source. The pair sits in its own n-well,
+tied to the tail through its guard ring, whose edge lies 3.35 um from the outer active
+gates on both sides. xm2s has a well of its own beside it, also on the tail. The mirror
+load is dummy, A B B A, dummy with shared sources; each dummy has its gate and outer
+stripe on vss, and its inner stripe is an xm3 drain. layout/centroid.tcl, run by
+`make check`, extracts build/layout/ea.gds in Magic and requires the inn and inp gate
+centroids to agree within 0.05 um. In the
 bias block the two xm2 pairs flank xm1 (xm2a xm2b, xm1, xm2c xm2d), each side in its own
 well tied to vs and xm1 in a well tied to vin, with dummies at every well's ends and a
 substrate ring round the group. rb is twelve straight 2 um x 10.48 um segments. In comp,
@@ -437,6 +487,31 @@ Failures met and fixed:
   Fix: divide by 2.0.
 - The vout label was refused. Cause: it sat on TopMetal1 inside a subcell. Fix: it is on
   the TopMetal1 bridge in the top cell.
+- The mirror's dummies loaded n1a. Cause: both had gate, source and drain on n1a, about
+  29 fF of gate, and the extraction gave them n1a's Metal1 area as drain area (24 um2
+  for a 3 um2 diffusion). Fix: their gates and outer stripes on vss. The inner stripe
+  is xm3's drain, so each dummy is an off device on n1a (xm3d in the schematic), now
+  extracted with 1.14 um2 there. The pair's dummies sit wholly on the tail and show the
+  same artefact (66 um2), but their body is the tail too, so it adds nothing.
+- Both ends of the pair's row were inn fingers, and xm2s widened the pair's well on one
+  side (3.35 um left of the outer gates, 7.9 um right). The kit's hv model cards have no
+  stress or well-proximity terms, so no simulation shows this. Fix: finger pairs A B B A
+  B A A B and xm2s in a well of its own, so each input has one row end and the well edge
+  is 3.35 um away on both sides. The centroid check guards the order.
+- The tail has no capacitance to the substrate in the extracted netlist. The kit's Magic
+  extraction deck gives a well no area or perimeter capacitance (its own comment leaves
+  reverse-biased wells to a diode model), so C-only extraction leaves the pair's wells out.
+  From the kit's well diode (ddnwpsub, diode library) at the drawn wells (348.5 um2 with
+  80.2 um of edge, and xm2s's 67.7 um2 with 36.1 um), they add 55.6 fF at 1.4 V, ss and
+  125 C (62.4 fF at tt, 114 fF at 0 V). One testmode run at ss_hot with both diodes added
+  at tail (a scratch copy of bench/testmode.sp, `signoff sim` on a scratch configuration
+  under build/) moved vout_min by 0.1 mV and nothing else, so they stay out of the benches:
+
+  | testmode at ss_hot | without | with the wells |
+  |---|---|---|
+  | vout_min | 1.1908 V | 1.1907 V |
+  | vout_max | 1.2223 V | 1.2223 V |
+  | pred_err_mv | 0.104 mV | 0.104 mV |
 
 ## Benches and measures
 
