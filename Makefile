@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ea bias comp
 JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
-CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim por
+CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim por line
 
 .PHONY: all rtl check signoff layout layout-png crossings crossings-schematic startup-ms flow datasheet model-params model-psrr model-screen clean
 
