@@ -56,11 +56,11 @@ model-params: layout
 
 # model records: outside CI, a few minutes each; doc/model-records.md keeps them
 model-psrr: model-params
-	tclsh bench/model_records.tcl psrr $(MODEL_PARAMS) $(MODEL_RECORDS)/psrr-$(CORNER) > $(MODEL_RECORDS)/psrr-$(CORNER).md && cat $(MODEL_RECORDS)/psrr-$(CORNER).md
+	tclsh model/model_records.tcl psrr $(MODEL_PARAMS) $(MODEL_RECORDS)/psrr-$(CORNER) > $(MODEL_RECORDS)/psrr-$(CORNER).md && cat $(MODEL_RECORDS)/psrr-$(CORNER).md
 
 model-screen: model-params
 	signoff sim signoff/ea.toml ea_block --corner $(CORNER) --samples 20 -j $(JOBS) --out $(MODEL_RECORDS)/offset-$(CORNER)
-	tclsh bench/model_records.tcl screen $(MODEL_PARAMS) $(MODEL_RECORDS)/offset-$(CORNER) $(CORNER) $(MODEL_RECORDS)/screen-$(CORNER) > $(MODEL_RECORDS)/screen-$(CORNER).md && cat $(MODEL_RECORDS)/screen-$(CORNER).md
+	tclsh model/model_records.tcl screen $(MODEL_PARAMS) $(MODEL_RECORDS)/offset-$(CORNER) $(CORNER) $(MODEL_RECORDS)/screen-$(CORNER) > $(MODEL_RECORDS)/screen-$(CORNER).md && cat $(MODEL_RECORDS)/screen-$(CORNER).md
 
 # the logic through the stock OpenROAD flow, in build/flow
 flow:

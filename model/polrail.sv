@@ -291,7 +291,7 @@ module polrail_model (
     end
   end
 
-  // typical corner, written by tclsh bench/model.tcl -typical FILE from a tt run
+  // typical corner, written by tclsh model/model.tcl -typical FILE from a tt run
   // TYPICAL BEGIN
   task automatic load_typical();
     step_ns = 0.1;

@@ -5,8 +5,8 @@
 # closed form (the first stage's tanh, a tone) are made here.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root bench model_measure.tcl]
-source [file join $root bench model_params.tcl]
+source [file join $root model model_measure.tcl]
+source [file join $root model model_params.tcl]
 set cases [file join $root tests cases]
 set passed 0
 set failed 0

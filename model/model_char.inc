@@ -1,7 +1,7 @@
 * the regulator with its loop held open at the 1 mA operating point of the step bench:
 * vout, g and n1 forced, so each source current is one block's response
 .include ../spice/polrail.spice
-.include core_inv.inc
+.include ../bench/core_inv.inc
 
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv

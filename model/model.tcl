@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/model.tcl                   a signoff command bench, one corner
-#        tclsh bench/model.tcl -typical PARAMS   writes PARAMS into the model's defaults
+# usage: tclsh model/model.tcl                   a signoff command bench, one corner
+#        tclsh model/model.tcl -typical PARAMS   writes PARAMS into the model's defaults
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench model_measure.tcl]
-source [file join $root bench model_params.tcl]
+source [file join $root model model_measure.tcl]
+source [file join $root model model_params.tcl]
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -73,7 +73,7 @@ proc main {} {
     file mkdir $directory
 
     # transistor step: the reference figure and the 1 mA levels
-    set text [spice $directory step "transistor step" [file join $root bench model_step.inc] {}]
+    set text [spice $directory step "transistor step" [file join $root model model_step.inc] {}]
     set reference [measure::figure $text undershoot_mv]
     set reference_settle [measure::figure $text settle_us]
     set levels [measure::echoed_op $text]
@@ -84,7 +84,7 @@ proc main {} {
     }
 
     # open-loop characterisation at those levels
-    set text [spice $directory char "characterisation" [file join $root bench model_char.inc] \
+    set text [spice $directory char "characterisation" [file join $root model model_char.inc] \
         [dict create vout_op [dict get $levels vout] g_op [dict get $levels g] \
             n1_op [dict get $levels n1] vbp_op [dict get $levels vbp]]]
     set params [params::characterise $directory $text $levels $vdd]
@@ -93,7 +93,7 @@ proc main {} {
     # the model's own step and test-mode read
     set vvp [file join $directory model.vvp]
     if {[catch {exec iverilog -g2012 -o $vvp [file join $root model polrail.sv] \
-            [file join $root bench model_tb.sv] 2>@1} message]} {
+            [file join $root model model_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
     set wave [file join $directory model_step.txt]

@@ -1,19 +1,19 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/model_records.tcl psrr PARAMS OUTDIR
-#        tclsh bench/model_records.tcl screen PARAMS SAMPLES CORNER OUTDIR [DIES]
+# usage: tclsh model/model_records.tcl psrr PARAMS OUTDIR
+#        tclsh model/model_records.tcl screen PARAMS SAMPLES CORNER OUTDIR [DIES]
 # PARAMS is the model.params of a model bench run at CORNER; SAMPLES the out folder of a
 # mismatch run of the ea_block bench (signoff/ea.toml), whose offsets set the sigma.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench model_measure.tcl]
-source [file join $root bench model_params.tcl]
+source [file join $root model model_measure.tcl]
+source [file join $root model model_params.tcl]
 
 proc compile {directory} {
     global root
     file mkdir $directory
     set vvp [file join $directory model.vvp]
     if {[catch {exec iverilog -g2012 -o $vvp [file join $root model polrail.sv] \
-            [file join $root bench model_tb.sv] 2>@1} message]} {
+            [file join $root model model_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
     return $vvp

@@ -1,6 +1,6 @@
 * the step of the step bench, 1 to 10 to 1 mA with 10 ns edges, on the top cell alone
 .include ../spice/polrail.spice
-.include core_inv.inc
+.include ../bench/core_inv.inc
 
 vin vin 0 pwl(0 0 1u {vdd})
 vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
@@ -28,7 +28,7 @@ option numdgt=10
 save v(vout) v(xdut.xea.b6) i(vdq) i(vgq) v(xdut.g) v(xdut.n1) v(xdut.vbp)
 tran 1n 12u
 let pullup = v(xdut.xea.b6)
-.include step_meas.inc
+.include ../bench/step_meas.inc
 
 * levels at 1 mA for the open-loop characterisation
 meas tran op_vout find v(vout) at=8.49u

@@ -526,12 +526,12 @@ integrates with a fixed step, 0.1 ns by default, and each state update is one li
 | test mode | tm, tm_b and vcore as the level shifter reads them, a 3 ns break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
 
 Its parameters have the typical corner's values, written into the model by
-`tclsh bench/model.tcl -typical FILE` from a tt run, and a parameter file given as
+`tclsh model/model.tcl -typical FILE` from a tt run, and a parameter file given as
 +params=FILE replaces them. The model takes vos, an input offset, for mismatch screens.
 
-The command bench bench/model.tcl characterises the blocks at the run's corner on the
-extracted core. It first runs the step bench's stimulus (bench/model_step.inc, with
-bench/step_meas.inc) for the transistor figure and the 1 mA levels. bench/model_char.inc
+The command bench model/model.tcl characterises the blocks at the run's corner on the
+extracted core. It first runs the step bench's stimulus (model/model_step.inc, with
+bench/step_meas.inc) for the transistor figure and the 1 mA levels. model/model_char.inc
 then holds vout, g and n1 at those levels, so each forced source's current is one block's
 response. DC sweeps give the first stage (gm1, the two slew currents, the offset at the
 normal and the test-mode common mode), xm7 against n1, the pull-up against b6 with vbp

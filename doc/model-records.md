@@ -1,7 +1,7 @@
 # Model records
 
 These records run the real-number model (model/polrail.sv) where a transistor run would
-take too long for CI. Each uses the parameter file that the model bench (bench/model.tcl)
+take too long for CI. Each uses the parameter file that the model bench (model/model.tcl)
 writes at one corner from the extracted core, so the figures are the model's, at that
 corner. They are make targets and are not part of `signoff run`.
 
@@ -15,9 +15,9 @@ commands on a scratch configuration that includes signoff/polrail.toml and adds 
 bench:
 
     signoff sim build/scratch/model/x.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/scratch/model/final
-    tclsh bench/model_records.tcl psrr build/scratch/model/final/spec/model/CORNER/model.params build/scratch/model/psrr-CORNER
+    tclsh model/model_records.tcl psrr build/scratch/model/final/spec/model/CORNER/model.params build/scratch/model/psrr-CORNER
     signoff sim signoff/ea.toml ea_block --corner tt --samples 20 -j 1 --out build/scratch/model/offset-tt
-    tclsh bench/model_records.tcl screen build/scratch/model/final/spec/model/tt/model.params build/scratch/model/offset-tt tt build/scratch/model/screen-tt 1000
+    tclsh model/model_records.tcl screen build/scratch/model/final/spec/model/tt/model.params build/scratch/model/offset-tt tt build/scratch/model/screen-tt 1000
 
 ## Supply rejection
 
