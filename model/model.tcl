@@ -72,10 +72,11 @@ proc main {} {
     set vdd [setting SIGNOFF_VDD]
     file mkdir $directory
 
-    # transistor step: the reference figure and the 1 mA levels
+    # transistor step: the reference figures and the 1 mA levels
     set text [spice $directory step "transistor step" [file join $root model model_step.inc] {}]
     set reference [measure::figure $text undershoot_mv]
     set reference_settle [measure::figure $text settle_us]
+    set reference_fast [measure::figure $text undershoot_1ns_mv]
     set levels [measure::echoed_op $text]
     foreach name {vout g n1 vbp} {
         if {![dict exists $levels $name]} {
@@ -83,22 +84,27 @@ proc main {} {
         }
     }
 
-    # open-loop characterisation at those levels
-    set text [spice $directory char "characterisation" [file join $root model model_char.inc] \
-        [dict create vout_op [dict get $levels vout] g_op [dict get $levels g] \
-            n1_op [dict get $levels n1] vbp_op [dict get $levels vbp]]]
-    set params [params::characterise $directory $text $levels $vdd]
+    # transistor power-up from rest
+    set text [spice $directory power "transistor power-up" [file join $root model model_power.inc] {}]
+    set reference_peak [measure::figure $text power_peak_v]
+
+    # open-loop characterisation at those levels, and the pass device alone
+    set operating [dict create vout_op [dict get $levels vout] g_op [dict get $levels g] \
+        n1_op [dict get $levels n1] vbp_op [dict get $levels vbp]]
+    set text [spice $directory char "characterisation" [file join $root model model_char.inc] $operating]
+    set pass_text [spice $directory pass "pass device" [file join $root model model_pass.inc] $operating]
+    set params [params::characterise $directory $text $pass_text $levels $vdd]
     params::write $params [file join $directory model.params]
 
-    # the model's own step and test-mode read
+    # the model's own steps, test-mode read and power-up
     set vvp [file join $directory model.vvp]
     if {[catch {exec iverilog -g2012 -o $vvp [file join $root model polrail.sv] \
             [file join $root model model_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
+    set parameters [file join $directory model.params]
     set wave [file join $directory model_step.txt]
-    model_run $directory $vvp [dict create run step params [file join $directory model.params] \
-        out $wave vdd $vdd]
+    model_run $directory $vvp [dict create run step params $parameters out $wave vdd $vdd]
     set rows [measure::read_columns $wave 5]
     set step [measure::step_response $rows 3000.0 5000.0]
     if {[dict get $step drift_mv] >= 0.5} {
@@ -107,10 +113,33 @@ proc main {} {
     set v_normal [measure::window_mean $rows 1 2500.0 3000.0]
     set v_sense [measure::window_mean $rows 2 9500.0 10000.0]
 
+    set wave [file join $directory model_fast.txt]
+    model_run $directory $vvp [dict create run fast params $parameters out $wave vdd $vdd sample 0.1]
+    set fast [measure::step_response [measure::read_columns $wave 5] 3000.0 3400.0]
+    if {[dict get $fast drift_mv] >= 0.5} {
+        error "the model had not settled before the 1 ns step: [dict get $fast drift_mv] mV"
+    }
+
+    set wave [file join $directory model_power.txt]
+    model_run $directory $vvp [dict create run power params $parameters out $wave vdd $vdd \
+        ramp 1000 rload 1200 until 10000 step 0.5 sample 2]
+    set power [measure::read_columns $wave 5]
+    set peak [measure::peak $power 1]
+    if {[measure::window_mean $power 1 9500.0 10000.0] < 1.1} {
+        error "the model did not start"
+    }
+
     set undershoot [dict get $step undershoot_mv]
+    set undershoot_fast [dict get $fast undershoot_mv]
     puts [format "undershoot_mv = %.3f" $undershoot]
     puts [format "transistor_undershoot_mv = %.3f" $reference]
     puts [format "undershoot_err_mv = %.3f" [expr {abs($undershoot - $reference)}]]
+    puts [format "undershoot_1ns_mv = %.3f" $undershoot_fast]
+    puts [format "transistor_undershoot_1ns_mv = %.3f" $reference_fast]
+    puts [format "undershoot_1ns_err_mv = %.3f" [expr {abs($undershoot_fast - $reference_fast)}]]
+    puts [format "peak_v = %.4f" $peak]
+    puts [format "transistor_peak_v = %.4f" $reference_peak]
+    puts [format "peak_err_mv = %.3f" [expr {abs($peak - $reference_peak) * 1000.0}]]
     puts [format "settle_us = %.4f" [dict get $step settle_us]]
     puts [format "transistor_settle_us = %.4f" $reference_settle]
     puts [format "sense_offset_mv = %.4f" [expr {($v_sense - 1.2) * 1000.0}]]

@@ -7,14 +7,16 @@ xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
 vcore vcore 0 {vcore}
-vforce force 0 1.2
+vforce forcer 0 dc 1.2 ac 0
+rforce forcer force 1k
 csense sense 0 5p
 
 * swept sources in series with the levels, so every sweep is relative
 vin vin vinx dc 0 ac 0
-vinb vinx 0 {vdd}
-vref vref refx dc 0
+vinb vinx 0 dc {vdd} pwl(0 0 1u {vdd})
+vref vrefr refx dc 0 ac 0
 vrefb refx 0 0.6
+rref vrefr vref 10k
 vo vout voutx dc 0 ac 0
 vob voutx 0 {vout_op}
 vg xdut.g gx dc 0 ac 0
@@ -23,6 +25,8 @@ vn1 xdut.n1 n1x dc 0 ac 0
 vn1b n1x 0 {n1_op}
 ib6 0 xdut.xea.b6 dc 0 ac 0
 ia 0 xdut.xea.a dc 0 ac 0
+ifb 0 xdut.fb dc 0 ac 0
+isoft 0 xdut.xea.vsoft dc 0 ac 0
 
 * switches held in normal mode: an operating point alone can leave the
 * level shifter's latch in either state
@@ -35,9 +39,12 @@ vtstb xdut.tst_b vin 0
 cb6h xdut.xea.b6 0 1e-18
 cah xdut.xea.a 0 1e-18
 
-* vbp held only while b6 is swept: 1 GOhm leaves it free
+* vbp held only while b6 is swept, vsoft only while its charge current is
+* read: 1 GOhm leaves each free
 rbp xdut.vbp vbpx 1e9
 vbp vbpx 0 {vbp_op}
+rsoft xdut.xea.vsoft softx 1e9
+vsoft softx 0 {vout_op}
 
 .control
 set num_threads=1
@@ -54,6 +61,10 @@ echo "op beta $&beta"
 echo "op vcm $&vcm"
 echo "op io $&io"
 echo "op vbp $&vbp"
+let supply = v(vin)
+let supply_neg = -v(vin)
+set vpos = $&supply
+set vneg = $&supply_neg
 
 * first stage: output current against the differential input, n1 held,
 * at the normal common mode and at the test-mode one (vout doubled)
@@ -75,15 +86,23 @@ wrdata stage2_low.txt v(xdut.n1) i(vg) i(vn1)
 dc vn1 0 0.8 0.02
 wrdata stage2_high.txt v(xdut.n1) i(vg) i(vn1)
 
+* soft-start charge current against n1, vsoft held above the (+) input
+alter rsoft resistance = 1e-3
+dc vn1 0 -0.76 -0.02
+wrdata soft_low.txt v(xdut.n1) i(vsoft)
+dc vn1 0 0.8 0.02
+wrdata soft_high.txt v(xdut.n1) i(vsoft)
+alter rsoft resistance = 1e9
+
 * xm7b against a, then the pull-up against b6 with vbp held
 dc ia 0 -8u -0.4u
 wrdata xm7b_low.txt v(xdut.xea.a) i(vg)
 dc ia 0 4u 0.4u
 wrdata xm7b_high.txt v(xdut.xea.a) i(vg)
 alter rbp resistance = 1e-3
-dc ib6 0 -15u -1u
+dc ib6 0 -30u -1u
 wrdata pullup_low.txt v(xdut.xea.b6) i(vg)
-dc ib6 0 15u 1u
+dc ib6 0 30u 1u
 wrdata pullup_high.txt v(xdut.xea.b6) i(vg)
 alter rbp resistance = 1e9
 
@@ -138,6 +157,7 @@ foreach dg -0.5 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
   echo "ac_gout $dg $&ig_re $&ig_im $&io_re $&io_im"
 end
 alter vg dc = 0
+
 alter vg acmag = 0
 alter vo acmag = 0
 alter cb6h c = 1e-18
@@ -171,6 +191,13 @@ let z_im = imag(v(xdut.xea.b6))
 let io_re = real(i(vo))
 let io_im = imag(i(vo))
 echo "ac_b6 $&z_re $&z_im $&io_re $&io_im"
+ac lin 1 100meg 100meg
+let fr = real(frequency)
+let b_re = real(v(xdut.xea.b6))
+let b_im = imag(v(xdut.xea.b6))
+let ig_re = real(i(vg))
+let ig_im = imag(i(vg))
+echo "ac_b6g $&fr $&b_re $&b_im $&ig_re $&ig_im"
 alter ib6 acmag = 0
 alter ia acmag = 1
 ac lin 1 1meg 1meg
@@ -199,4 +226,58 @@ foreach f 1meg 10meg
   let a_im = imag(v(xdut.xea.a) - v(xdut.xea.na))
   echo "ac_vin $&fr $&io_re $&io_im $&ig_re $&ig_im $&i1_re $&i1_im $&b6_re $&b6_im $&a_re $&a_im"
 end
+
+* filters and paths of the switches at 1 MHz: vref to inp, fb and vsoft fed
+* by 1 A, then in test mode force to inp, fb fed, and vout to sense
+alter vref acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(xdut.inp))
+let h_im = imag(v(xdut.inp))
+echo "ac_path ref $&h_re $&h_im"
+alter vref acmag = 0
+alter ifb acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(xdut.fb))
+let h_im = imag(v(xdut.fb))
+echo "ac_path div $&h_re $&h_im"
+alter ifb acmag = 0
+alter isoft acmag = 1
+ac lin 1 10meg 10meg
+let h_re = real(v(xdut.xea.vsoft))
+let h_im = imag(v(xdut.xea.vsoft))
+echo "ac_soft $&h_re $&h_im"
+alter isoft acmag = 0
+alter vnrm dc = $vneg
+alter vnrmb dc = $vpos
+alter vtst dc = $vpos
+alter vtstb dc = $vneg
+alter vforce acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(xdut.inp))
+let h_im = imag(v(xdut.inp))
+echo "ac_path force $&h_re $&h_im"
+alter vforce acmag = 0
+alter ifb acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(xdut.fb))
+let h_im = imag(v(xdut.fb))
+echo "ac_path fbs $&h_re $&h_im"
+alter ifb acmag = 0
+alter vo acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(sense))
+let h_im = imag(v(sense))
+echo "ac_path sense $&h_re $&h_im"
+alter vo acmag = 0
+alter vnrm dc = 0
+alter vnrmb dc = 0
+alter vtst dc = 0
+alter vtstb dc = 0
+
+* the bias core's start on the 1 us vin ramp, the forced nodes at rest
+alter vob dc = 0
+alter vgb dc = 0
+alter vn1b dc = 0
+tran 5n 1u
+wrdata start.txt v(vin) v(xdut.rst)
 .endc

@@ -74,6 +74,30 @@ proc measure::echoed {text key fields} {
     return $found
 }
 
+# lines "KEY NAME v1 v2 ...": a name, then numbers
+proc measure::echoed_words {text key fields} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $key} {
+            continue
+        }
+        set values [lrange $line 2 end]
+        if {[llength $line] != $fields + 1 || ![regexp {^[a-z]\w*$} [lindex $line 1]]} {
+            error "expected a name and [expr {$fields - 1}] values after $key: $line"
+        }
+        foreach value $values {
+            if {![measure::number $value]} {
+                error "unreadable value after $key: $line"
+            }
+        }
+        lappend found [lrange $line 1 end]
+    }
+    if {[llength $found] == 0} {
+        error "no $key line"
+    }
+    return $found
+}
+
 proc measure::echoed_op {text} {
     set found {}
     foreach line [split $text \n] {
@@ -478,4 +502,85 @@ proc measure::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# time constant of a single pole from its response at one frequency, h = k / (1 + j w tau)
+proc measure::single_pole {w h_re h_im} {
+    if {$w <= 0.0 || $h_re <= 0.0} {
+        error "no single-pole response: $h_re $h_im"
+    }
+    set tau [expr {-$h_im / ($w * $h_re)}]
+    if {$tau <= 0.0} {
+        error "the response leads: $h_re $h_im"
+    }
+    return $tau
+}
+
+# series resistance of a gate, the real part of its impedance; y is the gate's
+# admittance as the current into the driving source reads it (so its sign is turned)
+proc measure::series_resistance {y_re y_im} {
+    set magnitude [expr {$y_re * $y_re + $y_im * $y_im}]
+    if {$magnitude == 0.0} {
+        error "no gate current"
+    }
+    set r [expr {-$y_re / $magnitude}]
+    if {$r <= 0.0 || $y_im >= 0.0} {
+        error "gate admittance out of range: $y_re $y_im"
+    }
+    return $r
+}
+
+# capacitance that carries a node's swing into a held node: the imaginary part of
+# the held source's current over the node's voltage, at w
+proc measure::feedthrough {w v_re v_im i_re i_im} {
+    set magnitude [expr {$v_re * $v_re + $v_im * $v_im}]
+    if {$magnitude == 0.0 || $w <= 0.0} {
+        error "the driven node does not move"
+    }
+    set c [expr {($i_im * $v_re - $i_re * $v_im) / $magnitude / $w}]
+    if {$c <= 0.0} {
+        error "feedthrough out of range: $c"
+    }
+    return $c
+}
+
+# supply at which the bias core releases the soft start: rows of vin and rst on a
+# rising ramp; rst rises with vin until the core runs, then falls; the first vin after
+# the peak where rst is under half the peak
+proc measure::release {rows} {
+    set peak 0.0
+    set peak_index -1
+    set index 0
+    foreach row $rows {
+        if {[lindex $row 1] > $peak} {
+            set peak [lindex $row 1]
+            set peak_index $index
+        }
+        incr index
+    }
+    if {$peak_index < 0 || $peak < 0.05} {
+        error "the reset never rises"
+    }
+    foreach row [lrange $rows $peak_index end] {
+        lassign $row vin rst
+        if {$rst < $peak / 2.0} {
+            return $vin
+        }
+    }
+    error "the reset never falls"
+}
+
+# power-up of the model or the transistors: rows of time and vout; the highest output
+proc measure::peak {rows column} {
+    set high {}
+    foreach row $rows {
+        set v [lindex $row $column]
+        if {$high eq "" || $v > $high} {
+            set high $v
+        }
+    }
+    if {$high eq ""} {
+        error "no samples"
+    }
+    return $high
 }

@@ -1,7 +1,7 @@
 # the model's parameters from the characterisation run, and their file
 
 namespace eval params {
-    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a}
+    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -40,7 +40,7 @@ proc params::deviation {rows} {
     return [params::uniform $moved 0 1 0.02 0.0 $current]
 }
 
-proc params::characterise {directory text levels vdd} {
+proc params::characterise {directory text pass_text levels vdd} {
     variable pi
     set w [expr {2.0 * $pi * 1e6}]
     set vout_op [dict get $levels vout]
@@ -118,31 +118,56 @@ proc params::characterise {directory text levels vdd} {
     }
     set gm7 [dict get $compensation gm7]
 
-    # gate capacitance: to vout by the difference of the two drives, the rest to ground
-    set alone [measure::echoed $text ac_g 7]
-    set both [measure::echoed $text ac_gout 5]
-    if {[llength $alone] != [llength $both]} {
-        error "ac_g and ac_gout differ in length"
+    # the pass device's own gate, from its block run: cgs to vout, the rest of its gate
+    # to the ac grounds, both behind its gate resistance
+    set gate_total [measure::echoed $pass_text pass_gg 3]
+    set gate_source [measure::echoed $pass_text pass_gs 3]
+    if {[llength $gate_total] != [llength $gate_source]} {
+        error "pass_gg and pass_gs differ in length"
     }
     set cgs_rows {}
-    set cgnd_rows {}
-    set gate_resistance {}
-    foreach line_alone $alone line_both $both {
-        lassign $line_alone dg nc_re nc_im ig_re ig_im gm_re gm_im
-        lassign $line_both dg_both ig2_re ig2_im io_re io_im
-        if {$dg != $dg_both} {
-            error "ac_g and ac_gout at different gate levels"
+    set cgx_rows {}
+    foreach line_total $gate_total line_source $gate_source {
+        lassign $line_total dg gg_re gg_im
+        lassign $line_source dg_source gs_re gs_im
+        if {$dg != $dg_source} {
+            error "pass_gg and pass_gs at different gate levels"
         }
         set vgs [expr {$g_op + $dg - $vout_op}]
-        set total [expr {-$ig_im / $w}]
-        set ground [expr {-$ig2_im / $w - [dict get $p cc] * (1.0 - $nc_re)}]
-        set cgs [expr {$total + $ig2_im / $w}]
-        lappend cgs_rows [list $vgs $cgs]
-        lappend cgnd_rows [list $vgs $ground]
-        # the follower's current lags its gate by rg cgs
-        if {$dg >= 0.0 && $dg <= 0.2} {
-            lappend gate_resistance [expr {($w * $cgs - $gm_im) / ($w * $gm_re * $cgs)}]
+        set cgs [expr {$gs_im / $w}]
+        set cgg [expr {-$gg_im / $w}]
+        if {$cgs <= 0.0 || $cgg <= $cgs} {
+            error "pass gate capacitance out of range at $dg V: cgg $cgg cgs $cgs"
         }
+        lappend cgs_rows [list $vgs $cgs]
+        lappend cgx_rows [list $vgs [expr {$cgg - $cgs}]]
+    }
+    set gate_resistance {}
+    foreach line [measure::echoed $pass_text pass_rg 3] {
+        lassign $line frequency y_re y_im
+        lappend gate_resistance [measure::series_resistance $y_re $y_im]
+    }
+
+    # the gate node's own capacitance to ground: with g and vout driven together the
+    # pass device's cgs carries nothing, so the rest of its gate and cc come out
+    set alone [measure::echoed $text ac_g 7]
+    set both [measure::echoed $text ac_gout 5]
+    if {[llength $alone] != [llength $both] || [llength $both] != [llength $cgx_rows]} {
+        error "ac_g, ac_gout and the pass run differ in length"
+    }
+    set cgnd_rows {}
+    foreach line_alone $alone line_both $both cgx_row $cgx_rows {
+        lassign $line_alone dg nc_re nc_im ig_re ig_im gm_re gm_im
+        lassign $line_both dg_both ig2_re ig2_im io_re io_im
+        set vgs [expr {$g_op + $dg - $vout_op}]
+        if {$dg != $dg_both || abs($vgs - [lindex $cgx_row 0]) > 1e-9} {
+            error "ac_g, ac_gout and the pass run at different gate levels"
+        }
+        set ground [expr {-$ig2_im / $w - [dict get $p cc] * (1.0 - $nc_re) - [lindex $cgx_row 1]}]
+        if {$ground <= 0.0} {
+            error "no gate-node capacitance left beside the pass device at $dg V"
+        }
+        lappend cgnd_rows [list $vgs $ground]
     }
 
     # the output node with the follower off (the lowest gate level), b6 and a held
@@ -151,11 +176,9 @@ proc params::characterise {directory text levels vdd} {
         error "no gate level with the follower off"
     }
     set c_out_off [expr {-$io_im / $w}]
-    if {[llength $gate_resistance] == 0} {
-        error "no gate level between the operating point and 0.2 V above it"
-    }
     dict set p rg [expr {[tcl::mathop::+ {*}$gate_resistance] / [llength $gate_resistance]}]
     dict set p cgs [params::uniform $cgs_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
+    dict set p cgx [params::uniform $cgx_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
     dict set p cgnd [params::uniform $cgnd_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
 
     # the first stage's lag, from fb driven
@@ -176,6 +199,33 @@ proc params::characterise {directory text levels vdd} {
     dict set p cat [dict get $a total]
     dict set p ra [dict get $a r]
     dict set p co [expr {$c_out_off - [dict get $p cf] - [dict get $p ca]}]
+    lassign [lindex [measure::echoed $text ac_b6g 5] 0] frequency b_re b_im ig_re ig_im
+    dict set p cg6 [measure::feedthrough [expr {2.0 * $pi * $frequency}] $b_re $b_im $ig_re $ig_im]
+
+    # soft start: charge current against n1, the node's capacitance at 10 MHz, and
+    # the supply at which the bias core lets it go on the 1 us ramp
+    dict set p soft [params::uniform [params::halves $directory soft 3] 1 2 0.02]
+    lassign [lindex [measure::echoed $text ac_soft 2] 0] z_re z_im
+    set magnitude [expr {$z_re * $z_re + $z_im * $z_im}]
+    dict set p csoft [expr {-$z_im / $magnitude / (2.0 * $pi * 10e6)}]
+    if {[dict get $p csoft] <= 0.0} {
+        error "soft-start node out of range"
+    }
+    set start [lmap row [measure::read_columns [file join $directory start.txt] 3] {lrange $row 1 2}]
+    dict set p vin_on [measure::release $start]
+
+    # reference filter, divider and test-mode paths, each a single pole at 1 MHz
+    set paths [dict create]
+    foreach line [measure::echoed_words $text ac_path 3] {
+        lassign $line name h_re h_im
+        dict set paths $name [measure::single_pole $w $h_re $h_im]
+    }
+    foreach {name key} {ref tau_ref div tau_div force tau_force fbs tau_fbs sense tau_sense} {
+        if {![dict exists $paths $name]} {
+            error "no path $name"
+        }
+        dict set p $key [dict get $paths $name]
+    }
 
     # supply coupling: capacitive at 10 MHz; b6 and a lag their references at 1 MHz,
     # x = -kv vin s tau / (1 + s tau)
@@ -294,7 +344,15 @@ proc params::report {p} {
         vgs_step_mv [expr {($vgs_10 - $vgs_1) * 1e3}] \
         qgs_pc [expr {[params::charge $p $vgs_1 $vgs_10] * 1e12}] \
         body_eta [dict get $p eta] \
-        gate_resistance_ohm [dict get $p rg]]
+        gate_resistance_ohm [dict get $p rg] \
+        pullup_feedthrough_pf [expr {[dict get $p cg6] * 1e12}] \
+        soft_cap_pf [expr {[dict get $p csoft] * 1e12}] \
+        vin_on_v [dict get $p vin_on] \
+        ref_tau_ns [expr {[dict get $p tau_ref] * 1e9}] \
+        divider_tau_ns [expr {[dict get $p tau_div] * 1e9}] \
+        force_tau_ns [expr {[dict get $p tau_force] * 1e9}] \
+        fbs_tau_ns [expr {[dict get $p tau_fbs] * 1e9}] \
+        sense_tau_ns [expr {[dict get $p tau_sense] * 1e9}]]
     foreach {name value} $figures {
         puts [format "%s = %.4g" $name $value]
     }

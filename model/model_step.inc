@@ -1,4 +1,5 @@
-* the step of the step bench, 1 to 10 to 1 mA with 10 ns edges, on the top cell alone
+* the step of the step bench, 1 to 10 to 1 mA with 10 ns edges, on the top cell alone,
+* then 1 to 10 mA with a 1 ns edge
 .include ../spice/polrail.spice
 .include ../bench/core_inv.inc
 
@@ -14,7 +15,7 @@ xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
 xdut vin 0 vcore vout vref force sense tm tm_b polrail
-il vout 0 pwl(0 0 1.5u 0 2u 1m 8.5u 1m 8.51u 10m 11u 10m 11.01u 1m)
+il vout 0 pwl(0 0 1.5u 0 2u 1m 8.5u 1m 8.51u 10m 11u 10m 11.01u 1m 12.5u 1m 12.501u 10m)
 
 * pass device alone: gate charge from 1 to 10 mA at vout = 1.2 V
 vdq dq 0 {vdd}
@@ -26,9 +27,10 @@ xq dq gq sq 0 pass
 set num_threads=1
 option numdgt=10
 save v(vout) v(xdut.xea.b6) i(vdq) i(vgq) v(xdut.g) v(xdut.n1) v(xdut.vbp)
-tran 1n 12u
+tran 1n 12.9u
 let pullup = v(xdut.xea.b6)
 .include ../bench/step_meas.inc
+.include model_fast_meas.inc
 
 * levels at 1 mA for the open-loop characterisation
 meas tran op_vout find v(vout) at=8.49u

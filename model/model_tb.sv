@@ -9,7 +9,7 @@ module model_tb;
   polrail_model dut (.vin, .vss, .vcore, .vout, .vref, .\force (\force ), .sense, .tm, .tm_b, .iload);
 
   string out_path, run;
-  real vdd, sample_ns, fine_ns, frequency, amplitude, offset_mv;
+  real vdd, sample_ns, fine_ns, frequency, amplitude, offset_mv, ramp_ns, rload, until_ns;
   int out, dies, seed;
 
   task automatic ramp(input real from, input real to, input real edge_ns);
@@ -37,6 +37,7 @@ module model_tb;
     if (!$value$plusargs("run=%s", run)) run = "step";
     if (!$value$plusargs("vdd=%f", vdd)) vdd = 3.3;
     if (!$value$plusargs("sample=%f", sample_ns)) sample_ns = 0.25;
+    if (!$value$plusargs("until=%f", until_ns)) until_ns = 10000.0;
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "model_tb: cannot write %0s", out_path);
     vss = 0.0;
@@ -65,6 +66,36 @@ module model_tb;
           #400 tm = 1'b1; tm_b = 1'b0;
         end
       join
+    end
+
+    // 1 to 10 mA with 1 ns edges
+    else if (run == "fast") begin
+      fork
+        write_samples(3400.0);
+        begin
+          #0.01 fine_ns = dut.step_ns;
+          dut.step_ns = 0.5;
+          #2900 dut.step_ns = fine_ns;
+          #100 ramp(1e-3, 10e-3, 1.0);
+        end
+      join
+    end
+
+    // vin from rest to vdd in a ramp of ramp_ns, into a resistor
+    else if (run == "power") begin
+      if (!$value$plusargs("ramp=%f", ramp_ns)) $fatal(1, "model_tb: no +ramp=NS");
+      if (!$value$plusargs("rload=%f", rload)) $fatal(1, "model_tb: no +rload=OHM");
+      vin = 0.0;
+      iload = 0.0;
+      #0.01 set_step();
+      fork
+        write_samples(until_ns);
+        forever begin
+          #(dut.step_ns);
+          vin = $realtime < ramp_ns ? vdd * $realtime / ramp_ns : vdd;
+          iload = vout / rload;
+        end
+      join_any
     end
 
     // a sine on vin at 10 mA: vout sampled over four periods after two

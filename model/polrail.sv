@@ -10,8 +10,8 @@ module polrail_model (
   input  real  iload
 );
 
-  localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5;
-  localparam int TABLES = 6, POINTS = 512;
+  localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5, CGX = 6, SOFT = 7;
+  localparam int TABLES = 8, POINTS = 512;
   localparam int OPEN = 0, NORMAL = 1, TEST = 2;
 
   // integration step, ns
@@ -36,18 +36,27 @@ module polrail_model (
   // pull-up bias b6 and xm7b gate a, each coupled to vout, as departures from vbp and na
   real cf, cb6, rb6, ca, cat, ra;
 
+  // b6 into g through the drain overlap of xm6
+  real cg6;
+
   // supply paths
   real gvin_g, gvin_1, cvin_g, cvin_o, kv6, kva;
 
-  // test-mode switches, reference filter and soft start, nominal
-  real tau_ref = 45e-9, tau_force = 20e-9, tau_div = 45e-9, tau_fbs = 20e-9, tau_sense = 0.4e-6;
-  real t_bbm_ns = 3.0, vcore_ok = 0.75, vin_on = 1.6, sr_soft = 0.5e6;
+  // test-mode switches and reference filter
+  real tau_ref, tau_force, tau_div, tau_fbs, tau_sense;
+
+  // level shifter, nominal: the lshift bench holds its break-before-make above 1 ns
+  real t_bbm_ns = 3.0, vcore_ok = 0.75;
+
+  // start of the bias core, soft-start capacitance
+  real vin_on, csoft;
 
   // input offset of one die, set by a mismatch screen
   real vos = 0.0;
 
-  // follower current, gate capacitance to vout and to ground against vgs;
-  // gate current against n1, and its change against b6 and a
+  // follower current; pass gate capacitance to vout and to ground behind rg, and the
+  // rest of the gate node's, against vgs; gate current against n1, and its change
+  // against b6 and a; soft-start charge current against n1
   real tab [0:TABLES-1][0:POINTS-1];
   real tab_x0 [0:TABLES-1];
   real tab_dx [0:TABLES-1];
@@ -107,6 +116,8 @@ module polrail_model (
         else if ($sscanf(name, "gate_n1[%d]", index) == 1) set_point(GATE_N1, index, value);
         else if ($sscanf(name, "gate_b6[%d]", index) == 1) set_point(GATE_B6, index, value);
         else if ($sscanf(name, "gate_a[%d]", index) == 1) set_point(GATE_A, index, value);
+        else if ($sscanf(name, "cgx[%d]", index) == 1) set_point(CGX, index, value);
+        else if ($sscanf(name, "soft[%d]", index) == 1) set_point(SOFT, index, value);
         else case (name)
           "pass_x0": tab_x0[PASS] = value;
           "pass_dx": tab_dx[PASS] = value;
@@ -120,6 +131,10 @@ module polrail_model (
           "gate_b6_dx": tab_dx[GATE_B6] = value;
           "gate_a_x0": tab_x0[GATE_A] = value;
           "gate_a_dx": tab_dx[GATE_A] = value;
+          "cgx_x0": tab_x0[CGX] = value;
+          "cgx_dx": tab_dx[CGX] = value;
+          "soft_x0": tab_x0[SOFT] = value;
+          "soft_dx": tab_dx[SOFT] = value;
           "step_ns": step_ns = value;
           "vdd_char": vdd_char = value;
           "vout_char": vout_char = value;
@@ -151,6 +166,7 @@ module polrail_model (
           "ca": ca = value;
           "cat": cat = value;
           "ra": ra = value;
+          "cg6": cg6 = value;
           "gvin_g": gvin_g = value;
           "gvin_1": gvin_1 = value;
           "cvin_g": cvin_g = value;
@@ -165,7 +181,7 @@ module polrail_model (
           "t_bbm_ns": t_bbm_ns = value;
           "vcore_ok": vcore_ok = value;
           "vin_on": vin_on = value;
-          "sr_soft": sr_soft = value;
+          "csoft": csoft = value;
           "vos": vos = value;
           default: $fatal(1, "polrail_model: unknown parameter %0s in %0s", name, path);
         endcase
@@ -182,6 +198,9 @@ module polrail_model (
     if ($value$plusargs("params=%s", path)) read_params(path);
     for (int id = 0; id < TABLES; id++)
       if (tab_n[id] < 2) $fatal(1, "polrail_model: table %0d has fewer than two points", id);
+    if (step_ns <= 0.0 || rg <= 0.0 || csoft <= 0.0 || vin_on <= 0.0 || tau_ref <= 0.0 || tau_force <= 0.0 ||
+        tau_div <= 0.0 || tau_fbs <= 0.0 || tau_sense <= 0.0 || t_bbm_ns <= 0.0)
+      $fatal(1, "polrail_model: a time constant, rg, csoft or vin_on is missing");
     imirror = 0.0; ifirst = 0.0; v1 = 0.0; vcc = 0.0; vg = 0.0; vgi = 0.0;
     db6 = 0.0; da = 0.0; vp = 0.0; fb = 0.0; vsoft = 0.0;
     vout_state = 0.0;
@@ -200,12 +219,13 @@ module polrail_model (
   end
 
   real dt, supply, dvin, vin_last, vplus, e, istage, i1, ib, igate;
-  real vgs, vgs_body, ipass, gmp, cgs_now, cgnd_now, k6, ka, tau6, taua, grg;
-  real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout;
+  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, k6, ka, tau6, taua, grg;
+  real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout, db6_step;
 
   initial begin
     #0;
     vin_last = vin - vss;
+    db6_step = 0.0;
     forever begin
       #(step_ns);
       dt = step_ns * 1e-9;
@@ -222,8 +242,9 @@ module polrail_model (
         end
       end
 
-      // soft start, reference filter and (+) input
-      vsoft = started ? (vsoft + dt * sr_soft < supply ? vsoft + dt * sr_soft : supply) : 0.0;
+      // soft start, charged while xm7 conducts; reference filter and (+) input
+      vsoft = started ? vsoft + dt * lookup(SOFT, v1) / csoft : 0.0;
+      vsoft = vsoft < supply ? vsoft : supply;
       vp = link == NORMAL ? vp + dt * (vref - vss - vp) / tau_ref : link == TEST ? vp + dt * (\force - vss - vp) / tau_force : vp;
       vplus = vp < vsoft ? vp : vsoft;
 
@@ -237,6 +258,7 @@ module polrail_model (
       // nulling resistor and miller capacitor from n1 to g
       ib = (v1 - vg - vcc) / rc;
       v1 = v1 + dt * (i1 - ib) / c1;
+      v1 = v1 > supply ? supply : v1 < 0.0 ? 0.0 : v1;
       vcc = vcc + dt * ib / cc;
 
       // gate current: xm7, the coupled pull-up and xm7b, within their tables
@@ -250,6 +272,7 @@ module polrail_model (
       gmp = ipass > 0.0 ? slope(PASS, vgs_body) : 0.0;
       ipass = ipass > 0.0 ? ipass : 0.0;
       cgs_now = lookup(CGS, vgs);
+      cgx_now = lookup(CGX, vgs);
       cgnd_now = lookup(CGND, vg - vout_state);
       k6 = cf / cb6;
       ka = ca / cat;
@@ -260,9 +283,9 @@ module polrail_model (
       // gate, inner gate and output, implicit in the follower
       m11 = cgnd_now + grg;
       m12 = -grg;
-      r1 = dt * igate - grg * (vg - vgi) + cvin_g * dvin;
+      r1 = dt * igate - grg * (vg - vgi) + cvin_g * dvin + cg6 * db6_step;
       m21 = -grg;
-      m22 = cgs_now + grg;
+      m22 = cgs_now + cgx_now + grg;
       m23 = -cgs_now;
       r2 = grg * (vg - vgi);
       m32 = -cgs_now - dt * gmp;
@@ -279,9 +302,12 @@ module polrail_model (
       vgi = vgi + dvgi;
       vout_state = vout_state + dvout > 0.0 ? vout_state + dvout : 0.0;
 
-      // b6 and a follow vout through their coupling capacitors, lag vin, and relax
-      db6 = db6 + k6 * dvout - kv6 * dvin - dt * db6 / tau6;
-      da = da + ka * dvout - kva * dvin - dt * da / taua;
+      // b6 and a follow vout through their coupling capacitors, lag vin, and relax;
+      // they sit at their references until the bias core runs
+      db6_step = db6;
+      db6 = started ? db6 + k6 * dvout - kv6 * dvin - dt * db6 / tau6 : 0.0;
+      db6_step = db6 - db6_step;
+      da = started ? da + ka * dvout - kva * dvin - dt * da / taua : 0.0;
 
       // fb through the divider, or through tg_fbs in test mode
       fb = link == NORMAL ? fb + beta * dvout + dt * (beta * vout_state - fb) / tau_div : link == TEST ? fb + beta * dvout + dt * (vout_state - fb) / tau_fbs : fb + beta * dvout;

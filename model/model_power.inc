@@ -1,0 +1,29 @@
+* power-up of the startup bench: vin from rest in 1 us into 1.2 kOhm, vcore present
+.include ../spice/polrail.spice
+.include ../bench/core_inv.inc
+
+vin vin 0 pwl(0 0 1u {vdd})
+vcore vcore 0 {vcore}
+vrefs vrefs 0 0.6
+rref vrefs vref 10k
+vforce vforces 0 1.2
+rforce vforces force 1k
+csense sense 0 5p
+
+xitm vcore tm vcore 0 core_inv
+xitmb 0 tm_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b polrail
+rload vout 0 1.2k
+
+.control
+set num_threads=1
+option numdgt=10
+save v(vout)
+tran 10n 10u
+meas tran power_peak max v(vout)
+meas tran power_end find v(vout) at=9.9u
+if power_end gt 1.1
+  echo "power_peak_v = $&power_peak"
+end
+.endc
