@@ -50,16 +50,19 @@ crossings-schematic: rtl
 MODEL_RECORDS := build/model-records
 MODEL_PARAMS = $(MODEL_RECORDS)/char/spec/model/$(CORNER)/model.params
 
-# the model's parameters at $(CORNER), from the model bench on the extracted core
+# the model's parameters at $(CORNER), from the model bench on the extracted core; a
+# missed model row does not stop the records, which need only the parameter file
 model-params: layout
-	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(MODEL_RECORDS)/char
+	-signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(MODEL_RECORDS)/char
+	test -s $(MODEL_PARAMS)
 
 # model records: outside CI, a few minutes each; doc/model-records.md keeps them
 model-psrr: model-params
-	tclsh model/model_records.tcl psrr $(MODEL_PARAMS) $(MODEL_RECORDS)/psrr-$(CORNER) > $(MODEL_RECORDS)/psrr-$(CORNER).md && cat $(MODEL_RECORDS)/psrr-$(CORNER).md
+	-signoff sim $(CONFIG) psrr --corner $(CORNER) -j 1 --out $(MODEL_RECORDS)/psrr-run
+	tclsh model/model_records.tcl psrr $(MODEL_PARAMS) $(MODEL_RECORDS)/psrr-run/spec/psrr/$(CORNER)_iload_10m/psrr.dat $(MODEL_RECORDS)/psrr-$(CORNER) > $(MODEL_RECORDS)/psrr-$(CORNER).md && cat $(MODEL_RECORDS)/psrr-$(CORNER).md
 
 model-screen: model-params
-	signoff sim signoff/ea.toml ea_block --corner $(CORNER) --samples 20 -j $(JOBS) --out $(MODEL_RECORDS)/offset-$(CORNER)
+	-signoff sim signoff/ea.toml ea_block --corner $(CORNER) --samples 20 -j $(JOBS) --out $(MODEL_RECORDS)/offset-$(CORNER)
 	tclsh model/model_records.tcl screen $(MODEL_PARAMS) $(MODEL_RECORDS)/offset-$(CORNER) $(CORNER) $(MODEL_RECORDS)/screen-$(CORNER) > $(MODEL_RECORDS)/screen-$(CORNER).md && cat $(MODEL_RECORDS)/screen-$(CORNER).md
 
 # the logic through the stock OpenROAD flow, in build/flow

@@ -442,34 +442,45 @@ proc measure::worst {values} {
     return [list $value $index]
 }
 
-# screen of dies, one a row: die, drawn offset (mV), normal output, sense and force (V);
-# the read times two against the normal output's error, as the testmode bench takes it
-proc measure::screen {rows limit_mv} {
-    set errors {}
+# screen of dies, one a row: die, drawn offset (mV), normal output, sense and force (V).
+# transfer: how far each read (sense less force) lies from the die's drawn offset;
+# residual: the read times two against the normal output's error, as the testmode
+# bench takes it
+proc measure::screen {rows} {
+    set transfers {}
+    set residuals {}
     set reads {}
     set dies {}
-    set passed 0
     foreach row $rows {
         lassign $row die offset vout sense force
         set read [expr {($sense - $force) * 1000.0}]
-        set error_mv [expr {abs(2.0 * $read - ($vout - 1.2) * 1000.0)}]
-        lappend errors $error_mv
+        lappend transfers [expr {abs($read - $offset)}]
+        lappend residuals [expr {abs(2.0 * $read - ($vout - 1.2) * 1000.0)}]
         lappend reads $read
         lappend dies $die
-        if {$error_mv <= $limit_mv} {
-            incr passed
+    }
+    lassign [measure::worst $transfers] transfer transfer_index
+    lassign [measure::worst $residuals] residual residual_index
+    lassign [measure::spread $reads] mean sigma
+    return [dict create dies [llength $rows] \
+        transfer_mv $transfer transfer_die [lindex $dies $transfer_index] \
+        worst_mv $residual worst_die [lindex $dies $residual_index] read_sigma_mv $sigma]
+}
+
+# y at frequency f on a curve of rows (frequency, y), linear in log frequency
+proc measure::log_at {rows f} {
+    if {$f <= 0.0} {
+        error "frequency $f"
+    }
+    set logged {}
+    foreach row $rows {
+        lassign $row frequency y
+        if {$frequency <= 0.0} {
+            error "frequency $frequency in the sweep"
         }
+        lappend logged [list [expr {log10($frequency)}] $y]
     }
-    lassign [measure::worst $errors] worst index
-    set count [llength $rows]
-    set mean [expr {[tcl::mathop::+ {*}$reads] / $count}]
-    set sum 0.0
-    foreach read $reads {
-        set sum [expr {$sum + ($read - $mean) ** 2}]
-    }
-    return [dict create dies $count worst_mv $worst worst_die [lindex $dies $index] \
-        yield_pct [expr {100.0 * $passed / $count}] \
-        read_sigma_mv [expr {sqrt($sum / max($count - 1, 1))}]]
+    return [measure::at $logged 0 1 [expr {log10($f)}]]
 }
 
 # signed offset of one mismatch sample of the ea_block bench, from its run log:

@@ -21,9 +21,5 @@ set num_threads=1
 option numdgt=10
 save v(vout)
 tran 10n 10u
-meas tran power_peak max v(vout)
-meas tran power_end find v(vout) at=9.9u
-if power_end gt 1.1
-  echo "power_peak_v = $&power_peak"
-end
+.include model_power_meas.inc
 .endc

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh model/model_records.tcl psrr PARAMS OUTDIR
+# usage: tclsh model/model_records.tcl psrr PARAMS SWEEP OUTDIR
 #        tclsh model/model_records.tcl screen PARAMS SAMPLES CORNER OUTDIR [DIES]
-# PARAMS is the model.params of a model bench run at CORNER; SAMPLES the out folder of a
-# mismatch run of the ea_block bench (signoff/ea.toml), whose offsets set the sigma.
+# PARAMS is the model.params of a model bench run at CORNER; SWEEP the psrr.dat that the
+# psrr bench writes at that corner; SAMPLES the out folder of a mismatch run of the
+# ea_block bench (signoff/ea.toml), whose offsets set the sigma.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model_measure.tcl]
@@ -29,13 +30,16 @@ proc simulate {vvp arguments} {
     }
 }
 
-# supply rejection of the model at 10 mA over frequency, 10 mV on vin
-proc psrr {params_path directory} {
+# supply rejection of the transistors from the psrr bench's sweep, and the model's
+# beside it as a check of the model: 10 mV on vin at 10 mA, over frequency
+proc psrr {params_path sweep directory} {
+    set transistors [measure::read_columns $sweep 2 10]
     set params [params::read $params_path]
     set vdd [dict get $params vdd_char]
     set vvp [compile $directory]
     set amplitude 0.01
-    set rows {}
+    puts "| frequency | transistors (extracted core) | model | model less transistors |"
+    puts "|---|---|---|---|"
     foreach frequency {1e4 3e4 1e5 3e5 1e6 3e6 1e7} {
         set period_ns [expr {1e9 / $frequency}]
         set step [expr {min(1.0, $period_ns / 2000.0)}]
@@ -49,16 +53,14 @@ proc psrr {params_path directory} {
         if {$out <= 0.0} {
             error "no output tone at $frequency Hz"
         }
-        lappend rows [list $frequency [expr {20.0 * log10($amplitude / $out)}]]
-    }
-    puts "| frequency | supply rejection |"
-    puts "|---|---|"
-    foreach row $rows {
-        puts [format "| %s Hz | %.1f dB |" [lindex $row 0] [lindex $row 1]]
+        set model [expr {20.0 * log10($amplitude / $out)}]
+        set reference [measure::log_at $transistors $frequency]
+        puts [format "| %s Hz | %.1f dB | %.1f dB | %+.1f dB |" $frequency $reference $model [expr {$model - $reference}]]
     }
 }
 
-# 1000 dies with offsets of that sigma: the read against the closed-loop error
+# dies with offsets of the transistor samples' sigma: each die's test-mode read against
+# its drawn offset, and the read times two against the closed-loop error
 proc screen {params_path samples corner directory dies} {
     set logs [glob -nocomplain [file join $samples spec ea_block ${corner}_sample_* run.log]]
     if {[llength $logs] < 10} {
@@ -81,20 +83,22 @@ proc screen {params_path samples corner directory dies} {
     if {[llength $rows] != $dies} {
         error "the screen gave [llength $rows] dies of $dies"
     }
-    set summary [measure::screen $rows 4.0]
-    puts [format "| offset of %d transistor samples, mean and sigma | %.3f mV, %.3f mV |" $count $mean $sigma]
+    set summary [measure::screen $rows]
+    puts "| figure | value |"
+    puts "|---|---|"
+    puts [format "| offset of %d transistor samples at 0.6 V, mean and sigma | %.3f mV, %.3f mV |" $count $mean $sigma]
     puts [format "| dies | %d |" [dict get $summary dies]]
-    puts [format "| read sigma | %.3f mV |" [dict get $summary read_sigma_mv]]
-    puts [format "| worst prediction error | %.3f mV (die %d) |" [dict get $summary worst_mv] [dict get $summary worst_die]]
-    puts [format "| yield against 4 mV | %.2f %% |" [dict get $summary yield_pct]]
+    puts [format "| sigma of the read | %.3f mV |" [dict get $summary read_sigma_mv]]
+    puts [format "| worst read less drawn offset | %.3f mV (die %d) |" [dict get $summary transfer_mv] [dict get $summary transfer_die]]
+    puts [format "| worst 2 x read less output error | %.3f mV (die %d) |" [dict get $summary worst_mv] [dict get $summary worst_die]]
 }
 
 set command [lindex $argv 0]
 if {[catch {
     switch -- $command {
         psrr {
-            lassign [lrange $argv 1 end] params_path directory
-            psrr $params_path $directory
+            lassign [lrange $argv 1 end] params_path sweep directory
+            psrr $params_path $sweep $directory
         }
         screen {
             lassign [lrange $argv 1 end] params_path samples corner directory dies

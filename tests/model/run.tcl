@@ -65,7 +65,7 @@ proc measure_case {path kind arguments} {
             return [measure::coupled_node {*}[lindex [measure::read_columns $path 5 1] 0]]
         }
         screen {
-            return [measure::screen [measure::read_columns $path 5] 4.0]
+            return [measure::screen [measure::read_columns $path 5]]
         }
     }
     error "unknown measurement $kind"
@@ -238,6 +238,108 @@ if {[catch {measure::tone [tone_rows 2e-3] 1 1e-3 0.0 500.0} got]} {
     set got [dict create error $got]
 }
 check model_tone_short $got [dict create fail 1]
+
+
+# a result or the error it raised
+proc attempt {script} {
+    if {[catch {uplevel 1 $script} got]} {
+        return [dict create error $got]
+    }
+    return $got
+}
+
+# single pole: tau = 50 ns read at 1 MHz, and twice that; a leading response fails
+set w [expr {2.0 * acos(-1.0) * 1e6}]
+foreach {name tau} {model_pole_known 50e-9 model_pole_double 100e-9} {
+    set wt [expr {$w * $tau}]
+    set got [attempt {dict create tau [measure::single_pole $w [expr {1.0 / (1.0 + $wt * $wt)}] [expr {-$wt / (1.0 + $wt * $wt)}]]}]
+    check $name $got [dict create figures [list tau $tau 1e-12]]
+}
+check model_pole_leading [attempt {measure::single_pole $w 0.9 0.3}] [dict create fail 1]
+check model_pole_no_drive [attempt {measure::single_pole $w 0.0 -0.3}] [dict create fail 1]
+
+# gate series resistance: 40 Ohm ahead of 10 pF at 100 MHz, read from the driving
+# source's current (the gate's admittance turned); twice the resistance; a source that
+# delivers power fails
+proc gate_current {r c f} {
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    # y = j w c / (1 + j w r c)
+    set x [expr {$w * $r * $c}]
+    set y_re [expr {$w * $c * $x / (1.0 + $x * $x)}]
+    set y_im [expr {$w * $c / (1.0 + $x * $x)}]
+    return [list [expr {-$y_re}] [expr {-$y_im}]]
+}
+check model_gate_r_known [attempt {dict create r [measure::series_resistance {*}[gate_current 40.0 10e-12 1e8]]}] \
+    [dict create figures {r 40.0 1e-9}]
+check model_gate_r_double [attempt {dict create r [measure::series_resistance {*}[gate_current 80.0 10e-12 1e8]]}] \
+    [dict create figures {r 80.0 1e-9}]
+check model_gate_r_sign [attempt {measure::series_resistance {*}[lmap v [gate_current 40.0 10e-12 1e8] {expr {-$v}}]}] \
+    [dict create fail 1]
+
+# feedthrough: 0.8 pF from a node swinging 0.5 V at 30 degrees; against a
+# transconductance of 1.5 mS, which carries no imaginary part; a node that does not move
+set w [expr {2.0 * acos(-1.0) * 1e8}]
+proc swing {c gm} {
+    global w
+    set v_re [expr {0.5 * cos(0.5236)}]
+    set v_im [expr {0.5 * sin(0.5236)}]
+    # i = (-gm + j w c) v
+    return [list $v_re $v_im [expr {-$gm * $v_re - $w * $c * $v_im}] [expr {-$gm * $v_im + $w * $c * $v_re}]]
+}
+check model_feedthrough_known [attempt {dict create c [measure::feedthrough $w {*}[swing 0.8e-12 1.5e-3]]}] \
+    [dict create figures {c 0.8e-12 1e-18}]
+check model_feedthrough_double [attempt {dict create c [measure::feedthrough $w {*}[swing 1.6e-12 1.5e-3]]}] \
+    [dict create figures {c 1.6e-12 1e-18}]
+check model_feedthrough_still [attempt {measure::feedthrough $w 0.0 0.0 1e-3 1e-3}] [dict create fail 1]
+check model_feedthrough_negative [attempt {measure::feedthrough $w {*}[swing -0.8e-12 1.5e-3]}] [dict create fail 1]
+
+# bias release: rst rises to 0.3 V with vin, then falls at 1.3 V (half at 1.325 V);
+# the same reset rising to 0.6 V; a reset that never falls, and one that never rises
+proc reset_rows {peak fall} {
+    set rows {}
+    for {set k 0} {$k <= 33} {incr k} {
+        set vin [expr {$k * 0.1}]
+        if {$vin <= 1.0} {
+            set rst [expr {$peak * $vin}]
+        } elseif {$vin < $fall} {
+            set rst $peak
+        } else {
+            set rst [expr {max(0.0, $peak - $peak * ($vin - $fall) / 0.05)}]
+        }
+        lappend rows [list $vin $rst]
+    }
+    return $rows
+}
+check model_release_known [attempt {dict create vin [measure::release [reset_rows 0.3 1.3]]}] \
+    [dict create figures {vin 1.4 1e-9}]
+check model_release_later [attempt {dict create vin [measure::release [reset_rows 0.3 2.0]]}] \
+    [dict create figures {vin 2.1 1e-9}]
+check model_release_stuck [attempt {measure::release [reset_rows 0.3 9.0]}] [dict create fail 1]
+check model_release_flat [attempt {measure::release [reset_rows 0.0 1.3]}] [dict create fail 1]
+
+# peak of a column, the highest first and last
+check model_peak_first [attempt {dict create v [measure::peak {{0 1.25} {1 1.2} {2 1.19}} 1]}] \
+    [dict create figures {v 1.25 1e-12}]
+check model_peak_last [attempt {dict create v [measure::peak {{0 1.19} {1 1.2} {2 1.25}} 1]}] \
+    [dict create figures {v 1.25 1e-12}]
+check model_peak_empty [attempt {measure::peak {} 1}] [dict create fail 1]
+
+# rejection curve read in log frequency: 60 dB at 10 kHz falling 20 dB a decade,
+# read at 100 kHz and 31.6 kHz; outside the sweep fails
+set curve {{1e3 80.0} {1e4 60.0} {1e5 40.0} {1e6 20.0}}
+check model_log_at_known [attempt {dict create db [measure::log_at $curve 1e5]}] [dict create figures {db 40.0 1e-9}]
+check model_log_at_between [attempt {dict create db [measure::log_at $curve 31622.7766]}] [dict create figures {db 50.0 1e-6}]
+check model_log_at_outside [attempt {measure::log_at $curve 1e7}] [dict create fail 1]
+
+# named echoes: two paths read, a garbled name and a missing value refused
+set text "ac_path ref 0.9 -0.29\nac_path div 26556 -8340\n"
+check model_paths_known [attempt {
+    set found [measure::echoed_words $text ac_path 3]
+    dict create count [llength $found] div [lindex $found 1 1]
+}] [dict create figures {count 2 0 div 26556 1e-9}]
+check model_paths_garbled [attempt {measure::echoed_words "ac_path 2ref 0.9 -0.29\n" ac_path 3}] [dict create fail 1]
+check model_paths_short [attempt {measure::echoed_words "ac_path ref 0.9\n" ac_path 3}] [dict create fail 1]
+check model_paths_none [attempt {measure::echoed_words "ac_gate 1 2 3\n" ac_path 3}] [dict create fail 1]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

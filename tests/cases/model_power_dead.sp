@@ -1,0 +1,8 @@
+model power-up measure: an output that never comes up gives no figure
+* expect-none power_peak_v
+vout vout 0 pwl(0 0 1u 0.3 10u 0.3)
+.control
+tran 10n 10u
+.include ../../model/model_power_meas.inc
+.endc
+.end

@@ -513,58 +513,86 @@ Failures met and fixed:
 
 model/polrail.sv is a real-number model of the regulator for the chip's simulations
 (module polrail_model, ports as the top cell's, plus the load current iload in A). It
-integrates with a fixed step, 0.1 ns by default, and each state update is one line.
+integrates with a fixed step, 0.1 ns by default, and each state update is one line. Its
+characteriser is beside it in model/.
 
 | part | model |
 |---|---|
-| first stage | tanh of gm1 times the error, limited to the tail currents (slew plus or minus Itail/Cc); the mirror's share lags by its gate pole, and the whole by a small second pole |
+| first stage | tanh of gm1 times the error, limited to the tail currents (slew plus or minus Itail/Cc); the mirror's share lags by its gate pole, and the whole by a small second pole; n1 stays between vss and vin |
 | compensation | Rc in series with Cc from n1 to g, with C1 at n1 |
-| gate node | the currents of xm7 against n1, of the pull-up against b6 and of xm7b against a, from tables, within their source and sink limits; the gate capacitance to ground and the pass device's Cgs to vout, both against vgs |
-| b6 and a | each a node coupled to vout (14.5 pF and 2 pF at tt), relaxing to vbp or na, and lagging vin |
-| follower | current against vgs from a table, with body effect and drain conductance, behind the pass device's gate resistance |
+| gate node | the currents of xm7 against n1, of the pull-up against b6 and of xm7b against a, from tables, within their source and sink limits; the node's own capacitance to ground; the swing of b6 carried into g by the drain overlap of xm6 |
+| pass gate | the pass device's gate resistance ahead of its whole gate: Cgs to vout and the rest of its gate to ground, both against vgs |
+| b6 and a | each a node coupled to vout (14.5 pF and 2 pF at tt), relaxing to vbp or na, and lagging vin once the bias core runs |
+| follower | current against the inner vgs from a table, with body effect and drain conductance |
 | output | cout and the divider's load; fb through the divider or, in test mode, through tg_fbs |
-| test mode | tm, tm_b and vcore as the level shifter reads them, a 3 ns break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
+| start-up | the loop held off until vin passes the supply at which the bias core releases the soft start; vsoft charged by a current against n1 into its own capacitance, and the (+) input the lower of vsoft and the filtered reference |
+| test mode | tm, tm_b and vcore as the level shifter reads them, a break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
 
 Its parameters have the typical corner's values, written into the model by
 `tclsh model/model.tcl -typical FILE` from a tt run, and a parameter file given as
 +params=FILE replaces them. The model takes vos, an input offset, for mismatch screens.
+The level shifter's break-before-make (3 ns) and the vcore level at which it passes tm
+(0.75 V) are nominal values, not characterised; the lshift bench holds the first above
+1 ns at every corner.
 
 The command bench model/model.tcl characterises the blocks at the run's corner on the
 extracted core. It first runs the step bench's stimulus (model/model_step.inc, with
-bench/step_meas.inc) for the transistor figure and the 1 mA levels. model/model_char.inc
+bench/step_meas.inc and model/model_fast_meas.inc) for the transistor figures on the 10 ns
+and the 1 ns step and for the 1 mA levels, and the startup bench's 1 us vin ramp into
+1.2 kOhm (model/model_power.inc) for the transistors' power-up peak. model/model_char.inc
 then holds vout, g and n1 at those levels, so each forced source's current is one block's
 response. DC sweeps give the first stage (gm1, the two slew currents, the offset at the
 normal and the test-mode common mode), xm7 against n1, the pull-up against b6 with vbp
-held, xm7b against a, and the follower at vout and 0.1 V below. AC runs at 1 MHz give Cc,
-Rc and gm7 from Kirchhoff at g with n1 driven, as in the ac bench. The gate capacitance is
-read on the gate current alone, first with g driven and then with g and vout driven
-together and b6 and a held, so the difference is Cgs. The follower's current lags its gate
-by Rg Cgs, and Rg (about 37 Ohm) is read from that lag. Injected currents into b6 and a
-give their coupling to vout, their capacitance and resistance, and a sweep of fb from
-1 MHz to 300 MHz gives the mirror's lag. Every parameter comes from node voltages and source
-currents. The model then runs the same step in Icarus, and the bench prints both figures.
+held, xm7b against a, the soft-start current against n1 with vsoft held, and the follower
+at vout and 0.1 V below. AC runs at 1 MHz give Cc, Rc and gm7 from Kirchhoff at g with n1
+driven, as in the ac bench, and the gate node's capacitance to ground with g and vout
+driven together. Injected currents into b6 and a give their coupling to vout, their
+capacitance and resistance, and at 100 MHz the feedthrough of b6 into g (0.78 pF at tt).
+A sweep of fb from 1 MHz to 300 MHz gives the mirror's lag. The reference filter, the
+divider node, the force and tg_fbs paths and the sense path (the last three with the
+switches held in test mode) are each read as one pole at 1 MHz, the soft-start node's
+capacitance at 10 MHz, and the supply at which the bias core lets vsoft go from a 1 us
+vin ramp with the forced nodes at rest. model/model_pass.inc runs the pass device alone at
+the 1 mA levels: Cgs and its whole gate capacitance against vgs at 1 MHz, and its gate
+resistance, the real part of the gate's impedance, at 100 and 300 MHz (50 and 39 Ohm at tt,
+averaged). Every parameter comes from node voltages and source currents. The model then
+runs the same steps and the power-up in Icarus, and the bench prints both sides.
 
-| corner | model undershoot | transistors | difference | model settling | test-mode read |
-|---|---|---|---|---|---|
-| tt | 74.4 mV | 79.5 mV | 5.1 mV | 37 ns | -0.09 mV |
-| ss_cold | 69.8 mV | 74.7 mV | 4.9 mV | 40 ns | -0.09 mV |
-| ss_hot | 95.6 mV | 101.5 mV | 6.0 mV | 60 ns | 0.03 mV |
-| ff_hot | 86.1 mV | 92.2 mV | 6.1 mV | 36 ns | -0.06 mV |
+| corner | 10 ns step, model | transistors | difference | 1 ns step, model | transistors | difference | power-up peak, model | transistors | difference |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 77.3 mV | 79.5 mV | 2.2 mV | 140.3 mV | 165.0 mV | 24.7 mV | 1.2021 V | 1.2133 V | 11.2 mV |
+| ss_hot | 99.2 mV | 101.5 mV | 2.4 mV | 161.2 mV | 183.3 mV | 22.1 mV | 1.2024 V | 1.2023 V | 0.1 mV |
+| ff_hot | 89.4 mV | 92.2 mV | 2.7 mV | 163.0 mV | 189.5 mV | 26.5 mV | 1.2013 V | 1.2533 V | 52.0 mV |
 
-From `signoff sim build/scratch/model/x.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 1
---out build/scratch/model/final`, on a scratch configuration that includes
-signoff/polrail.toml and adds the model bench, with the core extracted. The bench takes
-about 45 s of CPU a corner, of which the transistor step is 30 s. The model reads 5 to 6 mV
-low at every corner. Its undershoot is most sensitive to Cgs (20% more Cgs adds 6 mV at
-tt), so the lag is most likely in how the follower's gate charge moves within the first
-nanoseconds. With the pass device drawn at twice its length the difference grows to
-17 to 22 mV.
+From `signoff sim signoff/polrail.toml model --corner tt --out build/sim/model-tt` and
+`signoff sim signoff/polrail.toml model --corner ss_hot,ff_hot -j 2 --out build/sim/model-new`,
+with the core extracted. Before this characteriser the model read 74.4, 95.6 and 86.1 mV
+on the 10 ns step at the same corners, 137.8 mV on the 1 ns step at tt (157.4 mV at
+ss_hot), and peaked at 1.332 V on the power-up at tt. The bench takes about 53 s of CPU a
+corner (43 s before), of which the transistor step is 30 s, the power-up 5 s and the
+characterisation 15 s.
+
+The rows model_agreement_fast_edge and model_power_up are not met. On the 1 ns step the
+model reads 22 to 27 mV low at every corner. The pass device alone shows why part of it:
+a 0.1 V gate step in 10 ps draws 2.8 mA of gate current that decays in 0.43 ns, so the
+kit's hv NMOS carries a gate resistance of about 36 Ohm ahead of its 10 to 15 pF gate, and
+its drain current follows with that lag. Putting the resistance ahead of the whole pass
+gate, with its value from 100 and 300 MHz, moved the model only 3 mV, and the xm6
+feedthrough 5.5 mV more. In the transistors, g falls 20 mV further than in the model
+between 1 and 2.5 ns while n1, b6 and a move alike, so the missing charge is at the gate
+node; the gate is distributed (its resistance reads 59, 50 and 39 Ohm at 1, 100 and
+300 MHz), and one lumped section does not hold it. On the power-up at ff_hot the
+transistors overshoot during the ramp (1.2533 V) because b6 lags vbp by about 0.3 V while
+the bias diode's own voltage still grows. The model lags b6 by the factor read at 1 MHz
+about the operating point, keeps vout under the soft start and peaks at 1.2013 V after it.
+A start-up path for b6 from the bias core's large-signal ramp (vin less vbp against vin)
+is the next step.
 
 The planted fault tests/faults/pass_double_length.patch draws the pass device at 1.2 um.
-The model then reads 142.6, 139.4, 175.4 and 157.7 mV at tt, ss_cold, ss_hot and ff_hot
-(the transistors 157 to 196 mV), against 110 mV on the row model_undershoot. A pass device
-at half its width moved the model by only 1 to 2 mV, since Cgs halves as the drive needed
-grows, so it was not kept as the fault.
+It was run against the earlier model only: 142.6, 139.4, 175.4 and 157.7 mV at tt,
+ss_cold, ss_hot and ff_hot (the transistors 157 to 196 mV), against the row
+model_undershoot, now 105 mV. A pass device at half its width moved the model by only 1 to
+2 mV, since Cgs halves as the drive needed grows, so it was not kept as the fault.
 
 Failures met and fixed:
 
@@ -599,3 +627,16 @@ Failures met and fixed:
 - The test-mode read was 16 mV low. Cause: sense charges from 0 V through 0.4 us and was read
   1.5 us after entry. Fix: the read is taken 3.5 us after entry, and the mismatch screen
   reads once before its first die.
+- The first model peaked at 1.332 V on a 1 us power-up into 1.2 kOhm at tt, against
+  1.213 V on the transistors. Cause: n1 had no bound and fell to -4 V while vsoft held the
+  target down, so the loop overshot when it let go; b6 and a lagged vin from rest by the
+  factor read at 1 MHz and left the pull-up table; vin_on and the soft-start rate were
+  typed. Fix: n1 stays between the rails, b6 and a sit at their references until the bias
+  core runs, vin_on and the soft-start current and capacitance are read at the corner,
+  and the pull-up is swept over twice the injection. The model now peaks at 1.2021 V.
+- The gate resistance was read from the phase of the follower's current at 1 MHz (1 to
+  3 mrad) and sat behind Cgs alone. Fix: read from the pass device alone at 100 and
+  300 MHz, ahead of its whole gate.
+- Every time constant of the switches, the reference filter and the sense path was typed
+  (20 to 400 ns). Fix: each is read as one pole from the char run at the corner (tau_sense
+  206 ns at tt against the 400 ns typed).
