@@ -443,9 +443,10 @@ proc measure::worst {values} {
 }
 
 # screen of dies, one a row: die, drawn offset (mV), normal output, sense and force (V).
-# transfer: how far each read (sense less force) lies from the die's drawn offset;
-# residual: the read times two against the normal output's error, as the testmode
-# bench takes it
+# The drawn offset is the model's vos, at the (-) input, so a buffer reads its negative.
+# transfer: how far each read (sense less force) lies from the negative of the die's
+# drawn offset; residual: the read times two against the normal output's error, as the
+# testmode bench takes it
 proc measure::screen {rows} {
     set transfers {}
     set residuals {}
@@ -454,7 +455,7 @@ proc measure::screen {rows} {
     foreach row $rows {
         lassign $row die offset vout sense force
         set read [expr {($sense - $force) * 1000.0}]
-        lappend transfers [expr {abs($read - $offset)}]
+        lappend transfers [expr {abs($read + $offset)}]
         lappend residuals [expr {abs(2.0 * $read - ($vout - 1.2) * 1000.0)}]
         lappend reads $read
         lappend dies $die

@@ -89,7 +89,7 @@ proc screen {params_path samples corner directory dies} {
     puts [format "| offset of %d transistor samples at 0.6 V, mean and sigma | %.3f mV, %.3f mV |" $count $mean $sigma]
     puts [format "| dies | %d |" [dict get $summary dies]]
     puts [format "| sigma of the read | %.3f mV |" [dict get $summary read_sigma_mv]]
-    puts [format "| worst read less drawn offset | %.3f mV (die %d) |" [dict get $summary transfer_mv] [dict get $summary transfer_die]]
+    puts [format "| worst read less the drawn offset, sign turned | %.3f mV (die %d) |" [dict get $summary transfer_mv] [dict get $summary transfer_die]]
     puts [format "| worst 2 x read less output error | %.3f mV (die %d) |" [dict get $summary worst_mv] [dict get $summary worst_die]]
 }
 
