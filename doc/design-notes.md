@@ -564,13 +564,13 @@ runs the same steps and the power-up in Icarus, and the bench prints both sides.
 | ss_hot | 99.2 mV | 101.5 mV | 2.4 mV | 161.2 mV | 183.3 mV | 22.1 mV | 1.2024 V | 1.2023 V | 0.1 mV |
 | ff_hot | 89.4 mV | 92.2 mV | 2.7 mV | 163.0 mV | 189.5 mV | 26.5 mV | 1.2013 V | 1.2533 V | 52.0 mV |
 
-From `signoff sim signoff/polrail.toml model --corner tt --out build/sim/model-tt` and
-`signoff sim signoff/polrail.toml model --corner ss_hot,ff_hot -j 2 --out build/sim/model-new`,
-with the core extracted. Before this characteriser the model read 74.4, 95.6 and 86.1 mV
+From `signoff sim signoff/polrail.toml model --corner tt,ss_hot,ff_hot -j 2 --out
+build/sim/model-final`, with the core extracted; ss_cold and ff_cold were not run. Before this characteriser the model read 74.4, 95.6 and 86.1 mV
 on the 10 ns step at the same corners, 137.8 mV on the 1 ns step at tt (157.4 mV at
-ss_hot), and peaked at 1.332 V on the power-up at tt. The bench takes about 53 s of CPU a
-corner (43 s before), of which the transistor step is 30 s, the power-up 5 s and the
-characterisation 15 s.
+ss_hot), and peaked at 1.332 V on the power-up at tt. The bench takes about 55 s of CPU a
+corner at tt (43 s before), of which the transistor step is 31 s, the power-up 3 s and the
+characterisation 17 s. The logic bench, which runs the model with its typical parameters,
+went from 126 s to 156 s of CPU with the added states.
 
 The rows model_agreement_fast_edge and model_power_up are not met. On the 1 ns step the
 model reads 22 to 27 mV low at every corner. The pass device alone shows why part of it:
@@ -632,7 +632,8 @@ Failures met and fixed:
   target down, so the loop overshot when it let go; b6 and a lagged vin from rest by the
   factor read at 1 MHz and left the pull-up table; vin_on and the soft-start rate were
   typed. Fix: n1 stays between the rails, b6 and a sit at their references until the bias
-  core runs, vin_on and the soft-start current and capacitance are read at the corner,
+  core runs, vin_on and the soft-start current and capacitance are read at the corner (vin_on 1.19 V at tt
+  against the 1.6 V typed),
   and the pull-up is swept over twice the injection. The model now peaks at 1.2021 V.
 - The gate resistance was read from the phase of the follower's current at 1 MHz (1 to
   3 mrad) and sat behind Cgs alone. Fix: read from the pass device alone at 100 and
