@@ -11,8 +11,8 @@ module polrail_model (
   input  real  iload
 );
 
-  localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5;
-  localparam int TABLES = 6, POINTS = 512;
+  localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5, CGX = 6, SOFT = 7;
+  localparam int TABLES = 8, POINTS = 512;
   localparam int OPEN = 0, NORMAL = 1, TEST = 2;
 
   // integration step, ns
@@ -37,18 +37,27 @@ module polrail_model (
   // pull-up bias b6 and xm7b gate a, each coupled to vout, as departures from vbp and na
   real cf, cb6, rb6, ca, cat, ra;
 
+  // b6 into g through the drain overlap of xm6
+  real cg6;
+
   // supply paths
   real gvin_g, gvin_1, cvin_g, cvin_o, kv6, kva;
 
-  // test-mode switches, reference filter and soft start, nominal
-  real tau_ref = 45e-9, tau_force = 20e-9, tau_div = 45e-9, tau_fbs = 20e-9, tau_sense = 0.4e-6;
-  real t_bbm_ns = 3.0, vcore_ok = 0.75, vin_on = 1.6, sr_soft = 0.5e6;
+  // test-mode switches and reference filter
+  real tau_ref, tau_force, tau_div, tau_fbs, tau_sense;
+
+  // level shifter, nominal: the lshift bench holds its break-before-make above 1 ns
+  real t_bbm_ns = 3.0, vcore_ok = 0.75;
+
+  // start of the bias core, soft-start capacitance
+  real vin_on, csoft;
 
   // input offset of one die, set by a mismatch screen
   real vos = 0.0;
 
-  // follower current, gate capacitance to vout and to ground against vgs;
-  // gate current against n1, and its change against b6 and a
+  // follower current; pass gate capacitance to vout and to ground behind rg, and the
+  // rest of the gate node's, against vgs; gate current against n1, and its change
+  // against b6 and a; soft-start charge current against n1
   real tab [0:TABLES-1][0:POINTS-1];
   real tab_x0 [0:TABLES-1];
   real tab_dx [0:TABLES-1];
@@ -108,6 +117,8 @@ module polrail_model (
         else if ($sscanf(name, "gate_n1[%d]", index) == 1) set_point(GATE_N1, index, value);
         else if ($sscanf(name, "gate_b6[%d]", index) == 1) set_point(GATE_B6, index, value);
         else if ($sscanf(name, "gate_a[%d]", index) == 1) set_point(GATE_A, index, value);
+        else if ($sscanf(name, "cgx[%d]", index) == 1) set_point(CGX, index, value);
+        else if ($sscanf(name, "soft[%d]", index) == 1) set_point(SOFT, index, value);
         else case (name)
           "pass_x0": tab_x0[PASS] = value;
           "pass_dx": tab_dx[PASS] = value;
@@ -121,6 +132,10 @@ module polrail_model (
           "gate_b6_dx": tab_dx[GATE_B6] = value;
           "gate_a_x0": tab_x0[GATE_A] = value;
           "gate_a_dx": tab_dx[GATE_A] = value;
+          "cgx_x0": tab_x0[CGX] = value;
+          "cgx_dx": tab_dx[CGX] = value;
+          "soft_x0": tab_x0[SOFT] = value;
+          "soft_dx": tab_dx[SOFT] = value;
           "step_ns": step_ns = value;
           "vdd_char": vdd_char = value;
           "vout_char": vout_char = value;
@@ -152,6 +167,7 @@ module polrail_model (
           "ca": ca = value;
           "cat": cat = value;
           "ra": ra = value;
+          "cg6": cg6 = value;
           "gvin_g": gvin_g = value;
           "gvin_1": gvin_1 = value;
           "cvin_g": cvin_g = value;
@@ -166,7 +182,7 @@ module polrail_model (
           "t_bbm_ns": t_bbm_ns = value;
           "vcore_ok": vcore_ok = value;
           "vin_on": vin_on = value;
-          "sr_soft": sr_soft = value;
+          "csoft": csoft = value;
           "vos": vos = value;
           default: $fatal(1, "polrail_model: unknown parameter %0s in %0s", name, path);
         endcase
@@ -183,6 +199,9 @@ module polrail_model (
     if ($value$plusargs("params=%s", path)) read_params(path);
     for (int id = 0; id < TABLES; id++)
       if (tab_n[id] < 2) $fatal(1, "polrail_model: table %0d has fewer than two points", id);
+    if (step_ns <= 0.0 || rg <= 0.0 || csoft <= 0.0 || vin_on <= 0.0 || tau_ref <= 0.0 || tau_force <= 0.0 ||
+        tau_div <= 0.0 || tau_fbs <= 0.0 || tau_sense <= 0.0 || t_bbm_ns <= 0.0)
+      $fatal(1, "polrail_model: a time constant, rg, csoft or vin_on is missing");
     imirror = 0.0; ifirst = 0.0; v1 = 0.0; vcc = 0.0; vg = 0.0; vgi = 0.0;
     db6 = 0.0; da = 0.0; vp = 0.0; fb = 0.0; vsoft = 0.0;
     vout_state = 0.0;
@@ -204,12 +223,13 @@ module polrail_model (
   end
 
   real dt, supply, dvin, vin_last, vplus, e, istage, i1, ib, igate;
-  real vgs, vgs_body, ipass, gmp, cgs_now, cgnd_now, k6, ka, tau6, taua, grg;
-  real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout;
+  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, k6, ka, tau6, taua, grg;
+  real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout, db6_step;
 
   initial begin
     #0;
     vin_last = vin - vss;
+    db6_step = 0.0;
     forever begin
       #(step_ns);
       dt = step_ns * 1e-9;
@@ -226,8 +246,9 @@ module polrail_model (
         end
       end
 
-      // soft start, reference filter and (+) input
-      vsoft = started ? (vsoft + dt * sr_soft < supply ? vsoft + dt * sr_soft : supply) : 0.0;
+      // soft start, charged while xm7 conducts; reference filter and (+) input
+      vsoft = started ? vsoft + dt * lookup(SOFT, v1) / csoft : 0.0;
+      vsoft = vsoft < supply ? vsoft : supply;
       vp = link == NORMAL ? vp + dt * (vref - vss - vp) / tau_ref : link == TEST ? vp + dt * (\force - vss - vp) / tau_force : vp;
       vplus = vp < vsoft ? vp : vsoft;
 
@@ -241,6 +262,7 @@ module polrail_model (
       // nulling resistor and miller capacitor from n1 to g
       ib = (v1 - vg - vcc) / rc;
       v1 = v1 + dt * (i1 - ib) / c1;
+      v1 = v1 > supply ? supply : v1 < 0.0 ? 0.0 : v1;
       vcc = vcc + dt * ib / cc;
 
       // gate current: xm7, the coupled pull-up and xm7b, within their tables
@@ -254,6 +276,7 @@ module polrail_model (
       gmp = ipass > 0.0 ? slope(PASS, vgs_body) : 0.0;
       ipass = ipass > 0.0 ? ipass : 0.0;
       cgs_now = lookup(CGS, vgs);
+      cgx_now = lookup(CGX, vgs);
       cgnd_now = lookup(CGND, vg - vout_state);
       k6 = cf / cb6;
       ka = ca / cat;
@@ -264,9 +287,9 @@ module polrail_model (
       // gate, inner gate and output, implicit in the follower
       m11 = cgnd_now + grg;
       m12 = -grg;
-      r1 = dt * igate - grg * (vg - vgi) + cvin_g * dvin;
+      r1 = dt * igate - grg * (vg - vgi) + cvin_g * dvin + cg6 * db6_step;
       m21 = -grg;
-      m22 = cgs_now + grg;
+      m22 = cgs_now + cgx_now + grg;
       m23 = -cgs_now;
       r2 = grg * (vg - vgi);
       m32 = -cgs_now - dt * gmp;
@@ -283,9 +306,12 @@ module polrail_model (
       vgi = vgi + dvgi;
       vout_state = vout_state + dvout > 0.0 ? vout_state + dvout : 0.0;
 
-      // b6 and a follow vout through their coupling capacitors, lag vin, and relax
-      db6 = db6 + k6 * dvout - kv6 * dvin - dt * db6 / tau6;
-      da = da + ka * dvout - kva * dvin - dt * da / taua;
+      // b6 and a follow vout through their coupling capacitors, lag vin, and relax;
+      // they sit at their references until the bias core runs
+      db6_step = db6;
+      db6 = started ? db6 + k6 * dvout - kv6 * dvin - dt * db6 / tau6 : 0.0;
+      db6_step = db6 - db6_step;
+      da = started ? da + ka * dvout - kva * dvin - dt * da / taua : 0.0;
 
       // fb through the divider, or through tg_fbs in test mode
       fb = link == NORMAL ? fb + beta * dvout + dt * (beta * vout_state - fb) / tau_div : link == TEST ? fb + beta * dvout + dt * (vout_state - fb) / tau_fbs : fb + beta * dvout;
@@ -295,7 +321,7 @@ module polrail_model (
     end
   end
 
-  // typical corner, written by tclsh bench/model.tcl -typical FILE from a tt run
+  // typical corner, written by tclsh model/model.tcl -typical FILE from a tt run
   // TYPICAL BEGIN
   task automatic load_typical();
     step_ns = 0.1;
@@ -304,36 +330,44 @@ module polrail_model (
     g_char = 2.04234;
     n1_char = 0.771574;
     beta = 0.50008;
-    gm1 = 0.000147941762;
-    isrc = 1.92638252e-05;
-    isnk = 1.91674158e-05;
-    vos_sys = -2.31401463e-05;
-    vcm_char = 0.59999;
-    kcm = 1.16423932e-06;
-    go1 = 7.63093438e-07;
+    gm1 = 0.00014794179;
+    isrc = 1.92638259e-05;
+    isnk = 1.91674134e-05;
+    vos_sys = -2.31276749e-05;
+    vcm_char = 0.599985;
+    kcm = 1.18795694e-06;
+    go1 = 7.63065184e-07;
     gdiv = 8.56865488e-06;
-    go2 = 3.57324749e-05;
+    go2 = 3.57324741e-05;
     eta = 0.189195743;
     gds_pass = 0.000456234434;
-    gvin_g = 8.70493944e-06;
-    gvin_1 = -1.84370802e-10;
-    cc = 7.87063091e-13;
-    rc = 20111.5105;
-    c1 = 1.85331157e-13;
-    rg = 37.7861929;
-    first_direct = 0.443488822;
-    tau_mirror = 5.5e-09;
-    tau_stage = 4.5e-10;
-    cf = 1.45118959e-11;
+    gvin_g = 8.70493945e-06;
+    gvin_1 = -1.3980573e-10;
+    cc = 7.87056662e-13;
+    rc = 20111.6747;
+    c1 = 1.94867721e-13;
+    rg = 44.8507579;
+    first_direct = 0.462701799;
+    tau_mirror = 5.8e-09;
+    tau_stage = 5e-10;
+    cf = 1.45118015e-11;
     cb6 = 1.74553986e-11;
     rb6 = 51630.2373;
     ca = 2.00843757e-12;
     cat = 2.06549594e-12;
     ra = 115730.083;
-    co = 5.20130582e-11;
-    kv6 = 0.318793962;
-    kva = 0.24675092;
-    cvin_o = 4.79665942e-12;
+    co = 5.20129935e-11;
+    cg6 = 7.47111508e-13;
+    csoft = 8.08407831e-13;
+    vin_on = 1.19296751;
+    tau_ref = 5.20701076e-08;
+    tau_div = 4.99851762e-08;
+    tau_force = 3.72188245e-08;
+    tau_fbs = 3.75715382e-08;
+    tau_sense = 2.05890966e-07;
+    kv6 = 0.31879298;
+    kva = 0.24675192;
+    cvin_o = 4.79680266e-12;
     cvin_g = 1.71425789e-12;
     begin
       real v [0:219] = '{
@@ -378,9 +412,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        2.26425e-12, 2.30817e-12, 2.3521e-12, 2.39602e-12, 2.43995e-12, 2.48387e-12,
-        2.5278e-12, 2.57172e-12, 2.61565e-12, 3.58794e-12, 5.94735e-12, 8.71198e-12,
-        1.06838e-11, 1.19052e-11, 1.26843e-11, 1.31518e-11, 1.36194e-11
+        2.26401e-12, 2.30794e-12, 2.35186e-12, 2.39579e-12, 2.43971e-12, 2.48363e-12,
+        2.52756e-12, 2.57148e-12, 2.61541e-12, 3.58772e-12, 5.94711e-12, 8.71176e-12,
+        1.06835e-11, 1.1905e-11, 1.2684e-11, 1.31515e-11, 1.36191e-11
       };
       tab_x0[CGS] = 0.34254;
       tab_dx[CGS] = 0.05;
@@ -389,9 +423,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        9.2271e-12, 9.20679e-12, 9.18647e-12, 9.16616e-12, 9.14585e-12, 9.12554e-12,
-        9.10523e-12, 9.08491e-12, 9.0646e-12, 8.90185e-12, 8.52499e-12, 8.0928e-12,
-        7.79184e-12, 7.6119e-12, 7.50288e-12, 7.44347e-12, 7.38405e-12
+        4.25768e-12, 4.25792e-12, 4.25816e-12, 4.25839e-12, 4.25863e-12, 4.25887e-12,
+        4.2591e-12, 4.25934e-12, 4.25958e-12, 4.2599e-12, 4.26021e-12, 4.26058e-12,
+        4.26096e-12, 4.26136e-12, 4.26181e-12, 4.26229e-12, 4.26278e-12
       };
       tab_x0[CGND] = 0.34254;
       tab_dx[CGND] = 0.05;
@@ -420,17 +454,22 @@ module polrail_model (
       for (int index = 0; index < 78; index++) tab[GATE_N1][index] = v[index];
     end
     begin
-      real v [0:28] = '{
-        0.000624994, 0.000566542, 0.000510178, 0.000455914, 0.000403761, 0.000353728,
-        0.000305826, 0.000260063, 0.000216445, 0.000174979, 0.000135668, 9.85156e-05,
-        6.35218e-05, 3.06848e-05, 0, -2.85074e-05, -5.48816e-05, -7.91383e-05,
-        -0.000101298, -0.000121387, -0.000139438, -0.000155493, -0.000169604, -0.000181833,
-        -0.000192259, -0.000200975, -0.000208096, -0.000213758, -0.000218123
+      real v [0:58] = '{
+        0.00174296, 0.00165488, 0.00156868, 0.00148435, 0.00140193, 0.00132142, 0.00124284,
+        0.0011662, 0.00109153, 0.00101883, 0.000948126, 0.000879429, 0.000812753,
+        0.000748113, 0.000685522, 0.000624994, 0.000566542, 0.000510178, 0.000455914,
+        0.000403761, 0.000353728, 0.000305826, 0.000260063, 0.000216445, 0.000174979,
+        0.000135668, 9.85156e-05, 6.35218e-05, 3.06848e-05, -3.38813e-21, -2.85074e-05,
+        -5.48816e-05, -7.91383e-05, -0.000101298, -0.000121387, -0.000139438, -0.000155493,
+        -0.000169604, -0.000181833, -0.000192259, -0.000200975, -0.000208096, -0.000213758,
+        -0.000218123, -0.000221371, -0.000223699, -0.000225306, -0.000226375, -0.000227066,
+        -0.000227502, -0.000227773, -0.000227939, -0.000228047, -0.000228117, -0.000228148,
+        -0.000228167, -0.000228178, -0.000228185, -0.000228189
       };
-      tab_x0[GATE_B6] = -0.28;
+      tab_x0[GATE_B6] = -0.58;
       tab_dx[GATE_B6] = 0.02;
-      tab_n[GATE_B6] = 29;
-      for (int index = 0; index < 29; index++) tab[GATE_B6][index] = v[index];
+      tab_n[GATE_B6] = 59;
+      for (int index = 0; index < 59; index++) tab[GATE_B6][index] = v[index];
     end
     begin
       real v [0:139] = '{
@@ -463,6 +502,38 @@ module polrail_model (
       tab_dx[GATE_A] = 0.02;
       tab_n[GATE_A] = 140;
       for (int index = 0; index < 140; index++) tab[GATE_A][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        4.96942e-12, 4.94887e-12, 4.92832e-12, 4.90778e-12, 4.88723e-12, 4.86668e-12,
+        4.84613e-12, 4.82558e-12, 4.80503e-12, 4.64196e-12, 4.26478e-12, 3.83223e-12,
+        3.53088e-12, 3.35055e-12, 3.24108e-12, 3.18117e-12, 3.12127e-12
+      };
+      tab_x0[CGX] = 0.34254;
+      tab_dx[CGX] = 0.05;
+      tab_n[CGX] = 17;
+      for (int index = 0; index < 17; index++) tab[CGX][index] = v[index];
+    end
+    begin
+      real v [0:77] = '{
+        -3.30374e-10, -3.30374e-10, -3.30374e-10, -3.30374e-10, -3.30278e-10, -3.30147e-10,
+        -3.30147e-10, -3.30147e-10, -3.30051e-10, -3.29728e-10, -3.29273e-10, -3.28627e-10,
+        -3.2743e-10, -3.25168e-10, -3.21122e-10, -3.14264e-10, -3.01816e-10, -2.79495e-10,
+        -2.39878e-10, -1.68819e-10, -4.21298e-11, 1.83757e-10, 5.86339e-10, 1.30225e-09,
+        2.57048e-09, 4.80022e-09, 8.66148e-09, 1.51747e-08, 2.5725e-08, 4.19277e-08,
+        6.53678e-08, 9.73526e-08, 1.3881e-07, 1.90331e-07, 2.52265e-07, 3.24819e-07,
+        4.08109e-07, 5.02201e-07, 6.0712e-07, 7.22863e-07, 8.494e-07, 9.86676e-07,
+        1.13462e-06, 1.29312e-06, 1.46207e-06, 1.64132e-06, 1.83074e-06, 2.03015e-06,
+        2.23937e-06, 2.45821e-06, 2.68648e-06, 2.92396e-06, 3.17044e-06, 3.42571e-06,
+        3.68953e-06, 3.96169e-06, 4.24196e-06, 4.5301e-06, 4.82589e-06, 5.12909e-06,
+        5.43948e-06, 5.75684e-06, 6.08092e-06, 6.41152e-06, 6.74841e-06, 7.09136e-06,
+        7.44016e-06, 7.79461e-06, 8.15448e-06, 8.51956e-06, 8.88965e-06, 9.26455e-06,
+        9.64405e-06, 1.00279e-05, 1.04161e-05, 1.08082e-05, 1.12041e-05, 1.16037e-05
+      };
+      tab_x0[SOFT] = 0.02;
+      tab_dx[SOFT] = 0.02;
+      tab_n[SOFT] = 78;
+      for (int index = 0; index < 78; index++) tab[SOFT][index] = v[index];
     end
   endtask
   // TYPICAL END

@@ -74,6 +74,30 @@ proc measure::echoed {text key fields} {
     return $found
 }
 
+# lines "KEY NAME v1 v2 ...": a name, then numbers
+proc measure::echoed_words {text key fields} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $key} {
+            continue
+        }
+        set values [lrange $line 2 end]
+        if {[llength $line] != $fields + 1 || ![regexp {^[a-z]\w*$} [lindex $line 1]]} {
+            error "expected a name and [expr {$fields - 1}] values after $key: $line"
+        }
+        foreach value $values {
+            if {![measure::number $value]} {
+                error "unreadable value after $key: $line"
+            }
+        }
+        lappend found [lrange $line 1 end]
+    }
+    if {[llength $found] == 0} {
+        error "no $key line"
+    }
+    return $found
+}
+
 proc measure::echoed_op {text} {
     set found {}
     foreach line [split $text \n] {
@@ -418,34 +442,46 @@ proc measure::worst {values} {
     return [list $value $index]
 }
 
-# screen of dies, one a row: die, drawn offset (mV), normal output, sense and force (V);
-# the read times two against the normal output's error, as the testmode bench takes it
-proc measure::screen {rows limit_mv} {
-    set errors {}
+# screen of dies, one a row: die, drawn offset (mV), normal output, sense and force (V).
+# The drawn offset is the model's vos, at the (-) input, so a buffer reads its negative.
+# transfer: how far each read (sense less force) lies from the negative of the die's
+# drawn offset; residual: the read times two against the normal output's error, as the
+# testmode bench takes it
+proc measure::screen {rows} {
+    set transfers {}
+    set residuals {}
     set reads {}
     set dies {}
-    set passed 0
     foreach row $rows {
         lassign $row die offset vout sense force
         set read [expr {($sense - $force) * 1000.0}]
-        set error_mv [expr {abs(2.0 * $read - ($vout - 1.2) * 1000.0)}]
-        lappend errors $error_mv
+        lappend transfers [expr {abs($read + $offset)}]
+        lappend residuals [expr {abs(2.0 * $read - ($vout - 1.2) * 1000.0)}]
         lappend reads $read
         lappend dies $die
-        if {$error_mv <= $limit_mv} {
-            incr passed
+    }
+    lassign [measure::worst $transfers] transfer transfer_index
+    lassign [measure::worst $residuals] residual residual_index
+    lassign [measure::spread $reads] mean sigma
+    return [dict create dies [llength $rows] \
+        transfer_mv $transfer transfer_die [lindex $dies $transfer_index] \
+        worst_mv $residual worst_die [lindex $dies $residual_index] read_sigma_mv $sigma]
+}
+
+# y at frequency f on a curve of rows (frequency, y), linear in log frequency
+proc measure::log_at {rows f} {
+    if {$f <= 0.0} {
+        error "frequency $f"
+    }
+    set logged {}
+    foreach row $rows {
+        lassign $row frequency y
+        if {$frequency <= 0.0} {
+            error "frequency $frequency in the sweep"
         }
+        lappend logged [list [expr {log10($frequency)}] $y]
     }
-    lassign [measure::worst $errors] worst index
-    set count [llength $rows]
-    set mean [expr {[tcl::mathop::+ {*}$reads] / $count}]
-    set sum 0.0
-    foreach read $reads {
-        set sum [expr {$sum + ($read - $mean) ** 2}]
-    }
-    return [dict create dies $count worst_mv $worst worst_die [lindex $dies $index] \
-        yield_pct [expr {100.0 * $passed / $count}] \
-        read_sigma_mv [expr {sqrt($sum / max($count - 1, 1))}]]
+    return [measure::at $logged 0 1 [expr {log10($f)}]]
 }
 
 # signed offset of one mismatch sample of the ea_block bench, from its run log:
@@ -478,4 +514,85 @@ proc measure::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# time constant of a single pole from its response at one frequency, h = k / (1 + j w tau)
+proc measure::single_pole {w h_re h_im} {
+    if {$w <= 0.0 || $h_re <= 0.0} {
+        error "no single-pole response: $h_re $h_im"
+    }
+    set tau [expr {-$h_im / ($w * $h_re)}]
+    if {$tau <= 0.0} {
+        error "the response leads: $h_re $h_im"
+    }
+    return $tau
+}
+
+# series resistance of a gate, the real part of its impedance; y is the gate's
+# admittance as the current into the driving source reads it (so its sign is turned)
+proc measure::series_resistance {y_re y_im} {
+    set magnitude [expr {$y_re * $y_re + $y_im * $y_im}]
+    if {$magnitude == 0.0} {
+        error "no gate current"
+    }
+    set r [expr {-$y_re / $magnitude}]
+    if {$r <= 0.0 || $y_im >= 0.0} {
+        error "gate admittance out of range: $y_re $y_im"
+    }
+    return $r
+}
+
+# capacitance that carries a node's swing into a held node: the imaginary part of
+# the held source's current over the node's voltage, at w
+proc measure::feedthrough {w v_re v_im i_re i_im} {
+    set magnitude [expr {$v_re * $v_re + $v_im * $v_im}]
+    if {$magnitude == 0.0 || $w <= 0.0} {
+        error "the driven node does not move"
+    }
+    set c [expr {($i_im * $v_re - $i_re * $v_im) / $magnitude / $w}]
+    if {$c <= 0.0} {
+        error "feedthrough out of range: $c"
+    }
+    return $c
+}
+
+# supply at which the bias core releases the soft start: rows of vin and rst on a
+# rising ramp; rst rises with vin until the core runs, then falls; the first vin after
+# the peak where rst is under half the peak
+proc measure::release {rows} {
+    set peak 0.0
+    set peak_index -1
+    set index 0
+    foreach row $rows {
+        if {[lindex $row 1] > $peak} {
+            set peak [lindex $row 1]
+            set peak_index $index
+        }
+        incr index
+    }
+    if {$peak_index < 0 || $peak < 0.05} {
+        error "the reset never rises"
+    }
+    foreach row [lrange $rows $peak_index end] {
+        lassign $row vin rst
+        if {$rst < $peak / 2.0} {
+            return $vin
+        }
+    }
+    error "the reset never falls"
+}
+
+# power-up of the model or the transistors: rows of time and vout; the highest output
+proc measure::peak {rows column} {
+    set high {}
+    foreach row $rows {
+        set v [lindex $row $column]
+        if {$high eq "" || $v > $high} {
+            set high $v
+        }
+    }
+    if {$high eq ""} {
+        error "no samples"
+    }
+    return $high
 }
