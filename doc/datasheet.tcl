@@ -807,16 +807,17 @@ proc main {} {
         {tm_b input vcore {Complement of tm}}
         {tck {logic input} vcore {Key clock, 10 MHz, rising edge}}
         {tdi {logic input} vcore {Key data, most significant bit first}}
-        {rst_n {logic input} vcore {Asynchronous reset of the logic, active low. It ends test mode}}
+        {por_n output vcore {Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after both are good (por bench). Wire it to the logic's por_n}}
+        {rst_n {logic input} vcore {Asynchronous reset of the logic, active low. It ends test mode. It may be tied high: por_n resets the logic at every power-up}}
     }]
     lappend md ""
     lappend md "## Operation"
     lappend md ""
     lappend md "In normal mode the divider closes the loop and vout settles at twice vref. On a load step the 50 pF on chip carries the output until the loop responds. The second stage's pull-up and an extra pull-down branch are coupled to vout, so they answer a droop or a rise at once, ahead of the first stage."
     lappend md ""
-    lappend md "At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic."
+    lappend md "At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset until vin and vcore are both good, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high."
     lappend md ""
-    lappend md "The logic (rtl/polrail_tm.sv) enters test mode when the first 16 bits on tdi after rst_n rises equal the key 16'hB4E1, sampled on rising edges of tck. tm rises on the 16th edge. A wrong bit locks the logic out until the next reset, and clocks after the 16th change nothing. Asserting rst_n ends test mode at once."
+    lappend md "The logic (rtl/polrail_tm.sv) is reset by rst_n and by por_n together. It enters test mode when the first 16 bits on tdi after both resets rise equal the key 16'hB4E1, sampled on rising edges of tck. tm rises on the 16th edge. A wrong bit locks the logic out until the next reset, and clocks after the 16th change nothing. Asserting rst_n ends test mode at once."
     lappend md ""
     lappend md "In test mode the level shifter opens the divider and the reference path and then closes the test switches, break before make. fb follows vout, force drives the amplifier's + input, and sense is connected to vout. The offset is v(sense) - v(force), and the normal-mode output error is predicted as twice that offset."
     lappend md ""
