@@ -1,6 +1,13 @@
-* from 1 us after both supplies are up to the end of the run
+* from the output's first arrival within 6 mv of 1.2 v after both supplies are up,
+* so a slow start-up is not read as an excursion; an output that never arrives is
+* read from 1 us after the supplies
 meas tran t_up when v(mark)=0.5 rise=1
 let t_from = t_up + 1u
+let near = (abs(v(vout) - 1.2) lt 0.006) * (time gt t_up)
+if vecmax(near) gt 0.5
+  meas tran t_near when near=0.5 rise=1
+  let t_from = t_near
+end
 meas tran vout_lo min v(vout) from=$&t_from to=16u
 meas tran vout_hi max v(vout)
 let por_vout_min = vout_lo
