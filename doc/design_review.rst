@@ -205,3 +205,135 @@ figures from revision 7982ec2.
      - Rows testmode_vout_low and testmode_vout_high. Extracted core: at least 1.191 V at
        the signed corners, 1.190 V at the crossings (ss, 125 C, fast passives) and 1.193 V
        at sf, 125 C, 3.0 V (doc/crossings.md).
+   * - R23
+     - A falling supply starved the pull-up. vin from 3.6 to 3.0 V in 1 us at 10 mA took
+       vout to 1.098 V at ss_cold. b6 followed vbp through rb6 (cf + cgs6), about 0.35 us,
+       while cf held it to vout, so vin - b6 fell from 0.99 to 0.66 V and xm6 nearly
+       turned off.
+     - high
+     - b6 sits on its own PMOS diode to vin (xm6r), fed from one bias unit through an NMOS
+       mirror, so a supply step moves it with vin. cf still couples vout to b6 for the load
+       step. One of the tail's four units moved to b6 (xm6t), so the first stage starts
+       with the pull-up on a fast vin ramp.
+     - Rows line_transient and line_transient_high (line bench, 3.6 to 3.0 V and back in
+       1 us at 1 and 10 mA). Extracted core: 1.1953 to 1.2059 V, worst at ss_cold, against
+       1.098 to 1.278 V before. The undershoot stays 101.5 mV at ss_hot. The quiescent
+       current at tt rose from 285.9 to 315.2 uA (limit 350).
+   * - R24
+     - No power-on reset in the key logic. With rst_n high or floating at power-up, tm
+       could start high and put the (+) input on the unbonded force pad.
+     - high
+     - The vin-domain vcore-good detector drives a new output por_n through a delay and a
+       vcore-powered stage. The logic's flops reset on rst_n and por_n together, so por_n
+       holds them clear while vin is absent or vcore is low and for 0.8 to 2.4 us after
+       both are good.
+     - Rows por_vout_low, por_vout_high, por_switches_normal and por_hold (por bench, rst_n
+       high from t = 0, flops started holding a full key or clear, vin first or vcore
+       first). Row logic_reset_clear and tests/rtl count a tm that is not clear after a
+       reset. With por_n tied high in a scratch copy the por bench entered test mode and
+       vout fell to 0.6 V at tt.
+   * - R25 to R28
+     - Findings on the plan's 0.90 V range (a filtered tap inside the loop, Cc switching,
+       power-up with vcore late, start-up loads).
+     - high to medium
+     - The fixes are in the plan. The 0.90 V range is not built yet.
+     - signoff/pending, part range-0v90.
+   * - R29
+     - The model held only on the judged 10 ns step: 22 to 27 mV low on 1 ns edges.
+     - medium
+     - The pass gate's series resistance is read from the pass device alone at 100 and
+       300 MHz and placed ahead of its whole gate capacitance, and xm6's drain overlap
+       carries b6 into g. The model bench runs the 1 ns step on both sides.
+     - Row model_agreement_fast_edge. Still missed (signoff/pending, with its attempts in
+       doc/design-notes.md, Model).
+   * - R30
+     - The model's power-up was false: 1.332 V against 1.213 V at tt.
+     - medium
+     - n1 is clamped to the rails, and vin_on, the soft start's charge current and the
+       time constants are read from block runs at the corner. The model bench runs the
+       startup bench's 1 us ramp into 1.2 kOhm on both sides.
+     - Row model_power_up (signoff/pending where missed, with its attempts in
+       doc/design-notes.md, Model).
+   * - R31
+     - The mismatch screen on the model could not fail.
+     - medium
+     - The record no longer claims a yield. It states that the screen checks the read's
+       algebra on drawn amplifier offsets only.
+     - doc/model-records.md, from ``make model-screen``.
+   * - R32
+     - The PSRR record was the model's while a transistor sweep existed.
+     - low
+     - The record takes the transistor sweep that psrr writes, and the model's column stays
+       as a check with its error.
+     - doc/model-records.md, from ``make model-psrr``. The datasheet's PSRR curve is the
+       transistor sweep.
+   * - R33
+     - The model's undershoot row had no stated basis.
+     - low
+     - model_undershoot is 105 mV, the specification's 120 mV less the 15 mV agreement
+       band, and its about text says so.
+     - Row model_undershoot.
+   * - R34
+     - The datasheet's pair figure showed the withdrawn layout.
+     - low
+     - ``make datasheet`` runs ``make layout-png``, which redraws every layout plot from
+       the GDS that ``make layout`` builds.
+     - doc/layout_ea.png, redrawn from the current ea.gds.
+   * - R35
+     - The mirror's dummies sat on n1a (about 29 fF, and 24 um2 of extracted drain area
+       that was n1a's Metal1).
+     - medium
+     - The dummies' gates and outer stripes are on vss. Their inner stripe is xm3's drain,
+       so the schematic carries them as xm3d, off, on n1a.
+     - Extracted netlist: the dummies' drain area on n1a is 1.14 um2. ea.toml's LVS.
+   * - R36
+     - Both ends of the pair's row were inn fingers, and xm2s shared the pair's well with
+       unequal edges.
+     - medium
+     - Finger pairs A B B A B A A B, so both inputs see the same ends, and xm2s in a well
+       of its own, so the pair's well edge is 3.35 um from the outer gates on both sides.
+     - The centroid check (R38) and ea.toml's LVS. The layout fault ea_pair_gates_abab
+       still applies and fails LVS.
+   * - R37
+     - C-only extraction gives tail no capacitance to the substrate.
+     - low
+     - The kit's Magic extraction deck has no well-to-substrate capacitance. From the
+       kit's ddnwpsub card the two wells on tail add 55.6 fF at ss, 125 C.
+     - testmode at ss_hot once with the well diodes added at tail: vout_min 1.1907 V
+       against 1.1908 V without, pred_err_mv 0.104 both (doc/design-notes.md, Layout).
+   * - R38
+     - Nothing checked matching: an A A A A B B B B pair passes DRC, LVS and every bench.
+     - medium
+     - layout/centroid.tcl reads the pair's gate fingers from Magic's extraction of the
+       built ea.gds and requires equal inn and inp centroids within 0.05 um.
+     - ``make check`` (tests/run): 0.000 um on ea.gds, with known-answer, grouped,
+       swapped, moved, missing-input and missing-file cases in tests/centroid.
+   * - R39
+     - Rows claimed at ff_cold never ran there, and the block configurations never ran
+       it, where comp read 29.52 kOhm against 30.
+     - medium
+     - ff_cold is a locked corner, so accuracy, offset_read and read_time run there. The
+       block configurations run it. The comp bench holds n1 with a diode copy of xm7 at
+       its loop current instead of 0.8 V.
+     - Rows accuracy (1.1909 to 1.2095 V at ff_cold), offset_read (at most 1.191 mV at
+       ff_cold) and read_time at ff_cold. signoff/comp.toml: 19.95 to 25.43 kOhm over the
+       five corners. ``signoff sim bench/crossings_comp.toml comp_block`` at the fifteen
+       crossings: 20.34 to 24.32 kOhm, so the pending crossing row is closed.
+   * - R40
+     - flow.violations dropped density items by matching rule text.
+     - low
+     - The kit's density rules are excluded by name (AFil.g/g1, AFil.g2/g3, GFil.g, M1 to
+       M5 .j/k, M1Fil to M5Fil .h/k, TM1.c/d, TM2.c/d), and their count is printed. The
+       flow bench also runs the unit test and the reset test on the routed netlist with
+       the kit's standard-cell models.
+     - Stretch row flow_density_items (15, printed, with the names in its text). Rows
+       flow_netlist_unit and flow_netlist_reset at 0.
+   * - R41
+     - The datasheet lacked what an integrator budgets with.
+     - medium
+     - doc/datasheet.tcl adds absolute maximum ratings, area, line and load regulation,
+       quiescent current over every corner, gain margin, the largest extra output
+       capacitance for 55 deg, the lowest rejection to 100 MHz, output noise from .noise,
+       the vref source impedance and the model's validated range, each naming its bench
+       and run. Each row's corners come from the configuration.
+     - doc/datasheet.md.
