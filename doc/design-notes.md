@@ -48,10 +48,11 @@ While vsoft is below inp, the loop regulates vout to about twice vsoft. If vin i
 that, the loop drops out, xm7 turns off and vsoft stops, so the target never runs ahead of
 what the loop can deliver. vsoft ends at vin, where xm2s is off.
 
-Figures from `signoff run signoff/polrail.toml` on the schematic, at tt: loop unity gain
-8.2 MHz, phase margin 108 to 111 deg (89 to 93 deg in test mode, beta = 1), wz/wt 1.29 to
-1.31, undershoot 78.8 mV, release overshoot 69.4 mV, settling 34 ns, PSRR 53 dB at
-100 kHz, quiescent current 294 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
+Figures from the whole run of `signoff run signoff/polrail.toml` that the README names
+(extracted core), at tt: loop unity gain 9.41 MHz at 10 mA, phase margin 109.2 to 111.6 deg
+(92.6 to 95.8 deg in test mode, beta = 1), wz/wt 1.07 to 1.10, undershoot 79.3 mV, release
+overshoot 69.0 mV, settling 39 ns, PSRR 62.4 dB at 100 kHz, quiescent current 315 uA, and a
+pass-gate charge of 1.46 pC from 1 to 10 mA.
 
 The reference input is filtered on chip (2 x 9.8 kOhm rppd and 0.73 pF). With the 10 kOhm
 source of vref its time constant equals the divider's (r1 || r2)(c1 + c2 + the pair's
@@ -98,9 +99,9 @@ Failures met and fixed:
   out of dropout with n1 far below its operating point and took 100 to 300 ns to turn xm7
   on, while vin still rose at up to 3 V/us. Fix: the start-up pull-up is one long PMOS gated
   by vgn, so the core runs from 1.6 V of vin at ss_cold, and the soft start described above
-  keeps the loop out of dropout. The peak is now at most 1.250 V (startup_peak, ff_hot,
-  1 us ramp, 1.2 kOhm), and 1 and 10 ms ramps at four corners, run once with a longer copy
-  of bench/startup.sp, peak at 1.20 V.
+  keeps the loop out of dropout. In the whole run the README names, the peak is at most
+  1.207 V (startup_peak, ff_hot, 1 us ramp, 1.2 kOhm). `make startup-ms` runs 1 and 10 ms
+  ramps at the five signed corners into both loads, and they peak at 1.1997 to 1.2000 V.
 - Undershoot margin: 116.8 mV at ss_hot against 120 mV. Cause: within the 10 ns edge the
   gate first fell, pulled by the pass device's Cgs as vout dropped, and the pull-up boost
   from 4 pF of coupling was too weak to lift it. A larger coupling capacitor alone bought
@@ -157,12 +158,14 @@ Failures met and fixed:
 - With the push-pull gate drive in place the unity gain fell to 5.1 MHz at ss_hot and wz/wt
   rose to 1.7. Cause: the xm6 and xm7b coupling paths load the gate node, so the second
   stage's gain at wt falls and with it the Miller multiplication of Cc. Fix: Cc from 0.90 to
-  0.73 pF and xm16 from 1.25 um to 1 um wide. The unity gain is 6.7 MHz at ss_hot, and wz/wt
-  is 1.25 to 1.34 at every corner and load.
+  0.73 pF and xm16 from 1.25 um to 1 um wide. In the whole run the README names (extracted
+  core) the unity gain is 7.49 MHz at ss_hot, and wz/wt is 1.07 to 1.14 at every corner and
+  load.
 
 Open:
 
-- The 90 mV undershoot stretch row is missed at ss_hot (100.4 mV on the schematic). At
+- The 90 mV undershoot stretch row is missed at ss_hot (101.5 mV) and at ff_hot (92.0 mV),
+  extracted core, in the whole run the README names. At
   125 C the follower's own Vgs shift from 1 to 10 mA is 145 mV, so the gate has to rise by
   more than 55 mV inside the 10 ns edge, which would take roughly twice the present gate
   drive.
@@ -452,24 +455,18 @@ released at vin of about 1 V; the logic has then been held in reset since vcore 
 bench/lshift.sp, `signoff sim signoff/polrail.toml lshift --corner C`. The *_wc figures are
 from a second copy at vin 3.6 V and vcore 1.08 V; at ss_cold that is the ss, -40 C worst case.
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| gap_in_ns | 3.24 | 3.46 | 5.47 | 3.32 |
-| gap_out_ns | 3.48 | 3.70 | 5.84 | 3.59 |
-| gap_in_wc_ns | 2.90 | 2.72 | 4.30 | 3.32 |
-| gap_out_wc_ns | 3.12 | 2.92 | 4.62 | 3.59 |
-| iq_ua | 0.49 | 0.42 | 0.27 | 0.52 |
-| normal_no_vcore | 1 | 1 | 1 | 1 |
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| gap_in_ns | 3.24 | 3.46 | 5.47 | 3.32 | 2.08 |
+| gap_out_ns | 3.48 | 3.70 | 5.84 | 3.59 | 2.25 |
+| gap_in_wc_ns | 2.90 | 2.72 | 4.30 | 3.32 | 2.08 |
+| gap_out_wc_ns | 3.12 | 2.92 | 4.62 | 3.59 | 2.25 |
+| iq_ua | 0.53 | 0.45 | 0.31 | 0.56 | 0.90 |
+| normal_no_vcore | 1 | 1 | 1 | 1 | 1 |
 
-These figures are from `signoff run signoff/polrail.toml` with the 38 fF delay, before the
-power-on reset was added. With it, and the test request moved 3 us later,
-`signoff sim signoff/polrail.toml lshift --corner tt,ss_cold -j 2` gives gap_in_ns 3.24 and
-3.46, gap_out_ns 3.48 and 3.70, gap_in_wc_ns 2.90 and 2.72, gap_out_wc_ns 3.12 and 2.92,
-iq_ua 0.53 and 0.45, and normal_no_vcore 1 at tt and ss_cold. The sf, fs and
--40 C at 3.6 V figures that follow were taken by hand with the earlier 73 fF delay: the smallest gap
-was 3.4 ns (ff, 3.6 V, -40 C), at least 2.8 ns on the PMOS gates, and 2.6 ns from the normal
-NMOS gate off to the test PMOS gate on. They have not been run again with 38 fF; the
-crossings run is pending.
+These figures are from the whole run that the README names, with the 38 fF delay, the
+power-on reset and the test request 3 us after it lets go. The sf and fs crossings and ss
+at -40 C and 3.6 V are in doc/crossings.md, from `make crossings`.
 
 Failures met and fixed:
 
