@@ -7,9 +7,9 @@ xm12 nb nb ns vss sg13_hv_nmos w=1u l=1.4u ng=1
 xm13 ns ns vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 
 * triode nulling resistor, rc = 1/gm7 + 1/(1.2 wt cc)
-* w/l against xm12 puts wz at 1.2 to 1.3 wt over the corners
+* w/l against xm12 puts wz at 1.07 to 1.14 wt over the corners (whole run, extracted)
 xm16 n1 nb nc vss sg13_hv_nmos w=1u l=1u ng=1
-* miller capacitor, 0.73 pF: wt 8.4 MHz at tt with the push-pull gate drive
+* miller capacitor, 0.73 pF: wt 9.4 MHz at tt with the push-pull gate drive (whole run, extracted)
 xcc nc g cap_cmim w=22u l=22u
 
 * gate-node capacitor, 4 pF: holds the gate against cgs of the pass
