@@ -279,7 +279,7 @@ proc run_figures {bench name} {
     return $found
 }
 
-# line regulation (mV/V, 3.0 to 3.6 V) and load regulation (mV/mA, 1 to 10 mA)
+# line regulation (uV/V, 3.0 to 3.6 V) and load regulation (uV/mA, 1 to 10 mA)
 # from dc's mismatch runs, each pair from the same corner and sample
 proc regulation {runs} {
     set vout [dict create]
@@ -297,11 +297,11 @@ proc regulation {runs} {
         lassign $key corner iload vdd sample
         if {$vdd eq "3.0" && [dict exists $vout [list $corner $iload 3.6 $sample]]} {
             set high [dict get $vout [list $corner $iload 3.6 $sample]]
-            lappend line $corner [expr {($high - $value) * 1000 / 0.6}]
+            lappend line $corner [expr {($high - $value) * 1e6 / 0.6}]
         }
         if {$iload eq "1m" && [dict exists $vout [list $corner 10m $vdd $sample]]} {
             set heavy [dict get $vout [list $corner 10m $vdd $sample]]
-            lappend load $corner [expr {($value - $heavy) * 1000 / 9}]
+            lappend load $corner [expr {($value - $heavy) * 1e6 / 9}]
         }
     }
     if {[llength $line] == 0 || [llength $load] == 0} {
@@ -338,16 +338,38 @@ proc by_corner {runs} {
 }
 
 # area estimate of a schematic's own devices, in um2: gate and contacted
-# diffusion of each MOS, a resistor with its heads, a MIM plate with its margin
-proc device_area {path} {
+# diffusion of each MOS, a resistor with its heads, a MIM plate with its margin;
+# parameters default to the .subckt line's and may be overridden
+proc device_area {path {overrides {}}} {
     set total 0
+    set parameters {}
     foreach line [split [string tolower [read_file $path]] \n] {
+        if {[regexp {^\.subckt\s} $line]} {
+            foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+                dict set parameters $key $value
+            }
+            set parameters [dict merge $parameters $overrides]
+            continue
+        }
         if {![regexp {^x\S+\s.*\s(sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim)\s+(.*)$} $line -> model params]} {
             continue
         }
-        if {![regexp {(?:^|\s)w=([0-9.]+)u} $params -> w] || ![regexp {(?:^|\s)l=([0-9.]+)u} $params -> l]} {
-            error "$path: no w and l in '$line'"
+        set size {}
+        foreach key {w l} {
+            if {![regexp "(?:^|\\s)$key=(\\{\[^\}\]*\\}|\\S+)" $params -> text]} {
+                error "$path: no $key in '$line'"
+            }
+            set text [string trim $text "{}"]
+            regsub -all {([0-9.]+)u\M} $text {\1} text
+            dict for {name value} $parameters {
+                regsub -all "\\m$name\\M" $text $value text
+            }
+            if {[catch {expr $text} number]} {
+                error "$path: cannot size '$line'"
+            }
+            lappend size $number
         }
+        lassign $size w l
         switch -- $model {
             cap_cmim {
                 set area [expr {($w + 1.2) * ($l + 1.2)}]
@@ -603,12 +625,20 @@ proc integration_sections {values} {
         lappend rows [list $cell [format %.0f $area] "estimate" -]
     }
     set switches 0
+    set switch_area 0
     foreach line [split [read_file [file join $::root spice polrail.spice]] \n] {
-        if {[regexp {^x\S+\s.*\stgate(\s|$)} $line]} {
+        if {[regexp {^x\S+\s.*\stgate(\s.*)?$} $line -> tail]} {
             incr switches
+            set overrides {}
+            regexp {ng=(\d+)} $tail -> ng
+            if {[info exists ng]} {
+                set overrides [list ng $ng]
+                unset ng
+            }
+            set switch_area [expr {$switch_area + [device_area [file join $::root spice tgate.spice] $overrides]}]
         }
     }
-    set area [expr {$factor * ([device_area [file join $::root spice polrail.spice]] + $switches * [device_area [file join $::root spice tgate.spice]])}]
+    set area [expr {$factor * ([device_area [file join $::root spice polrail.spice]] + $switch_area)}]
     set estimated [expr {$estimated + $area}]
     lappend rows [list "top ($switches switches, output capacitor, reference filter, test-path resistors)" [format %.0f $area] "estimate" -]
     lappend rows [list total [format %.0f [expr {$measured + $estimated}]] "[format %.0f $measured] drawn, [format %.0f $estimated] estimated" -]
@@ -621,8 +651,10 @@ proc integration_sections {values} {
     lappend md ""
     set both [regulation [run_figures dc vout]]
     lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [concat [list "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA"] [spread [dict get $both line]] [list mV/V "dc, each mismatch sample, $run"]] \
-        [concat [list "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)"] [spread [dict get $both load]] [list mV/mA "dc, each mismatch sample, $run"]]]]
+        [concat [list "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA"] [spread [dict get $both line]] [list uV/V "dc, each mismatch sample, $run"]] \
+        [concat [list "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)"] [spread [dict get $both load]] [list uV/mA "dc, each mismatch sample, $run"]]]]
+    lappend md ""
+    lappend md "dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA."
     lappend md ""
     lappend md "The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:"
     lappend md ""

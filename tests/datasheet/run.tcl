@@ -62,12 +62,12 @@ check figures_no_bench {run_figures noise noise_uvrms} {}
 refuses figures_garbled {run_figures psrr noise_uvrms}
 check figures_meas_line {dict get [run_figures psrr psrr_min_db] tt_iload_10m} 6.548783 1e-9
 
-# regulation: tt rises 1 mV/V with vin, ss_hot falls 2 mV/V; load 0.1 and 0.2 mV/mA
+# regulation: tt rises 1000 uV/V with vin, ss_hot falls 2000 uV/V; load 100 and 200 uV/mA
 set both [regulation [run_figures dc vout]]
-check line_tt {lindex [dict get $both line] [expr {[lsearch [dict get $both line] tt] + 1}]} 1.0 1e-6
-check line_falls {lindex [dict get $both line] [expr {[lsearch [dict get $both line] ss_hot] + 1}]} -2.0 1e-6
-check load_tt {lindex [dict get $both load] [expr {[lsearch [dict get $both load] tt] + 1}]} 0.1 1e-6
-check load_ss_hot {lindex [dict get $both load] [expr {[lsearch [dict get $both load] ss_hot] + 1}]} 0.2 1e-6
+check line_tt {lindex [dict get $both line] [expr {[lsearch [dict get $both line] tt] + 1}]} 1000.0 1e-3
+check line_falls {lindex [dict get $both line] [expr {[lsearch [dict get $both line] ss_hot] + 1}]} -2000.0 1e-3
+check load_tt {lindex [dict get $both load] [expr {[lsearch [dict get $both load] tt] + 1}]} 100.0 1e-3
+check load_ss_hot {lindex [dict get $both load] [expr {[lsearch [dict get $both load] ss_hot] + 1}]} 200.0 1e-3
 refuses regulation_no_pair {regulation {tt_iload_1m_vdd_3.0_sample_1 1.2 tt_iload_10m 1.19}}
 
 # spread: worst either way round, typ from tt
@@ -83,6 +83,8 @@ check corners_five {row_corners {corners {["tt", "ss_cold", "ff_cold"]}}} {tt, s
 # area of a schematic's devices
 check area_known {device_area [file join $cases datasheet_area.spice]} 179.92 1e-6
 refuses area_no_width {device_area [file join $cases datasheet_area_no_width.spice]}
+check area_default_parameter {device_area [file join $cases datasheet_area_parameters.spice]} 18.0 1e-6
+check area_overridden_parameter {device_area [file join $cases datasheet_area_parameters.spice] {ng 1}} 4.5 1e-6
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

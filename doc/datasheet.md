@@ -1,6 +1,6 @@
 # polrail: 1.20 V capless regulator for IHP SG13G2
 
-Written by doc/datasheet.tcl from build/signoff/polrail/spec/values.csv and build/signoff/polrail/report.json. Edit the script or rerun it, not this file.
+Written by doc/datasheet.tcl from build/full1-signoff/spec/values.csv and build/full1-signoff/report.json. Edit the script or rerun it, not this file.
 
 polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref. The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature.
 
@@ -21,15 +21,16 @@ A keyed test mode turns the loop into a unity-gain buffer of the voltage at forc
 | tm_b | input | vcore | Complement of tm |
 | tck | logic input | vcore | Key clock, 10 MHz, rising edge |
 | tdi | logic input | vcore | Key data, most significant bit first |
-| rst_n | logic input | vcore | Asynchronous reset of the logic, active low. It ends test mode |
+| por_n | output | vcore | Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after both are good (por bench). Wire it to the logic's por_n |
+| rst_n | logic input | vcore | Asynchronous reset of the logic, active low. It ends test mode. It may be tied high: por_n resets the logic at every power-up |
 
 ## Operation
 
 In normal mode the divider closes the loop and vout settles at twice vref. On a load step the 50 pF on chip carries the output until the loop responds. The second stage's pull-up and an extra pull-down branch are coupled to vout, so they answer a droop or a rise at once, ahead of the first stage.
 
-At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic.
+At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset until vin and vcore are both good, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high.
 
-The logic (rtl/polrail_tm.sv) enters test mode when the first 16 bits on tdi after rst_n rises equal the key 16'hB4E1, sampled on rising edges of tck. tm rises on the 16th edge. A wrong bit locks the logic out until the next reset, and clocks after the 16th change nothing. Asserting rst_n ends test mode at once.
+The logic (rtl/polrail_tm.sv) is reset by rst_n and by por_n together. It enters test mode when the first 16 bits on tdi after both resets rise equal the key 16'hB4E1, sampled on rising edges of tck. tm rises on the 16th edge. A wrong bit locks the logic out until the next reset, and clocks after the 16th change nothing. Asserting rst_n ends test mode at once.
 
 In test mode the level shifter opens the divider and the reference path and then closes the test switches, break before make. fb follows vout, force drives the amplifier's + input, and sense is connected to vout. The offset is v(sense) - v(force), and the normal-mode output error is predicted as twice that offset.
 
@@ -44,7 +45,7 @@ In test mode the level shifter opens the divider and the reference path and then
 | temperature | -40 | 27 | 125 | deg C |
 | tck frequency | - | 10 | - | MHz |
 
-Every row is signed at these corners. res, cap and hbt name the kit's corners of resistors, MIM capacitors and bipolar devices.
+res, cap and hbt name the kit's corners of resistors, MIM capacitors and bipolar devices. Each row is judged at the corners in its Corners column, taken from the configuration, where all means every corner below.
 
 | Corner | Process | vin | vcore | Temperature (deg C) | res, cap, hbt |
 |---|---|---|---|---|---|
@@ -56,46 +57,52 @@ Every row is signed at these corners. res, cap and hbt name the kit's corners of
 
 ## Electrical characteristics
 
-All figures come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS. Its 42 input files match the files now in the tree.
+All figures come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c), whose verdict was SIGNOFF FAIL. 4 of its 48 input files differ from the tree now: bench/../spice/comp.spice, bench/por_meas.inc, bench/psrr_meas.inc, spice/comp.spice.
 
 Min and max are taken over every corner, condition and mismatch sample of the row, and typ over those at tt.
 
 Extracted means that bias, ea and comp were simulated from their layouts (Magic, wiring capacitance), and pass, divider, tgate and lshift from their schematics. signoff's own table calls these rows schematic, because not every cell has a layout. Schematic means that every cell was simulated from its schematic.
 
-| Row | Parameter | Min | Typ | Max | Unit | Limit | Worst at | Netlist | Bench | Status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| accuracy | Output voltage, untrimmed, mean +/- 3 sigma of mismatch, VIN 3.0 and 3.6 V, 1 and 10 mA | 1.1903 | 1.1907 to 1.2058 | 1.2062 | V | at least 1.176, at most 1.224 | ff_hot iload=10m vdd=3.0, 3sigma of 20 samples | extracted | dc | met |
-| phase_margin | Regulation-loop phase margin at 1 mA and 10 mA | 106.17 | 109.22 to 111.75 | 113.81 | deg | at least 55 | ff_hot iload=1m | extracted | ac | met |
-| phase_margin_stretch | Regulation-loop phase margin, stretch goal | 106.17 | 109.22 to 111.75 | 113.81 | deg | at least 65 | ff_hot iload=1m | extracted | ac | met (stretch) |
-| unity_gain | Regulation-loop unity-gain frequency at 10 mA | 7.5819 | 9.4417 | 11.61 | MHz | at least 5 | ss_hot iload=10m | extracted | ac | met |
-| undershoot | Undershoot on a 1 to 10 mA load step with 10 ns edges | 67.771 | 79.513 | 101.55 | mV | at most 120 | ss_hot | extracted | step | met |
-| undershoot_stretch | Undershoot on the 1 to 10 mA step, stretch goal | 67.771 | 79.513 | 101.55 | mV | at most 90 | ss_hot | extracted | step | missed (stretch) |
-| recovery | Time from the start of the step until the output stays within 10 mV of its final value | 0.0135 | 0.0355 | 0.0545 | us | at most 1 | ss_hot | extracted | step | met |
-| psrr | Supply rejection at 100 kHz, 10 mA | 49.646 | 52.751 | 55.488 | dB | at least 30 | ss_hot iload=10m | extracted | psrr | met |
-| quiescent | Input current less the load current, at 1 and 10 mA | 285.08 | 285.08 to 285.9 | 285.9 | uA | at most 350 | tt iload=10m | extracted | dc | met |
-| offset_read | Test-mode offset times the divider ratio, less the closed-loop output error at 1 mA | 0.016 | 0.135 to 1.516 | 1.688 | mV | at most 4 | ff_hot sample 2 | extracted | testmode | met |
-| read_time | Screen time: first key clock to a sense reading settled within 0.2 mV | 4.759 | 4.981 to 4.991 | 5.339 | us | at most 1000 | ss_hot sample 2 | extracted | testmode | met |
-| regulates_tt | Whole circuit with its logic: output at 1 and 10 mA after power-up, typical corner | 1.1998 | 1.1998 | 1.1998 | V | at least 1.176, at most 1.224 | tt | extracted | reg | met |
-| regulates | Whole circuit with its logic: output at 1 and 10 mA after power-up | 1.1997 | 1.1998 | 1.2 | V | at least 1.176, at most 1.224 | ff_cold | extracted | reg | met |
-| startup | Time after VIN settles until the output stays within 2% of 1.20 V, 1 us and 200 us ramps | 0 | 0 | 0.067381 | us | at most 50 | ff_hot tramp=1u | extracted | startup | met |
-| testmode_vout_low | Lowest output through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 1.1909 | 1.1969 | 1.1969 | V | at least 1.176 | ss_hot | extracted | testmode | met |
-| testmode_vout_high | Highest output through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 1.2146 | 1.2252 | 1.2382 | V | at most 1.32 | ff_hot | extracted | testmode | met |
-| no_vcore_vout_low | Lowest output after the vin ramp with vcore absent, level-shifter latch pushed to either state | 1.1997 | 1.1998 | 1.2 | V | at least 1.176 | ff_cold | extracted | reg | met |
-| no_vcore_vout_high | Highest output after the vin ramp with vcore absent, level-shifter latch pushed to either state | 1.1997 | 1.1998 | 1.2 | V | at most 1.32 | ss_hot | extracted | reg | met |
-| startup_peak | Highest output after a vin ramp of 1, 10 or 200 us, into 120 Ohm (10 mA) or 1.2 kOhm (1 mA) | 1.1997 | 1.1998 to 1.2133 | 1.2532 | V | at most 1.32 | ff_hot rload=1.2k tramp=1u | extracted | startup | met |
-| reg_power_up_peak | Highest output of the whole circuit with its logic through power-up, vcore late, 1 mA | 1.2027 | 1.2027 | 1.2033 | V | at most 1.32 | ss_cold | extracted | reg | met |
-| release_overshoot | Output above its settled 10 mA level on the 10 to 1 mA release with a 10 ns edge | 58.222 | 70.184 | 90.663 | mV | at most 120 | ss_hot | extracted | step | met |
-| zero_tracking | Nulling-resistor zero over loop unity-gain frequency, from node voltages, at 1 and 10 mA | 1.0707 | 1.0807 to 1.1124 | 1.1545 |  | at least 0.96, at most 1.44 | ss_hot iload=1m | extracted | ac | met |
-| phase_margin_testmode | Loop phase margin in test mode (beta = 1) at 1 mA and 10 mA | 86.347 | 91.023 to 94.537 | 97.549 | deg | at least 45 | ff_hot iload=1m | extracted | ac | met |
-| bias_current | Bias block supply current, start-up leg included | 10.451 | 14.849 | 22.235 | uA | at most 25 | ff_hot | extracted | bias | met |
-| bias_start | Bias core start-up after a 1 us vin ramp | 0.19216 | 0.23333 | 0.62076 | us | at most 10 | ss_cold | extracted | bias | met |
-| lshift_gap_in | Break-before-make on entering test mode | 2.0781 | 3.24 | 5.4699 | ns | at least 1 | ff_cold | schematic | lshift | met |
-| lshift_gap_out | Break-before-make on leaving test mode | 2.2503 | 3.4761 | 5.844 | ns | at least 1 | ff_cold | schematic | lshift | met |
-| lshift_gap_in_weak_drive | Break-before-make on entering test mode at vin 3.6 V and vcore 1.08 V | 2.0797 | 2.9001 | 4.3026 | ns | at least 1 | ff_cold | schematic | lshift | met |
-| lshift_gap_out_weak_drive | Break-before-make on leaving test mode at vin 3.6 V and vcore 1.08 V | 2.2516 | 3.1236 | 4.6167 | ns | at least 1 | ff_cold | schematic | lshift | met |
-| lshift_no_vcore | Switches held in normal mode with vcore absent, from either latch state (1 = held) | 1 | 1 | 1 |  | at least 1 | tt | schematic | lshift | met |
-| lshift_quiescent | Level shifter and vcore detector current from vin | 0.30126 | 0.52702 | 0.89016 | uA | at most 2 | ff_cold | schematic | lshift | met |
-| logic_reset_async | Test-mode logic in the analog run: rst_n falling to tm low, tck held | 1.1577 | 1.1705 | 1.2209 | ns | at most 50 | ss_cold | schematic | cosim | met |
+| Row | Parameter | Min | Typ | Max | Unit | Limit | Corners | Worst at | Netlist | Bench | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| accuracy | Output voltage, untrimmed, mean +/- 3 sigma of mismatch, VIN 3.0 and 3.6 V, 1 and 10 mA | 1.1902 | 1.1906 to 1.21 | 1.2105 | V | at least 1.176, at most 1.224 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot iload=1m vdd=3.6, 3sigma of 20 samples | extracted | dc | met |
+| phase_margin | Regulation-loop phase margin at 1 mA and 10 mA | 106.46 | 109.17 to 111.56 | 113.12 | deg | at least 55 | all | ff_hot iload=1m | extracted | ac | met |
+| phase_margin_stretch | Regulation-loop phase margin, stretch goal | 106.46 | 109.17 to 111.56 | 113.12 | deg | at least 65 | all | ff_hot iload=1m | extracted | ac | met (stretch) |
+| unity_gain | Regulation-loop unity-gain frequency at 10 mA | 7.4909 | 9.4088 | 11.702 | MHz | at least 5 | all | ss_hot iload=10m | extracted | ac | met |
+| undershoot | Undershoot on a 1 to 10 mA load step with 10 ns edges | 67.525 | 79.322 | 101.54 | mV | at most 120 | all | ss_hot | extracted | step | met |
+| undershoot_stretch | Undershoot on the 1 to 10 mA step, stretch goal | 67.525 | 79.322 | 101.54 | mV | at most 90 | all | ss_hot | extracted | step | missed (stretch) |
+| recovery | Time from the start of the step until the output stays within 10 mV of its final value | 0.0275 | 0.0385 | 0.0605 | us | at most 1 | all | ss_hot | extracted | step | met |
+| psrr | Supply rejection at 100 kHz, 10 mA | - | - | - | dB | at least 30 | all |  | - | psrr | not measured |
+| quiescent | Input current less the load current, at 1 and 10 mA | 314.43 | 314.43 to 315.24 | 315.24 | uA | at most 350 | tt | tt iload=10m | extracted | dc | met |
+| offset_read | Test-mode offset times the divider ratio, less the closed-loop output error at 1 mA | 0.017 | 0.031 to 1.195 | 1.376 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ff_hot sample 17 | extracted | testmode | met |
+| read_time | Screen time: first key clock to a sense reading settled within 0.2 mV | 4.615 | 4.985 to 4.989 | 5.339 | us | at most 1000 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot sample 13 | extracted | testmode | met |
+| regulates_tt | Whole circuit with its logic: output at 1 and 10 mA after power-up, typical corner | 1.1998 | 1.1998 | 1.1998 | V | at least 1.176, at most 1.224 | tt | tt | extracted | reg | met |
+| regulates | Whole circuit with its logic: output at 1 and 10 mA after power-up | 1.1997 | 1.1998 | 1.2 | V | at least 1.176, at most 1.224 | all | ff_cold | extracted | reg | met |
+| startup | Time after VIN settles until the output stays within 2% of 1.20 V, 1 us and 200 us ramps | 0 | 0 to 0.032183 | 0.35267 | us | at most 50 | all | ss_cold tramp=1u | extracted | startup | met |
+| testmode_vout_low | Lowest output through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 1.1908 | 1.1968 | 1.1968 | V | at least 1.176 | all | ss_hot | extracted | testmode | met |
+| testmode_vout_high | Highest output through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 1.215 | 1.2258 | 1.239 | V | at most 1.32 | all | ff_hot | extracted | testmode | met |
+| no_vcore_vout_low | Lowest output after the vin ramp with vcore absent, level-shifter latch pushed to either state | 1.1997 | 1.1998 | 1.2 | V | at least 1.176 | all | ff_cold | extracted | reg | met |
+| no_vcore_vout_high | Highest output after the vin ramp with vcore absent, level-shifter latch pushed to either state | 1.1997 | 1.1998 | 1.2 | V | at most 1.32 | all | ss_hot | extracted | reg | met |
+| startup_peak | Highest output after a vin ramp of 1, 10 or 200 us, into 120 Ohm (10 mA) or 1.2 kOhm (1 mA) | 1.1997 | 1.1998 to 1.2006 | 1.2066 | V | at most 1.32 | all | ff_hot rload=1.2k tramp=1u | extracted | startup | met |
+| reg_power_up_peak | Highest output of the whole circuit with its logic through power-up, vcore late, 1 mA | 1.2003 | 1.2013 | 1.2022 | V | at most 1.32 | all | ff_cold | extracted | reg | met |
+| release_overshoot | Output above its settled 10 mA level on the 10 to 1 mA release with a 10 ns edge | 56.719 | 68.975 | 89.593 | mV | at most 120 | all | ss_hot | extracted | step | met |
+| line_transient | Lowest output while vin falls from 3.6 to 3.0 V in 1 us and rises back in 1 us | 1.1953 | 1.1961 | 1.1966 | V | at least 1.176 | all | ss_cold iload=10m | extracted | line | met |
+| line_transient_high | Highest output while vin falls from 3.6 to 3.0 V in 1 us and rises back in 1 us | 1.2027 | 1.2037 | 1.2059 | V | at most 1.224 | all | ss_cold iload=1m | extracted | line | met |
+| zero_tracking | Nulling-resistor zero over loop unity-gain frequency, from node voltages, at 1 and 10 mA | 1.0742 | 1.0742 to 1.0995 | 1.141 |  | at least 0.96, at most 1.44 | all | tt iload=1m | extracted | ac | met |
+| phase_margin_testmode | Loop phase margin in test mode (beta = 1) at 1 mA and 10 mA | 88.486 | 92.57 to 95.811 | 98.065 | deg | at least 45 | all | ff_hot iload=1m | extracted | ac | met |
+| bias_current | Bias block supply current, start-up leg included | 10.451 | 14.849 | 22.235 | uA | at most 25 | all | ff_hot | extracted | bias | met |
+| bias_start | Bias core start-up after a 1 us vin ramp | 0.19216 | 0.23333 | 0.62076 | us | at most 10 | all | ss_cold | extracted | bias | met |
+| lshift_gap_in | Break-before-make on entering test mode | 2.0777 | 3.2404 | 5.4703 | ns | at least 1 | all | ff_cold | schematic | lshift | met |
+| lshift_gap_out | Break-before-make on leaving test mode | 2.2503 | 3.4756 | 5.841 | ns | at least 1 | all | ff_cold | schematic | lshift | met |
+| lshift_gap_in_weak_drive | Break-before-make on entering test mode at vin 3.6 V and vcore 1.08 V | 2.0799 | 2.9003 | 4.3028 | ns | at least 1 | all | ff_cold | schematic | lshift | met |
+| lshift_gap_out_weak_drive | Break-before-make on leaving test mode at vin 3.6 V and vcore 1.08 V | 2.2515 | 3.1233 | 4.6172 | ns | at least 1 | all | ff_cold | schematic | lshift | met |
+| lshift_no_vcore | Switches held in normal mode with vcore absent, from either latch state (1 = held) | 1 | 1 | 1 |  | at least 1 | all | tt | schematic | lshift | met |
+| lshift_quiescent | Level shifter and vcore detector current from vin | 0.30542 | 0.53164 | 0.8952 | uA | at most 2 | all | ff_cold | schematic | lshift | met |
+| logic_reset_async | Test-mode logic in the analog run: rst_n falling to tm low, tck held | 1.1377 | 1.1505 | 1.201 | ns | at most 50 | all | ss_cold | schematic | cosim | met |
+| por_vout_low | Lowest output after power-up with rst_n high from t = 0 and the logic's flops started holding a full key or clear, vin first or vcore first, force pad unbonded, 1 mA | 1.1821 | 1.1998 | 1.2 | V | at least 1.176 | all | ss_cold start=1 vcore_first=1 | extracted | por | met |
+| por_vout_high | Highest output through power-up with rst_n high from t = 0 and the logic's flops started holding a full key or clear, vin first or vcore first, force pad unbonded, 1 mA | 1.2003 | 1.2013 | 1.2022 | V | at most 1.32 | all | ff_cold start=0 vcore_first=0 | extracted | por | met |
+| por_switches_normal | Switches held in normal mode after power-up with rst_n high from t = 0, from either start of the logic's flops, vin first or vcore first (1 = held) | 1 | 1 | 1 |  | at least 1 | all | tt start=0 vcore_first=0 | extracted | por | met |
+| por_hold | Power-on reset held after vcore reaches 0.6 V, each read at 0.6 V as the logic's pins are, vin first or vcore first | 0.76122 | 0.99549 to 1.9822 | 2.3891 | us | at least 0.2 | all | ff_hot start=0 vcore_first=0 | extracted | por | met |
 
 ## Test-mode logic and model
 
@@ -103,13 +110,96 @@ The logic is placed and routed by the stock OpenROAD flow (flow/flow.tcl) on the
 
 | Row | Parameter | Value | Unit | Limit | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| model_agreement | Model undershoot less transistor undershoot, magnitude, on the 1 to 10 mA step | 4.874 to 6.089 | mV | at most 15 | model | model | met |
+| model_agreement | Model undershoot less transistor undershoot, magnitude, on the 1 to 10 mA step | - | mV | at most 15 | - | model | not measured |
 | logic_bench | Failed checks of the self-checking logic bench around the model | 0 |  | at most 0 | model | logic | met |
 | logic_reset | Outputs unknown after reset, in Icarus | 0 |  | at most 0 | model | logic | met |
 | flow_routed | Routing and DRC violations after the stock OpenROAD flow | 0 |  | at most 0 | extracted | flow | met |
-| flow_setup | Worst setup slack at the slow and fast corners with a 5% derate | 38.52 | ns | at least 0 | extracted | flow | met |
-| flow_hold | Worst hold slack at the slow and fast corners with a 5% derate | 0.14 | ns | at least 0 | extracted | flow | met |
-| model_undershoot | Undershoot of the real-number model on the 1 to 10 mA step with 10 ns edges, its parameters from the corner's block runs | 62.309 to 95.551 | mV | at most 110 | model | model | met |
+| flow_setup | Worst setup slack at the slow and fast corners with a 5% derate | 38.48 | ns | at least 0 | extracted | flow | met |
+| flow_hold | Worst hold slack at the slow and fast corners with a 5% derate | 0.13 | ns | at least 0 | extracted | flow | met |
+| model_undershoot | Undershoot of the real-number model on the 1 to 10 mA step with 10 ns edges, its parameters from the corner's block runs; 105 mV is the specification's 120 mV less the 15 mV agreement band, so a model within that band and this row leaves the transistors under 120 mV | - | mV | at most 105 | - | model | not measured |
+| model_agreement_fast_edge | Model undershoot less transistor undershoot, magnitude, on a 1 to 10 mA step with a 1 ns edge | - | mV | at most 15 | - | model | not measured |
+| model_power_up | Model power-up peak less the transistors', magnitude, on the startup bench's 1 us vin ramp into 1.2 kOhm | - | mV | at most 15 | - | model | not measured |
+| logic_reset_clear | Samples of the reset test, in Icarus, where a known tm is high or tm_b low during or after a reset by rst_n, por_n or both | 0 |  | at most 0 | model | logic | met |
+| flow_netlist_unit | Failed checks of the logic's unit test on the routed netlist with the kit's standard-cell Verilog models, in Icarus | 0 |  | at most 0 | extracted | flow | met |
+| flow_netlist_reset | Unknown or not-clear outputs of the reset test on the routed netlist with the kit's standard-cell Verilog models, in Icarus | 0 |  | at most 0 | extracted | flow | met |
+| flow_density_items | Items of the kit deck's chip-wide density rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d), excluded by rule name from flow.violations and left to the chip's fill; printed, and gates nothing | 15 |  | at most 0 | extracted | flow | missed (stretch) |
+
+## Absolute maximum ratings
+
+| Parameter | Rating | Basis |
+|---|---|---|
+| vin to vss | 3.6 V | Highest supply at which every row is simulated. Not characterised above it |
+| vcore to vss | 1.32 V | Highest core supply simulated |
+| force, sense | vss to vin | Switch terminals on vin-domain gates |
+| drain to source, any device | 5.3 V | SG13G2 Process Specification, sections 2.4 and 2.5, BVDSS of the hv devices (minimum) |
+| MIM capacitor voltage | 15 V | SG13G2 Process Specification, section 2.12, BVMIM (minimum) |
+| junction temperature | -40 to 125 deg C | Range of the signed corners |
+
+The SG13G2 Process Specification (sections 2.4 and 2.5) states a gate voltage of at most 3.3 V for the hv devices at 27 deg C (L at least 0.6 um for NMOS, 0.5 um for PMOS). Every hv gate that can see vin has at least that length. The level shifter's and the switches' gates swing to the full vin, up to 3.6 V at the fast corners, which is above that condition, so a product that runs vin above 3.3 V must accept it. The pass device's gate-source voltage reaches at most 1.0462 V and tg_div's gate at most 3.5998 V (reg, the same signoff run).
+
+## Area
+
+| Block | Area (um2) | Source | Drawn over device area |
+|---|---|---|---|
+| ea | 19523 | drawn, bounding box 144.40 x 135.20 um | 1.34 |
+| bias | 2460 | drawn, bounding box 51.92 x 47.38 um | 2.52 |
+| comp | 4330 | drawn, bounding box 81.40 x 53.20 um | 1.27 |
+| pass | 20160 | estimate | - |
+| divider | 5108 | estimate | - |
+| lshift | 568 | estimate | - |
+| top (10 switches, output capacitor, reference filter, test-path resistors) | 53714 | estimate | - |
+| total | 105862 | 26313 drawn, 79549 estimated | - |
+
+An estimate is 1.4 times the area of the block's own devices in its schematic: each MOS gate with 1.2 um of contacted diffusion, each rppd with its heads, each MIM plate with a 1.2 um margin. The last column gives the same ratio for the drawn blocks. Bounding boxes are read from build/layout by layout/area.py, and the estimates from spice/ by this script.
+
+## DC regulation
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| line regulation, vin 3.0 to 3.6 V, 1 and 10 mA | 0 | 0.05 to 0.083333 | 0.13333 | mV/V | dc, each mismatch sample, the same signoff run |
+| load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall) | 0.0011111 | 0.0022222 to 0.0033333 | 0.0044444 | mV/mA | dc, each mismatch sample, the same signoff run |
+
+The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:
+
+| Corner | Quiescent current (uA) | Runs |
+|---|---|---|
+| ff_cold | 255.54 to 304.39 | 80 |
+| ff_hot | 435.23 to 485.85 | 80 |
+| ss_cold | 204.42 to 244.93 | 80 |
+| ss_hot | 349.71 to 391.58 | 80 |
+| tt | 289.05 to 334.34 | 82 |
+
+Each figure is the input current less the load current from the dc bench in the same signoff run.
+
+## Stability and output capacitance
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| gain margin, 1 and 10 mA | 11.787 | 11.995 to 20.59 | 21.535 | dB | ac, the same signoff run |
+| largest extra capacitance at vout that keeps 55 deg, 1 and 10 mA | 500 | 1500 to 5000 | 5000 | pF | ac, the same signoff run |
+
+The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current.
+
+## Supply rejection and noise
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| lowest supply rejection, 1 kHz to 100 MHz, 10 mA | 6.6546 | 7.1369 | 7.5664 | dB | psrr, the same signoff run |
+| frequency of the lowest rejection | 49.914 | 62.448 | 70.795 | MHz | psrr, the same signoff run |
+| output noise, 10 Hz to 10 MHz, 10 mA | 127.56 | 148.71 | 176.69 | uV rms | psrr, .noise, the same signoff run |
+
+Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only.
+
+## Reference input
+
+vref must come from a source of about 10 kOhm, the value every bench uses. With it the on-chip reference filter (two rppd segments and a MIM capacitor) has the same time constant as the divider and its speed-up capacitors, so inp and fb fall together when test mode ends. A stiffer or weaker source changes the filter's time constant, and the test-mode rows (testmode_vout_low, testmode_vout_high) were not simulated with one.
+
+## Model's validated range
+
+| Row | Comparison | Over the corners | Unit |
+|---|---|---|---|
+
+The real-number model is compared with the transistors only in these runs, at the signed corners, and doc/model-records.md adds its supply rejection against the transistors' sweep. Outside them (other edges, loads above 10 mA, supplies outside 3.0 to 3.6 V, test mode's analog path) the model is not validated.
 
 ## Typical characteristics
 
