@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root doc datasheet.tcl]
 set cases [file join $root tests cases]
-set spec [file join $cases datasheet_run spec]
+set spec [file join $cases datasheet_runs]
 
 set passed 0
 set failed 0
