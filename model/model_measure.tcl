@@ -542,6 +542,18 @@ proc measure::series_resistance {y_re y_im} {
     return $r
 }
 
+# series capacitance behind that resistance, from the same current at w
+proc measure::series_capacitance {w y_re y_im} {
+    set magnitude [expr {$y_re * $y_re + $y_im * $y_im}]
+    if {$magnitude == 0.0 || $w <= 0.0} {
+        error "no current into the node"
+    }
+    if {$y_re >= 0.0 || $y_im >= 0.0} {
+        error "node admittance out of range: $y_re $y_im"
+    }
+    return [expr {-$magnitude / ($w * $y_im)}]
+}
+
 # capacitance that carries a node's swing into a held node: the imaginary part of
 # the held source's current over the node's voltage, at w
 proc measure::feedthrough {w v_re v_im i_re i_im} {

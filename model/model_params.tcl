@@ -148,6 +148,17 @@ proc params::characterise {directory text pass_text levels vdd} {
         lappend gate_resistance [measure::series_resistance $y_re $y_im]
     }
 
+    # its inner body: resistance to the substrate pin, whole capacitance, and the
+    # shares of it that the gate and vout drive
+    lassign [lindex [measure::echoed $pass_text pass_bb 3] 0] frequency y_re y_im
+    dict set p rbody [measure::series_resistance $y_re $y_im]
+    dict set p cbody [measure::series_capacitance [expr {2.0 * $pi * $frequency}] $y_re $y_im]
+    dict set p cgb [measure::feedthrough $w 1.0 0.0 {*}[lindex [measure::echoed $pass_text pass_bg 2] 0]]
+    dict set p csb [measure::feedthrough $w 1.0 0.0 {*}[lindex [measure::echoed $pass_text pass_bs 2] 0]]
+    if {[dict get $p cgb] + [dict get $p csb] >= [dict get $p cbody]} {
+        error "the pass device's body couplings exceed its capacitance"
+    }
+
     # the gate node's own capacitance to ground: with g and vout driven together the
     # pass device's cgs carries nothing, so the rest of its gate and cc come out
     set alone [measure::echoed $text ac_g 7]
@@ -345,6 +356,8 @@ proc params::report {p} {
         qgs_pc [expr {[params::charge $p $vgs_1 $vgs_10] * 1e12}] \
         body_eta [dict get $p eta] \
         gate_resistance_ohm [dict get $p rg] \
+        body_resistance_ohm [dict get $p rbody] \
+        body_cap_pf [expr {[dict get $p cbody] * 1e12}] \
         pullup_feedthrough_pf [expr {[dict get $p cg6] * 1e12}] \
         soft_cap_pf [expr {[dict get $p csoft] * 1e12}] \
         vin_on_v [dict get $p vin_on] \

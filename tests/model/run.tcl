@@ -276,6 +276,20 @@ check model_gate_r_double [attempt {dict create r [measure::series_resistance {*
 check model_gate_r_sign [attempt {measure::series_resistance {*}[lmap v [gate_current 40.0 10e-12 1e8] {expr {-$v}}]}] \
     [dict create fail 1]
 
+# body node: 280 Ohm ahead of 5 pF at 30 MHz, read as resistance and capacitance
+# from one current; twice the capacitance; a source that delivers power fails
+check model_body_known [attempt {
+    set w [expr {2.0 * acos(-1.0) * 3e7}]
+    set y [gate_current 280.0 5e-12 3e7]
+    dict create r [measure::series_resistance {*}$y] c [measure::series_capacitance $w {*}$y]
+}] [dict create figures {r 280.0 1e-9 c 5e-12 1e-20}]
+check model_body_double [attempt {
+    dict create c [measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[gate_current 280.0 10e-12 3e7]]
+}] [dict create figures {c 10e-12 1e-20}]
+check model_body_sign [attempt {
+    measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[lmap v [gate_current 280.0 5e-12 3e7] {expr {-$v}}]
+}] [dict create fail 1]
+
 # feedthrough: 0.8 pF from a node swinging 0.5 V at 30 degrees; against a
 # transconductance of 1.5 mS, which carries no imaginary part; a node that does not move
 set w [expr {2.0 * acos(-1.0) * 1e8}]
