@@ -554,6 +554,19 @@ proc measure::series_capacitance {w y_re y_im} {
     return [expr {-$magnitude / ($w * $y_im)}]
 }
 
+# what the pass device's source current carries at w beyond the model's gate behind
+# rg and body behind rbody, to first order in w: ksg with the gate driven, kss with
+# the source driven; sg and ss are the source's currents, gm is the real part of sg
+proc measure::source_residual {w eta rg rbody cgs cgg cgb csb sg_re sg_im ss_re ss_im} {
+    if {$w <= 0.0 || $ss_re >= 0.0 || $sg_re + $ss_re >= 0.0} {
+        error "source currents out of range: $sg_re $ss_re"
+    }
+    set gm [expr {max($sg_re, 0.0)}]
+    set model_sg [expr {$cgs - $gm * $rg * $cgg + $gm * $eta * $rbody * $cgb}]
+    set model_ss [expr {$gm * $rg * $cgs + $gm * $eta * $rbody * $csb - $cgs - $csb}]
+    return [dict create ksg [expr {$sg_im / $w - $model_sg}] kss [expr {$ss_im / $w - $model_ss}]]
+}
+
 # capacitance that carries a node's swing into a held node: the imaginary part of
 # the held source's current over the node's voltage, at w
 proc measure::feedthrough {w v_re v_im i_re i_im} {

@@ -1,7 +1,7 @@
 # the model's parameters from the characterisation run, and their file
 
 namespace eval params {
-    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft}
+    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft cgb csb ksg kss}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -118,46 +118,62 @@ proc params::characterise {directory text pass_text levels vdd} {
     }
     set gm7 [dict get $compensation gm7]
 
-    # the pass device's own gate, from its block run: cgs to vout, the rest of its gate
-    # to the ac grounds, both behind its gate resistance
-    set gate_total [measure::echoed $pass_text pass_gg 3]
-    set gate_source [measure::echoed $pass_text pass_gs 3]
-    if {[llength $gate_total] != [llength $gate_source]} {
-        error "pass_gg and pass_gs differ in length"
-    }
-    set cgs_rows {}
-    set cgx_rows {}
-    foreach line_total $gate_total line_source $gate_source {
-        lassign $line_total dg gg_re gg_im
-        lassign $line_source dg_source gs_re gs_im
-        if {$dg != $dg_source} {
-            error "pass_gg and pass_gs at different gate levels"
-        }
-        set vgs [expr {$g_op + $dg - $vout_op}]
-        set cgs [expr {$gs_im / $w}]
-        set cgg [expr {-$gg_im / $w}]
-        if {$cgs <= 0.0 || $cgg <= $cgs} {
-            error "pass gate capacitance out of range at $dg V: cgg $cgg cgs $cgs"
-        }
-        lappend cgs_rows [list $vgs $cgs]
-        lappend cgx_rows [list $vgs [expr {$cgg - $cgs}]]
-    }
+    # the pass device's own gate resistance, and its inner body: resistance to the
+    # substrate pin and whole capacitance
     set gate_resistance {}
     foreach line [measure::echoed $pass_text pass_rg 3] {
         lassign $line frequency y_re y_im
         lappend gate_resistance [measure::series_resistance $y_re $y_im]
     }
-
-    # its inner body: resistance to the substrate pin, whole capacitance, and the
-    # shares of it that the gate and vout drive
+    dict set p rg [expr {[tcl::mathop::+ {*}$gate_resistance] / [llength $gate_resistance]}]
     lassign [lindex [measure::echoed $pass_text pass_bb 3] 0] frequency y_re y_im
     dict set p rbody [measure::series_resistance $y_re $y_im]
     dict set p cbody [measure::series_capacitance [expr {2.0 * $pi * $frequency}] $y_re $y_im]
-    dict set p cgb [measure::feedthrough $w 1.0 0.0 {*}[lindex [measure::echoed $pass_text pass_bg 2] 0]]
-    dict set p csb [measure::feedthrough $w 1.0 0.0 {*}[lindex [measure::echoed $pass_text pass_bs 2] 0]]
-    if {[dict get $p cgb] + [dict get $p csb] >= [dict get $p cbody]} {
-        error "the pass device's body couplings exceed its capacitance"
+
+    # over the gate levels: cgs to vout, the rest of its gate to the ac grounds, the
+    # shares of the body's capacitance on the gate and on vout, and what the source
+    # current carries beyond these at 1 MHz
+    set lines [dict create]
+    foreach key {pass_gg pass_gs pass_sg pass_ss pass_bg pass_bs} {
+        dict set lines $key [measure::echoed $pass_text $key 3]
+        if {[llength [dict get $lines $key]] != [llength [dict get $lines pass_gg]]} {
+            error "$key and pass_gg differ in length"
+        }
     }
+    foreach name {cgs cgx cgb csb ksg kss} {
+        set pass_rows($name) {}
+    }
+    for {set k 0} {$k < [llength [dict get $lines pass_gg]]} {incr k} {
+        set dg [lindex [dict get $lines pass_gg] $k 0]
+        foreach key {pass_gg pass_gs pass_sg pass_ss pass_bg pass_bs} {
+            lassign [lindex [dict get $lines $key] $k] dg_line re im
+            if {$dg_line != $dg} {
+                error "$key and pass_gg at different gate levels"
+            }
+            set y($key) [list $re $im]
+        }
+        set vgs [expr {$g_op + $dg - $vout_op}]
+        set cgs [expr {[lindex $y(pass_gs) 1] / $w}]
+        set cgg [expr {-[lindex $y(pass_gg) 1] / $w}]
+        if {$cgs <= 0.0 || $cgg <= $cgs} {
+            error "pass gate capacitance out of range at $dg V: cgg $cgg cgs $cgs"
+        }
+        set cgb [measure::feedthrough $w 1.0 0.0 {*}$y(pass_bg)]
+        set csb [measure::feedthrough $w 1.0 0.0 {*}$y(pass_bs)]
+        if {$cgb + $csb >= [dict get $p cbody]} {
+            error "the pass device's body couplings exceed its capacitance at $dg V"
+        }
+        set residual [measure::source_residual $w [dict get $p eta] [dict get $p rg] \
+            [dict get $p rbody] $cgs $cgg $cgb $csb {*}$y(pass_sg) {*}$y(pass_ss)]
+        lappend pass_rows(cgs) [list $vgs $cgs]
+        lappend pass_rows(cgx) [list $vgs [expr {$cgg - $cgs}]]
+        lappend pass_rows(cgb) [list $vgs $cgb]
+        lappend pass_rows(csb) [list $vgs $csb]
+        lappend pass_rows(ksg) [list $vgs [dict get $residual ksg]]
+        lappend pass_rows(kss) [list $vgs [dict get $residual kss]]
+    }
+    set cgs_rows $pass_rows(cgs)
+    set cgx_rows $pass_rows(cgx)
 
     # the gate node's own capacitance to ground: with g and vout driven together the
     # pass device's cgs carries nothing, so the rest of its gate and cc come out
@@ -187,9 +203,9 @@ proc params::characterise {directory text pass_text levels vdd} {
         error "no gate level with the follower off"
     }
     set c_out_off [expr {-$io_im / $w}]
-    dict set p rg [expr {[tcl::mathop::+ {*}$gate_resistance] / [llength $gate_resistance]}]
-    dict set p cgs [params::uniform $cgs_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
-    dict set p cgx [params::uniform $cgx_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
+    foreach name {cgs cgx cgb csb ksg kss} {
+        dict set p $name [params::uniform $pass_rows($name) 0 1 0.05 [expr {$g_op - $vout_op}]]
+    }
     dict set p cgnd [params::uniform $cgnd_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
 
     # the first stage's lag, from fb driven

@@ -1,6 +1,6 @@
-* the pass device alone at the 1 mA levels: its gate against vout and against
-* the ac grounds, over the gate levels, its gate resistance, and its inner body
-* behind the body resistance, read through the block's substrate pin
+* the pass device alone at the 1 mA levels: over the gate levels, the currents of
+* its gate, its source and its substrate pin with the gate and then vout driven; its
+* gate resistance, and its inner body behind the body resistance
 vd d 0 {vdd}
 vg g 0 dc {g_op} ac 0
 vs s 0 dc {vout_op} ac 0
@@ -21,13 +21,25 @@ foreach dg -0.5 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
   ac lin 1 1meg 1meg
   let gg_re = real(i(vg))
   let gg_im = imag(i(vg))
+  let sg_re = real(i(vs))
+  let sg_im = imag(i(vs))
+  let bg_re = real(i(vb))
+  let bg_im = imag(i(vb))
   echo "pass_gg $dg $&gg_re $&gg_im"
+  echo "pass_sg $dg $&sg_re $&sg_im"
+  echo "pass_bg $dg $&bg_re $&bg_im"
   alter vg acmag = 0
   alter vs acmag = 1
   ac lin 1 1meg 1meg
   let gs_re = real(i(vg))
   let gs_im = imag(i(vg))
+  let ss_re = real(i(vs))
+  let ss_im = imag(i(vs))
+  let bs_re = real(i(vb))
+  let bs_im = imag(i(vb))
   echo "pass_gs $dg $&gs_re $&gs_im"
+  echo "pass_ss $dg $&ss_re $&ss_im"
+  echo "pass_bs $dg $&bs_re $&bs_im"
 end
 alter vg dc = $gop
 alter vs acmag = 0
@@ -40,18 +52,7 @@ let gg_re = real(i(vg))
 let gg_im = imag(i(vg))
 echo "pass_rg $&fr $&gg_re $&gg_im"
 
-* body current with the gate, then vout driven: their coupling into the inner body
-ac lin 1 1meg 1meg
-let b_re = real(i(vb))
-let b_im = imag(i(vb))
-echo "pass_bg $&b_re $&b_im"
 alter vg acmag = 0
-alter vs acmag = 1
-ac lin 1 1meg 1meg
-let b_re = real(i(vb))
-let b_im = imag(i(vb))
-echo "pass_bs $&b_re $&b_im"
-alter vs acmag = 0
 
 * the body driven: its resistance and whole capacitance, read between its
 * pole and the junction's own conductance

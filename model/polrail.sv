@@ -12,7 +12,8 @@ module polrail_model (
 );
 
   localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5, CGX = 6, SOFT = 7;
-  localparam int TABLES = 8, POINTS = 512;
+  localparam int CGB = 8, CSB = 9, KSG = 10, KSS = 11;
+  localparam int TABLES = 12, POINTS = 512;
   localparam int OPEN = 0, NORMAL = 1, TEST = 2;
 
   // integration step, ns
@@ -31,9 +32,9 @@ module polrail_model (
   // gate node and second stage
   real go2, rg;
 
-  // the pass device's inner body: its resistance to the substrate, its whole
-  // capacitance, and the shares of it on the gate and on vout
-  real rbody, cbody, cgb, csb;
+  // the pass device's inner body: its resistance to the substrate and its whole
+  // capacitance
+  real rbody, cbody;
 
   // follower and output node
   real co, gdiv, eta, gds_pass;
@@ -61,7 +62,9 @@ module polrail_model (
 
   // follower current; pass gate capacitance to vout and to ground behind rg, and the
   // rest of the gate node's, against vgs; gate current against n1, and its change
-  // against b6 and a; soft-start charge current against n1
+  // against b6 and a; soft-start charge current against n1; the shares of the pass
+  // device's body capacitance on its gate and on vout, and the source current's
+  // residual charge against its gate and against vout, against vgs
   real tab [0:TABLES-1][0:POINTS-1];
   real tab_x0 [0:TABLES-1];
   real tab_dx [0:TABLES-1];
@@ -123,6 +126,10 @@ module polrail_model (
         else if ($sscanf(name, "gate_a[%d]", index) == 1) set_point(GATE_A, index, value);
         else if ($sscanf(name, "cgx[%d]", index) == 1) set_point(CGX, index, value);
         else if ($sscanf(name, "soft[%d]", index) == 1) set_point(SOFT, index, value);
+        else if ($sscanf(name, "cgb[%d]", index) == 1) set_point(CGB, index, value);
+        else if ($sscanf(name, "csb[%d]", index) == 1) set_point(CSB, index, value);
+        else if ($sscanf(name, "ksg[%d]", index) == 1) set_point(KSG, index, value);
+        else if ($sscanf(name, "kss[%d]", index) == 1) set_point(KSS, index, value);
         else case (name)
           "pass_x0": tab_x0[PASS] = value;
           "pass_dx": tab_dx[PASS] = value;
@@ -140,6 +147,14 @@ module polrail_model (
           "cgx_dx": tab_dx[CGX] = value;
           "soft_x0": tab_x0[SOFT] = value;
           "soft_dx": tab_dx[SOFT] = value;
+          "cgb_x0": tab_x0[CGB] = value;
+          "cgb_dx": tab_dx[CGB] = value;
+          "csb_x0": tab_x0[CSB] = value;
+          "csb_dx": tab_dx[CSB] = value;
+          "ksg_x0": tab_x0[KSG] = value;
+          "ksg_dx": tab_dx[KSG] = value;
+          "kss_x0": tab_x0[KSS] = value;
+          "kss_dx": tab_dx[KSS] = value;
           "step_ns": step_ns = value;
           "vdd_char": vdd_char = value;
           "vout_char": vout_char = value;
@@ -163,8 +178,6 @@ module polrail_model (
           "rg": rg = value;
           "rbody": rbody = value;
           "cbody": cbody = value;
-          "cgb": cgb = value;
-          "csb": csb = value;
           "co": co = value;
           "gdiv": gdiv = value;
           "eta": eta = value;
@@ -207,7 +220,7 @@ module polrail_model (
     if ($value$plusargs("params=%s", path)) read_params(path);
     for (int id = 0; id < TABLES; id++)
       if (tab_n[id] < 2) $fatal(1, "polrail_model: table %0d has fewer than two points", id);
-    if (rbody <= 0.0 || cbody <= cgb + csb || cgb < 0.0 || csb < 0.0)
+    if (rbody <= 0.0 || cbody <= 0.0)
       $fatal(1, "polrail_model: the pass device's body is missing");
     if (step_ns <= 0.0 || rg <= 0.0 || csoft <= 0.0 || vin_on <= 0.0 || tau_ref <= 0.0 || tau_force <= 0.0 ||
         tau_div <= 0.0 || tau_fbs <= 0.0 || tau_sense <= 0.0 || t_bbm_ns <= 0.0)
@@ -233,7 +246,8 @@ module polrail_model (
   end
 
   real dt, supply, dvin, vin_last, vplus, e, istage, i1, ib, igate;
-  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, k6, ka, tau6, taua, grg;
+  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, cgb_now, csb_now, ksg_now, kss_now;
+  real k6, ka, tau6, taua, grg;
   real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout, db6_step, body_step;
 
   initial begin
@@ -289,6 +303,10 @@ module polrail_model (
       cgs_now = lookup(CGS, vgs);
       cgx_now = lookup(CGX, vgs);
       cgnd_now = lookup(CGND, vg - vout_state);
+      cgb_now = lookup(CGB, vgs);
+      csb_now = lookup(CSB, vgs);
+      ksg_now = lookup(KSG, vgs);
+      kss_now = lookup(KSS, vgs);
       k6 = cf / cb6;
       ka = ca / cat;
       tau6 = rb6 * cb6;
@@ -302,10 +320,10 @@ module polrail_model (
       m21 = -grg;
       m22 = cgs_now + cgx_now + grg;
       m23 = -cgs_now;
-      r2 = grg * (vg - vgi) + cgb * body_step;
-      m32 = -cgs_now - dt * gmp;
-      m33 = co + cf * (1.0 - k6) + ca * (1.0 - ka) + cgs_now + dt * gmp * (1.0 + eta);
-      r3 = dt * (ipass - gdiv * vout_state - iload - cf * db6 / tau6 - ca * da / taua) + cvin_o * dvin + csb * body_step;
+      r2 = grg * (vg - vgi) + cgb_now * body_step;
+      m32 = -cgs_now - dt * gmp - ksg_now;
+      m33 = co + cf * (1.0 - k6) + ca * (1.0 - ka) + cgs_now + dt * gmp * (1.0 + eta) - kss_now;
+      r3 = dt * (ipass - gdiv * vout_state - iload - cf * db6 / tau6 - ca * da / taua) + cvin_o * dvin + csb_now * body_step;
       m22 = m22 - m21 / m11 * m12;
       r2 = r2 - m21 / m11 * r1;
       m33 = m33 - m32 / m22 * m23;
@@ -319,7 +337,7 @@ module polrail_model (
 
       // inner body, moved by the gate, vout and the drain, and held by the substrate
       body_step = vbody;
-      vbody = (cbody * vbody + cgb * dvgi + csb * dvout + (cbody - cgb - csb) * dvin) / (cbody + dt / rbody);
+      vbody = (cbody * vbody + cgb_now * dvgi + csb_now * dvout + (cbody - cgb_now - csb_now) * dvin) / (cbody + dt / rbody);
       body_step = vbody - body_step;
 
       // b6 and a follow vout through their coupling capacitors, lag vin, and relax;
@@ -362,11 +380,9 @@ module polrail_model (
     cc = 7.87128433e-13;
     rc = 20366.0154;
     c1 = 1.95098495e-13;
+    rg = 35.8481278;
     rbody = 280.092973;
     cbody = 5.08533538e-12;
-    cgb = 2.50732697e-12;
-    csb = 1.65336521e-12;
-    rg = 35.8481278;
     first_direct = 0.15485278;
     tau_mirror = 2.5e-09;
     tau_stage = 0;
@@ -560,6 +576,50 @@ module polrail_model (
       tab_dx[SOFT] = 0.02;
       tab_n[SOFT] = 78;
       for (int index = 0; index < 78; index++) tab[SOFT][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        3.23038e-12, 3.19955e-12, 3.16871e-12, 3.13787e-12, 3.10703e-12, 3.07619e-12,
+        3.04535e-12, 3.01452e-12, 2.98368e-12, 2.83525e-12, 2.50733e-12, 2.12855e-12,
+        1.85809e-12, 1.6915e-12, 1.58783e-12, 1.52982e-12, 1.47181e-12
+      };
+      tab_x0[CGB] = 0.34254;
+      tab_dx[CGB] = 0.05;
+      tab_n[CGB] = 17;
+      for (int index = 0; index < 17; index++) tab[CGB][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        1.08322e-12, 1.08949e-12, 1.09577e-12, 1.10204e-12, 1.10831e-12, 1.11458e-12,
+        1.12086e-12, 1.12713e-12, 1.1334e-12, 1.2849e-12, 1.65337e-12, 2.08799e-12,
+        2.39979e-12, 2.59246e-12, 2.71278e-12, 2.77963e-12, 2.84649e-12
+      };
+      tab_x0[CSB] = 0.34254;
+      tab_dx[CSB] = 0.05;
+      tab_n[CSB] = 17;
+      for (int index = 0; index < 17; index++) tab[CSB][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        -2.93163e-14, -3.14406e-14, -3.35649e-14, -3.56892e-14, -3.78135e-14, -3.99378e-14,
+        -4.20621e-14, -4.41864e-14, -4.63106e-14, -1.0121e-13, -1.01126e-13, 3.71865e-13,
+        1.54259e-12, 3.28821e-12, 5.43172e-12, 7.92203e-12, 1.04123e-11
+      };
+      tab_x0[KSG] = 0.34254;
+      tab_dx[KSG] = 0.05;
+      tab_n[KSG] = 17;
+      for (int index = 0; index < 17; index++) tab[KSG][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        -1.90986e-17, 1.0538e-14, 2.1095e-14, 3.16521e-14, 4.22091e-14, 5.27662e-14,
+        6.33233e-14, 7.38803e-14, 8.44374e-14, 3.54259e-13, 1.02893e-12, 1.82128e-12,
+        2.26759e-12, 2.33523e-12, 2.17399e-12, 1.92401e-12, 1.67403e-12
+      };
+      tab_x0[KSS] = 0.34254;
+      tab_dx[KSS] = 0.05;
+      tab_n[KSS] = 17;
+      for (int index = 0; index < 17; index++) tab[KSS][index] = v[index];
     end
   endtask
   // TYPICAL END

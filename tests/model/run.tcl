@@ -290,6 +290,25 @@ check model_body_sign [attempt {
     measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[lmap v [gate_current 280.0 5e-12 3e7] {expr {-$v}}]
 }] [dict create fail 1]
 
+# source residual: a pass device with gm 0.1 S, eta 0.2, 36 Ohm ahead of 14 pF of gate
+# (11 pF to vout) and 280 Ohm behind its body (1.8 pF to the gate, 2.5 pF to vout),
+# whose source carries 2 pF more from the gate and 4 pF more from vout than those;
+# twice that; the source's currents with their signs turned fail
+proc source_currents {ksg kss} {
+    set w [expr {2.0 * acos(-1.0) * 1e6}]
+    set sg [expr {11e-12 - 0.1 * 36.0 * 14e-12 + 0.1 * 0.2 * 280.0 * 1.8e-12 + $ksg}]
+    set ss [expr {0.1 * 36.0 * 11e-12 + 0.1 * 0.2 * 280.0 * 2.5e-12 - 11e-12 - 2.5e-12 + $kss}]
+    return [list $w 0.2 36.0 280.0 11e-12 14e-12 1.8e-12 2.5e-12 0.1 [expr {$w * $sg}] -0.12 [expr {$w * $ss}]]
+}
+check model_residual_known [attempt {measure::source_residual {*}[source_currents 2e-12 4e-12]}] \
+    [dict create figures {ksg 2e-12 1e-18 kss 4e-12 1e-18}]
+check model_residual_double [attempt {measure::source_residual {*}[source_currents 4e-12 8e-12]}] \
+    [dict create figures {ksg 4e-12 1e-18 kss 8e-12 1e-18}]
+check model_residual_sign [attempt {
+    lassign [source_currents 2e-12 4e-12] w eta rg rbody cgs cgg cgb csb sg_re sg_im ss_re ss_im
+    measure::source_residual $w $eta $rg $rbody $cgs $cgg $cgb $csb [expr {-$sg_re}] $sg_im [expr {-$ss_re}] $ss_im
+}] [dict create fail 1]
+
 # feedthrough: 0.8 pF from a node swinging 0.5 V at 30 degrees; against a
 # transconductance of 1.5 mS, which carries no imaginary part; a node that does not move
 set w [expr {2.0 * acos(-1.0) * 1e8}]
