@@ -92,6 +92,15 @@ dc vn1 0 -0.76 -0.02
 wrdata soft_low.txt v(xdut.n1) i(vsoft)
 dc vn1 0 0.8 0.02
 wrdata soft_high.txt v(xdut.n1) i(vsoft)
+
+* the soft-start device's lead: with fb lowered step by step, the vsoft at which
+* the first stage's current returns to its level at the operating point
+foreach dv 0 -0.005 -0.01 -0.02 -0.04 -0.07 -0.12 -0.2 -0.35 -0.6
+  alter vo dc = $dv
+  dc vsoft 0.1 0.8 0.02
+  wrdata lead_{$dv}.txt v(xdut.fb) v(xdut.inp) i(vn1)
+end
+alter vo dc = 0
 alter rsoft resistance = 1e9
 
 * xm7b against a, then the pull-up against b6 with vbp held

@@ -567,6 +567,40 @@ proc measure::source_residual {w eta rg rbody cgs cgg cgb csb sg_re sg_im ss_re 
     return [dict create ksg [expr {$sg_im / $w - $model_sg}] kss [expr {$ss_im / $w - $model_ss}]]
 }
 
+# the soft-start device's lead over the (+) input: sweeps of vsoft (rows of vsoft, fb,
+# inp and the first stage's current), each at its own fb. The sweep at the highest fb
+# gives the current at the operating point; in every other, the vsoft at which the
+# current returns to it gives x = vsoft - inp and the lead fb - fb_ref - x. The top
+# of the sweeps adds the point where the lead has gone (x at its top, lead -x).
+proc measure::soft_lead {sweeps} {
+    if {[llength $sweeps] < 3} {
+        error "fewer than three vsoft sweeps"
+    }
+    set sweeps [lmap pair [lsort -real -decreasing -index 0 [lmap rows $sweeps {
+        list [lindex $rows 0 1] $rows
+    }]] {lindex $pair 1}]
+    set reference [lsort -real -index 0 [lindex $sweeps 0]]
+    set fb_ref [lindex $reference end 1]
+    set inp [lindex $reference end 2]
+    set current [lindex $reference end 3]
+    set top [expr {[lindex $reference end 0] - $inp}]
+    set points [list [list $top [expr {-$top}]]]
+    foreach rows [lrange $sweeps 1 end] {
+        set x [expr {[measure::crossing $rows 0 3 $current] - [lindex $rows 0 2]}]
+        lappend points [list $x [expr {[lindex $rows 0 1] - $fb_ref - $x}]]
+    }
+    set points [lsort -real -index 0 $points]
+    if {[lindex $points 0 1] <= 0.0} {
+        error "the soft-start device leads by [lindex $points 0 1] V at most"
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        if {[lindex $b 0] <= [lindex $a 0] || [lindex $b 1] > [lindex $a 1]} {
+            error "the soft-start lead does not fall with vsoft: $a $b"
+        }
+    }
+    return $points
+}
+
 # capacitance that carries a node's swing into a held node: the imaginary part of
 # the held source's current over the node's voltage, at w
 proc measure::feedthrough {w v_re v_im i_re i_im} {

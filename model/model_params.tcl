@@ -1,7 +1,7 @@
 # the model's parameters from the characterisation run, and their file
 
 namespace eval params {
-    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft cgb csb ksg kss}
+    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft cgb csb ksg kss lead}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -229,8 +229,9 @@ proc params::characterise {directory text pass_text levels vdd} {
     lassign [lindex [measure::echoed $text ac_b6g 5] 0] frequency b_re b_im ig_re ig_im
     dict set p cg6 [measure::feedthrough [expr {2.0 * $pi * $frequency}] $b_re $b_im $ig_re $ig_im]
 
-    # soft start: charge current against n1, the node's capacitance at 10 MHz, and
-    # the supply at which the bias core lets it go on the 1 us ramp
+    # soft start: charge current against n1, the lead its device needs over the (+)
+    # input, the node's capacitance at 10 MHz, and the supply at which the bias core
+    # lets it go on the 1 us ramp
     dict set p soft [params::uniform [params::halves $directory soft 3] 1 2 0.02]
     lassign [lindex [measure::echoed $text ac_soft 2] 0] z_re z_im
     set magnitude [expr {$z_re * $z_re + $z_im * $z_im}]
@@ -238,6 +239,8 @@ proc params::characterise {directory text pass_text levels vdd} {
     if {[dict get $p csoft] <= 0.0} {
         error "soft-start node out of range"
     }
+    set sweeps [lmap path [glob -directory $directory lead_*.txt] {measure::read_columns $path 4}]
+    dict set p lead [params::uniform [measure::soft_lead $sweeps] 0 1 0.02]
     set start [lmap row [measure::read_columns [file join $directory start.txt] 3] {lrange $row 1 2}]
     dict set p vin_on [measure::release $start]
 

@@ -12,8 +12,8 @@ module polrail_model (
 );
 
   localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5, CGX = 6, SOFT = 7;
-  localparam int CGB = 8, CSB = 9, KSG = 10, KSS = 11;
-  localparam int TABLES = 12, POINTS = 512;
+  localparam int CGB = 8, CSB = 9, KSG = 10, KSS = 11, LEAD = 12;
+  localparam int TABLES = 13, POINTS = 512;
   localparam int OPEN = 0, NORMAL = 1, TEST = 2;
 
   // integration step, ns
@@ -64,7 +64,8 @@ module polrail_model (
   // rest of the gate node's, against vgs; gate current against n1, and its change
   // against b6 and a; soft-start charge current against n1; the shares of the pass
   // device's body capacitance on its gate and on vout, and the source current's
-  // residual charge against its gate and against vout, against vgs
+  // residual charge against its gate and against vout, against vgs; the lead that
+  // the soft-start device needs over the (+) input, against vsoft less that input
   real tab [0:TABLES-1][0:POINTS-1];
   real tab_x0 [0:TABLES-1];
   real tab_dx [0:TABLES-1];
@@ -81,6 +82,9 @@ module polrail_model (
 
   real u;
   int k;
+  int gate_k;
+  real gate_f;
+  int gate_tables [5] = '{CGX, CGB, CSB, KSG, KSS};
 
   function real lookup(input int id, input real x);
     u = (x - tab_x0[id]) / tab_dx[id];
@@ -130,6 +134,7 @@ module polrail_model (
         else if ($sscanf(name, "csb[%d]", index) == 1) set_point(CSB, index, value);
         else if ($sscanf(name, "ksg[%d]", index) == 1) set_point(KSG, index, value);
         else if ($sscanf(name, "kss[%d]", index) == 1) set_point(KSS, index, value);
+        else if ($sscanf(name, "lead[%d]", index) == 1) set_point(LEAD, index, value);
         else case (name)
           "pass_x0": tab_x0[PASS] = value;
           "pass_dx": tab_dx[PASS] = value;
@@ -155,6 +160,8 @@ module polrail_model (
           "ksg_dx": tab_dx[KSG] = value;
           "kss_x0": tab_x0[KSS] = value;
           "kss_dx": tab_dx[KSS] = value;
+          "lead_x0": tab_x0[LEAD] = value;
+          "lead_dx": tab_dx[LEAD] = value;
           "step_ns": step_ns = value;
           "vdd_char": vdd_char = value;
           "vout_char": vout_char = value;
@@ -220,6 +227,10 @@ module polrail_model (
     if ($value$plusargs("params=%s", path)) read_params(path);
     for (int id = 0; id < TABLES; id++)
       if (tab_n[id] < 2) $fatal(1, "polrail_model: table %0d has fewer than two points", id);
+    foreach (gate_tables[index])
+      if (tab_x0[gate_tables[index]] != tab_x0[CGS] || tab_dx[gate_tables[index]] != tab_dx[CGS] ||
+          tab_n[gate_tables[index]] != tab_n[CGS])
+        $fatal(1, "polrail_model: the pass gate's tables are not on one grid");
     if (rbody <= 0.0 || cbody <= 0.0)
       $fatal(1, "polrail_model: the pass device's body is missing");
     if (step_ns <= 0.0 || rg <= 0.0 || csoft <= 0.0 || vin_on <= 0.0 || tau_ref <= 0.0 || tau_force <= 0.0 ||
@@ -245,7 +256,7 @@ module polrail_model (
     link = test_request ? TEST : NORMAL;
   end
 
-  real dt, supply, dvin, vin_last, vplus, e, istage, i1, ib, igate;
+  real dt, supply, dvin, vin_last, vplus, vsoft_in, e, istage, i1, ib, igate;
   real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, cgb_now, csb_now, ksg_now, kss_now;
   real k6, ka, tau6, taua, grg;
   real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout, db6_step, body_step;
@@ -271,11 +282,13 @@ module polrail_model (
         end
       end
 
-      // soft start, charged while xm7 conducts; reference filter and (+) input
+      // soft start, charged while xm7 conducts; reference filter; the (+) input is
+      // the lower of the filtered reference and vsoft with the soft-start device's lead
       vsoft = started ? vsoft + dt * lookup(SOFT, v1) / csoft : 0.0;
       vsoft = vsoft < supply ? vsoft : supply;
       vp = link == NORMAL ? vp + dt * (vref - vss - vp) / tau_ref : link == TEST ? vp + dt * (\force - vss - vp) / tau_force : vp;
-      vplus = vp < vsoft ? vp : vsoft;
+      vsoft_in = vsoft + lookup(LEAD, vsoft - vp);
+      vplus = vp < vsoft_in ? vp : vsoft_in;
 
       // first stage into n1, slew limited, its mirror half lagging
       e = fb - vplus + vos_sys + vos + kcm * ((vplus + fb) / 2.0 - vcm_char);
@@ -300,13 +313,17 @@ module polrail_model (
       ipass = lookup(PASS, vgs_body) + gds_pass * (supply - vdd_char);
       gmp = ipass > 0.0 ? slope(PASS, vgs_body) : 0.0;
       ipass = ipass > 0.0 ? ipass : 0.0;
-      cgs_now = lookup(CGS, vgs);
-      cgx_now = lookup(CGX, vgs);
+      // the pass gate's tables share one grid, so one index serves them all
+      u = (vgs - tab_x0[CGS]) / tab_dx[CGS];
+      gate_k = u <= 0.0 ? 0 : u >= tab_n[CGS] - 1 ? tab_n[CGS] - 2 : $rtoi(u);
+      gate_f = u <= 0.0 ? 0.0 : u >= tab_n[CGS] - 1 ? 1.0 : u - gate_k;
+      cgs_now = tab[CGS][gate_k] + gate_f * (tab[CGS][gate_k + 1] - tab[CGS][gate_k]);
+      cgx_now = tab[CGX][gate_k] + gate_f * (tab[CGX][gate_k + 1] - tab[CGX][gate_k]);
       cgnd_now = lookup(CGND, vg - vout_state);
-      cgb_now = lookup(CGB, vgs);
-      csb_now = lookup(CSB, vgs);
-      ksg_now = lookup(KSG, vgs);
-      kss_now = lookup(KSS, vgs);
+      cgb_now = tab[CGB][gate_k] + gate_f * (tab[CGB][gate_k + 1] - tab[CGB][gate_k]);
+      csb_now = tab[CSB][gate_k] + gate_f * (tab[CSB][gate_k + 1] - tab[CSB][gate_k]);
+      ksg_now = tab[KSG][gate_k] + gate_f * (tab[KSG][gate_k + 1] - tab[KSG][gate_k]);
+      kss_now = tab[KSS][gate_k] + gate_f * (tab[KSS][gate_k + 1] - tab[KSS][gate_k]);
       k6 = cf / cb6;
       ka = ca / cat;
       tau6 = rb6 * cb6;
@@ -620,6 +637,19 @@ module polrail_model (
       tab_dx[KSS] = 0.05;
       tab_n[KSS] = 17;
       for (int index = 0; index < 17; index++) tab[KSS][index] = v[index];
+    end
+    begin
+      real v [0:30] = '{
+        0.114397, 0.113865, 0.113333, 0.112801, 0.112269, 0.111737, 0.110381, 0.107276,
+        0.104172, 0.101067, 0.097962, 0.0908504, 0.0831941, 0.0755377, 0.065597, 0.0543674,
+        0.0431377, 0.029842, 0.0159914, 0.00144536, -0.0144, -0.0302453, -0.0475793,
+        -0.0650061, -0.0835079, -0.102347, -0.121878, -0.141409, -0.160939, -0.18047,
+        -0.200001
+      };
+      tab_x0[LEAD] = -0.4;
+      tab_dx[LEAD] = 0.02;
+      tab_n[LEAD] = 31;
+      for (int index = 0; index < 31; index++) tab[LEAD][index] = v[index];
     end
   endtask
   // TYPICAL END

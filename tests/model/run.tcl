@@ -309,6 +309,49 @@ check model_residual_sign [attempt {
     measure::source_residual $w $eta $rg $rbody $cgs $cgg $cgb $csb [expr {-$sg_re}] $sg_im [expr {-$ss_re}] $ss_im
 }] [dict create fail 1]
 
+# soft-start lead: the (+) input is -s ln(exp(-inp/s) + exp(-(vsoft + lead)/s)), s 30 mV,
+# inp 0.6 V, and the first stage gives 20 uA tanh((v+ - fb) / 0.1 V); vsoft swept from
+# 0.1 to 0.8 V at fb 0.6 V and below. Far below inp the lead reads its value; the sweep
+# at fb 0.5 V balances where the lead is lead + s ln(1 - exp(-0.1 V / s)), at x = 0.5 V
+# less that less inp; the sweeps in either order; twice the lead; a sweep whose current
+# never returns, and two sweeps alone, fail
+proc lead_sweeps {lead levels} {
+    set sweeps {}
+    foreach fb $levels {
+        set rows {}
+        for {set k 0} {$k <= 350} {incr k} {
+            set vsoft [expr {0.1 + $k * 0.002}]
+            set vplus [expr {-0.03 * log(exp(-0.6 / 0.03) + exp(-($vsoft + $lead) / 0.03))}]
+            lappend rows [list $vsoft $fb 0.6 [expr {20e-6 * tanh(($vplus - $fb) / 0.1)}]]
+        }
+        lappend sweeps $rows
+    }
+    return $sweeps
+}
+proc lead_at {points x} {
+    return [measure::at $points 0 1 $x]
+}
+set lead_levels {0.6 0.595 0.59 0.58 0.56 0.53 0.5 0.45 0.4 0.3}
+set lead_expected [expr {0.1 + 0.03 * log(1.0 - exp(-0.1 / 0.03))}]
+check model_lead_known [attempt {
+    set points [measure::soft_lead [lead_sweeps 0.1 $lead_levels]]
+    dict create far [lindex $points 0 1] middle [lead_at $points [expr {0.5 - $lead_expected - 0.6}]]
+}] [dict create figures [list far 0.1 1e-4 middle $lead_expected 2e-4]]
+check model_lead_order [attempt {
+    set points [measure::soft_lead [lreverse [lead_sweeps 0.1 $lead_levels]]]
+    dict create far [lindex $points 0 1]
+}] [dict create figures {far 0.1 1e-4}]
+check model_lead_double [attempt {
+    set points [measure::soft_lead [lead_sweeps 0.2 $lead_levels]]
+    dict create far [lindex $points 0 1]
+}] [dict create figures {far 0.2 1e-4}]
+check model_lead_no_return [attempt {
+    set sweeps [lead_sweeps 0.1 $lead_levels]
+    lset sweeps end [lmap row [lindex $sweeps end] {lreplace $row 3 3 25e-6}]
+    measure::soft_lead $sweeps
+}] [dict create fail 1]
+check model_lead_two [attempt {measure::soft_lead [lead_sweeps 0.1 {0.6 0.3}]}] [dict create fail 1]
+
 # feedthrough: 0.8 pF from a node swinging 0.5 V at 30 degrees; against a
 # transconductance of 1.5 mS, which carries no imaginary part; a node that does not move
 set w [expr {2.0 * acos(-1.0) * 1e8}]

@@ -724,11 +724,11 @@ characteriser is beside it in model/.
 | first stage | tanh of gm1 times the error, limited to the tail currents (slew plus or minus Itail/Cc); the mirror's share lags by its gate pole, and the whole by a small second pole; n1 stays between vss and vin |
 | compensation | Rc in series with Cc from n1 to g, with C1 at n1 |
 | gate node | the currents of xm7 against n1, of the pull-up against b6 and of xm7b against a, from tables, within their source and sink limits; the node's own capacitance to ground; the swing of b6 carried into g by the drain overlap of xm6 |
-| pass gate | the pass device's gate resistance ahead of its whole gate: Cgs to vout and the rest of its gate to ground, both against vgs |
+| pass gate | the pass device's gate resistance ahead of its whole gate: Cgs to vout and the rest of its gate to ground, both against vgs; its inner body behind the body resistance, moved by the gate and vout through their shares of the body's capacitance, and shifting the threshold by the body effect; the charge that its source carries beyond these, against the gate and against vout |
 | b6 and a | each a node coupled to vout (14.5 pF and 2 pF at tt), relaxing to vbp or na, and lagging vin once the bias core runs |
 | follower | current against the inner vgs from a table, with body effect and drain conductance |
 | output | cout and the divider's load; fb through the divider or, in test mode, through tg_fbs |
-| start-up | the loop held off until vin passes the supply at which the bias core releases the soft start; vsoft charged by a current against n1 into its own capacitance, and the (+) input the lower of vsoft and the filtered reference |
+| start-up | the loop held off until vin passes the supply at which the bias core releases the soft start; vsoft charged by a current against n1 into its own capacitance, and the (+) input the lower of the filtered reference and vsoft plus the lead that the quarter-width soft-start device needs, from a table |
 | test mode | tm, tm_b and vcore as the level shifter reads them, a break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
 
 Its parameters have the typical corner's values, written into the model by
@@ -747,8 +747,11 @@ then holds vout, g and n1 at those levels, so each forced source's current is on
 response. DC sweeps give the first stage (gm1, the two slew currents, the offset at the
 normal and the test-mode common mode), xm7 against n1, the pull-up against b6 with vbp
 held, xm7b against a, the soft-start current against n1 with vsoft held, and the follower
-at vout and 0.1 V below. AC runs at 1 MHz give Cc, Rc and gm7 from Kirchhoff at g with n1
-driven, as in the ac bench, and the gate node's capacitance to ground with g and vout
+at vout and 0.1 V below. The soft-start device's lead over the (+) input comes from vsoft
+swept at ten levels of fb, each read where the first stage's current returns to its value
+at the operating point. The lead is 0.114 V with vsoft far below inp at tt, and with vsoft
+0.2 V above inp the (+) input is inp. AC runs at 1 MHz give Cc, Rc and gm7 from Kirchhoff
+at g with n1 driven, as in the ac bench, and the gate node's capacitance to ground with g and vout
 driven together. Injected currents into b6 and a give their coupling to vout, their
 capacitance and resistance, and at 100 MHz the feedthrough of b6 into g (0.78 pF at tt).
 A sweep of fb from 1 MHz to 300 MHz gives the mirror's lag. The reference filter, the
@@ -756,45 +759,96 @@ divider node, the force and tg_fbs paths and the sense path (the last three with
 switches held in test mode) are each read as one pole at 1 MHz, the soft-start node's
 capacitance at 10 MHz, and the supply at which the bias core lets vsoft go from a 1 us
 vin ramp with the forced nodes at rest. model/model_pass.inc runs the pass device alone at
-the 1 mA levels: Cgs and its whole gate capacitance against vgs at 1 MHz, and its gate
-resistance, the real part of the gate's impedance, at 100 and 300 MHz (50 and 39 Ohm at tt,
-averaged). Every parameter comes from node voltages and source currents. The model then
+the 1 mA levels. At 1 MHz over the gate levels it reads the currents of the gate, the
+source and the substrate pin with the gate and then vout driven. These give Cgs and the
+whole gate capacitance, the shares of the inner body's capacitance on the gate and on vout
+(2.5 and 1.7 pF at the operating point at tt), and the charge that the source carries
+beyond the model's gate and body to first order in frequency (up to 2.3 pF against vout at
+tt). The gate resistance is the real part of the gate's impedance at 1 GHz (35.8 Ohm at
+tt), above the body's pole, and the body's resistance and whole capacitance come from the
+substrate pin driven at 30 MHz (280 Ohm and 5.1 pF). Every parameter comes from node
+voltages and source currents. The model then
 runs the same steps and the power-up in Icarus, and the bench prints both sides.
 
 | corner | 10 ns step, model | transistors | difference | 1 ns step, model | transistors | difference | power-up peak, model | transistors | difference |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 77.3 mV | 79.5 mV | 2.2 mV | 140.3 mV | 165.0 mV | 24.7 mV | 1.2021 V | 1.2133 V | 11.2 mV |
-| ss_hot | 99.2 mV | 101.5 mV | 2.4 mV | 161.2 mV | 183.3 mV | 22.1 mV | 1.2024 V | 1.2023 V | 0.1 mV |
-| ff_hot | 89.4 mV | 92.2 mV | 2.7 mV | 163.0 mV | 189.5 mV | 26.5 mV | 1.2013 V | 1.2533 V | 52.0 mV |
+| tt | 76.7 mV | 79.3 mV | 2.6 mV | 157.6 mV | 164.7 mV | 7.1 mV | 1.2005 V | 1.2000 V | 0.5 mV |
+| ss_cold | 71.8 mV | 74.6 mV | 2.8 mV | 143.4 mV | 149.3 mV | 5.9 mV | 1.2002 V | 1.2004 V | 0.1 mV |
+| ss_hot | 98.2 mV | 101.5 mV | 3.4 mV | 177.0 mV | 183.1 mV | 6.1 mV | 1.2009 V | 1.2002 V | 0.6 mV |
+| ff_hot | 88.7 mV | 92.0 mV | 3.2 mV | 182.5 mV | 189.1 mV | 6.6 mV | 1.2037 V | 1.2065 V | 2.8 mV |
+| ff_cold | 64.6 mV | 67.5 mV | 2.9 mV | 148.9 mV | 155.8 mV | 7.0 mV | 1.1998 V | 1.1997 V | 0.1 mV |
 
-From `signoff sim signoff/polrail.toml model --corner tt,ss_hot,ff_hot -j 2 --out
-build/sim/model-final`, with the core extracted; ss_cold and ff_cold were not run. Before this characteriser the model read 74.4, 95.6 and 86.1 mV
-on the 10 ns step at the same corners, 137.8 mV on the 1 ns step at tt (157.4 mV at
-ss_hot), and peaked at 1.332 V on the power-up at tt. The bench takes about 55 s of CPU a
-corner at tt (43 s before), of which the transistor step is 31 s, the power-up 3 s and the
-characterisation 17 s. The logic bench, which runs the model with its typical parameters,
-went from 126 s to 156 s of CPU with the added states.
+From `signoff sim signoff/polrail.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2
+--out build/sim/final`, with bias, ea and comp extracted. The bench takes about 61 s of CPU a
+corner (5 min 7 s of user and system time for the five), of which the transistor step is
+about 31 s and the characterisation about 26 s. The soft-start lead's ten sweeps take 5 s of
+that, most of it in each sweep's own operating point. The pass gate's six tables share one
+grid, so the model finds its place in them once a step. The logic bench, which runs the
+model with its typical parameters, took 162 s of CPU.
 
-The rows model_agreement_fast_edge and model_power_up are not met. On the 1 ns step the
-model reads 22 to 27 mV low at every corner. The pass device alone shows why part of it:
-a 0.1 V gate step in 10 ps draws 2.8 mA of gate current that decays in 0.43 ns, so the
-kit's hv NMOS carries a gate resistance of about 36 Ohm ahead of its 10 to 15 pF gate, and
-its drain current follows with that lag. Putting the resistance ahead of the whole pass
-gate, with its value from 100 and 300 MHz, moved the model only 3 mV, and the xm6
-feedthrough 5.5 mV more. In the transistors, g falls 20 mV further than in the model
-between 1 and 2.5 ns while n1, b6 and a move alike, so the missing charge is at the gate
-node; the gate is distributed (its resistance reads 59, 50 and 39 Ohm at 1, 100 and
-300 MHz), and one lumped section does not hold it. On the power-up at ff_hot the
-transistors overshoot during the ramp (1.2533 V) because b6 lags vbp by about 0.3 V while
-the bias diode's own voltage still grows. The model lags b6 by the factor read at 1 MHz
-about the operating point, keeps vout under the soft start and peaks at 1.2013 V after it.
-A start-up path for b6 from the bias core's large-signal ramp (vin less vbp against vin)
-is the next step.
+### 1 ns step
+
+The row model_agreement_fast_edge holds the model within 15 mV of the transistors on the 1
+to 10 mA step with 1 ns edges. Three attempts were made.
+
+1. The pass device's gate resistance, read at 100 and 300 MHz, ahead of its whole gate, and
+   the xm6 feedthrough. The model read 140.3, 161.2 and 163.0 mV against 165.0, 183.3 and
+   189.5 mV at tt, ss_hot and ff_hot (24.7, 22.1 and 26.5 mV), from `signoff sim
+   signoff/polrail.toml model --corner tt,ss_hot,ff_hot -j 2 --out build/sim/model-final`.
+   With ea as it is now the same model read 24.8, 22.1, 22.2, 26.5 and 27.0 mV low at tt,
+   ss_cold, ss_hot, ff_hot and ff_cold (`--corner tt,ff_hot --out build/sim/base` and
+   `--corner ss_cold,ss_hot,ff_cold --out build/sim/base3`).
+2. The pass device's inner body. The pass device alone, driven with the transistor step's own
+   g and vout at tt, delivered 1.2 mA less source current than the model's pass gate at 2 ns
+   after the edge and 1.6 mA more at 4 ns. With the same waveforms slowed a thousandfold
+   both agreed within 0.03 mA, so the tables were right and the dynamics were not. The
+   kit's hv NMOS model card puts the body behind a resistance (rbulko and rwello, 280 Ohm
+   for this device) with about 5 pF of junction and gate capacitance on it, so on a fast
+   edge the inner body follows vout and the gate for about 1.4 ns and the body effect comes
+   late. That node, not a distributed gate, is why the gate's resistance reads 59 Ohm at
+   1 MHz and falls to 35 Ohm above 1 GHz. The model carries the node (rbody, cbody and the
+   two couplings from the pass block run), and rg is read at 1 GHz. The model read 155.6,
+   141.7, 174.9, 180.2 and 146.7 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold (9.2, 7.6,
+   8.2, 8.9 and 9.2 mV), from `--corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out
+   build/sim/a2`. Its two-port then matched the transistor's from 1 MHz to 1 GHz at 1 and
+   10 mA, except that the source answered vout with up to 4.6 pF less capacitance.
+3. The body's two couplings against vgs (the gate's share falls from 2.5 to 1.8 pF from 1 to
+   10 mA while vout's rises from 1.7 to 2.5 pF), and the source's residual charge against
+   the gate and against vout from the same run, since the channel's charge does not split
+   between source and drain as Cgs alone implies. The model read 157.6, 143.4, 177.0, 182.5
+   and 148.9 mV (7.1, 5.9, 6.1, 6.6 and 7.0 mV), from `--out build/sim/a3` at the five
+   corners. On the transistors' own waveforms the model's pass device still leads by about
+   0.25 mA between 1.5 and 2 ns.
+
+### Power-up
+
+The row model_power_up holds the model's peak within 15 mV of the transistors' on the startup
+bench's 1 us vin ramp into 1.2 kOhm. Three attempts were made.
+
+1. n1 bounded, b6 and a at their references until the bias core runs, vin_on and the soft
+   start read at the corner. The model peaked at 1.2021, 1.2024 and 1.2013 V against 1.2133,
+   1.2023 and 1.2533 V at tt, ss_hot and ff_hot (11.2, 0.1 and 52.0 mV), from `--out
+   build/sim/model-final`. At ff_hot b6 lagged vbp by about 0.3 V in the transistors while
+   the bias diode's own voltage still grew.
+2. The same model against the changed ea (b6 on xm6r, one tail unit on b6). The transistors
+   no longer overshoot, and b6 no longer lags, so no large-signal b6 path was needed. They
+   peaked at 1.2000, 1.2004, 1.2002, 1.2065 and 1.1997 V at tt, ss_cold, ss_hot, ff_hot and
+   ff_cold, and the model at 1.2084, 1.2037, 1.2069, 1.2103 and 1.2067 V (8.4, 3.3, 6.6, 3.8
+   and 7.0 mV), from `--out build/sim/base` and `build/sim/base3`. The model's vout ran
+   0.15 V below the transistors' through the ramp and then overshot, since it took the
+   (+) input as the lower of vsoft and inp. In the transistors fb sat about 0.09 V above
+   vsoft through the ramp, because the quarter-width soft-start device needs that lead to
+   take the (+) side from xm2, and the handover to inp is gradual.
+3. The soft-start device's lead, as a table against vsoft less inp from the char run. The
+   model peaked at 1.2005, 1.2002, 1.2009, 1.2037 and 1.1998 V (0.5, 0.1, 0.6, 2.8 and
+   0.1 mV), from `--out build/sim/final` at the five corners.
 
 The planted fault tests/faults/pass_double_length.patch draws the pass device at 1.2 um.
-It was run against the earlier model only: 142.6, 139.4, 175.4 and 157.7 mV at tt,
-ss_cold, ss_hot and ff_hot (the transistors 157 to 196 mV), against the row
-model_undershoot, now 105 mV. A pass device at half its width moved the model by only 1 to
+Against the first model it read 142.6, 139.4, 175.4 and 157.7 mV at tt, ss_cold, ss_hot
+and ff_hot (the transistors 157 to 196 mV), against the row model_undershoot, now 105 mV.
+The present model reads 154.7 and 188.0 mV at tt and ss_hot, from `signoff sim
+signoff/polrail.toml model --corner tt,ss_hot -j 2` in a copy of the project with the patch
+applied, and still holds the 1 ns step within 1.7 and 4.1 mV of the transistors there. A pass device at half its width moved the model by only 1 to
 2 mV, since Cgs halves as the drive needed grows, so it was not kept as the fault.
 
 Failures met and fixed:
@@ -839,8 +893,8 @@ Failures met and fixed:
   against the 1.6 V typed),
   and the pull-up is swept over twice the injection. The model now peaks at 1.2021 V.
 - The gate resistance was read from the phase of the follower's current at 1 MHz (1 to
-  3 mrad) and sat behind Cgs alone. Fix: read from the pass device alone at 100 and
-  300 MHz, ahead of its whole gate.
+  3 mrad) and sat behind Cgs alone. Fix: read from the pass device alone, ahead of its
+  whole gate, now at 1 GHz, above the pass device's body pole (see 1 ns step).
 - Every time constant of the switches, the reference filter and the sense path was typed
   (20 to 400 ns). Fix: each is read as one pole from the char run at the corner (tau_sense
   206 ns at tt against the 400 ns typed).
