@@ -802,20 +802,21 @@ to 10 mA step with 1 ns edges. Three attempts were made.
    g and vout at tt, delivered 1.2 mA less source current than the model's pass gate at 2 ns
    after the edge and 1.6 mA more at 4 ns. With the same waveforms slowed a thousandfold
    both agreed within 0.03 mA, so the tables were right and the dynamics were not. The
-   kit's hv NMOS model card puts the body behind a resistance (rbulko and rwello, 280 Ohm
-   for this device) with about 5 pF of junction and gate capacitance on it, so on a fast
+   kit's hv NMOS model card puts the body behind resistances (rbulko and rwello; 280 Ohm
+   reads for this device) with about 5 pF of junction and gate capacitance on it, so on a fast
    edge the inner body follows vout and the gate for about 1.4 ns and the body effect comes
    late. That node, not a distributed gate, is why the gate's resistance reads 59 Ohm at
    1 MHz and falls to 35 Ohm above 1 GHz. The model carries the node (rbody, cbody and the
    two couplings from the pass block run), and rg is read at 1 GHz. The model read 155.6,
    141.7, 174.9, 180.2 and 146.7 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold (9.2, 7.6,
    8.2, 8.9 and 9.2 mV), from `--corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out
-   build/sim/a2`. Its two-port then matched the transistor's from 1 MHz to 1 GHz at 1 and
-   10 mA, except that the source answered vout with up to 4.6 pF less capacitance.
+   build/sim/a2`. Its admittances then followed the transistor's closely from 1 MHz to
+   1 GHz at 1 and 10 mA, except that the source answered vout with up to 4.6 pF less
+   capacitance.
 3. The body's two couplings against vgs (the gate's share falls from 2.5 to 1.8 pF from 1 to
-   10 mA while vout's rises from 1.7 to 2.5 pF), and the source's residual charge against
-   the gate and against vout from the same run, since the channel's charge does not split
-   between source and drain as Cgs alone implies. The model read 157.6, 143.4, 177.0, 182.5
+   10 mA while vout's rises from 1.7 to 2.5 pF), and the charge that the source carries
+   beyond Cgs and the body, against the gate and against vout, from the same run. The
+   model read 157.6, 143.4, 177.0, 182.5
    and 148.9 mV (7.1, 5.9, 6.1, 6.6 and 7.0 mV), from `--out build/sim/a3` at the five
    corners. On the transistors' own waveforms the model's pass device still leads by about
    0.25 mA between 1.5 and 2 ns.
@@ -831,7 +832,7 @@ bench's 1 us vin ramp into 1.2 kOhm. Three attempts were made.
    build/sim/model-final`. At ff_hot b6 lagged vbp by about 0.3 V in the transistors while
    the bias diode's own voltage still grew.
 2. The same model against the changed ea (b6 on xm6r, one tail unit on b6). The transistors
-   no longer overshoot, and b6 no longer lags, so no large-signal b6 path was needed. They
+   no longer overshoot, so the large-signal b6 path was not needed for this row. They
    peaked at 1.2000, 1.2004, 1.2002, 1.2065 and 1.1997 V at tt, ss_cold, ss_hot, ff_hot and
    ff_cold, and the model at 1.2084, 1.2037, 1.2069, 1.2103 and 1.2067 V (8.4, 3.3, 6.6, 3.8
    and 7.0 mV), from `--out build/sim/base` and `build/sim/base3`. The model's vout ran
