@@ -803,9 +803,9 @@ to 10 mA step with 1 ns edges. Three attempts were made.
    after the edge and 1.6 mA more at 4 ns. With the same waveforms slowed a thousandfold
    both agreed within 0.03 mA, so the tables were right and the dynamics were not. The
    kit's hv NMOS model card puts the body behind resistances (rbulko and rwello; 280 Ohm
-   reads for this device) with about 5 pF of junction and gate capacitance on it, so on a fast
-   edge the inner body follows vout and the gate for about 1.4 ns and the body effect comes
-   late. That node, not a distributed gate, is why the gate's resistance reads 59 Ohm at
+   reads for this device) with about 5 pF of junction and gate capacitance on it, so on a
+   fast edge the inner body follows vout and the gate for about 1.4 ns and the body effect
+   comes late. That node, not a distributed gate, is why the gate's resistance reads 59 Ohm at
    1 MHz and falls to 35 Ohm above 1 GHz. The model carries the node (rbody, cbody and the
    two couplings from the pass block run), and rg is read at 1 GHz. The model read 155.6,
    141.7, 174.9, 180.2 and 146.7 mV at tt, ss_cold, ss_hot, ff_hot and ff_cold (9.2, 7.6,
@@ -823,8 +823,8 @@ to 10 mA step with 1 ns edges. Three attempts were made.
 
 ### Power-up
 
-The row model_power_up holds the model's peak within 15 mV of the transistors' on the startup
-bench's 1 us vin ramp into 1.2 kOhm. Three attempts were made.
+The row model_power_up holds the model's peak within 15 mV of the transistors' on the
+startup bench's 1 us vin ramp into 1.2 kOhm. Three attempts were made.
 
 1. n1 bounded, b6 and a at their references until the bias core runs, vin_on and the soft
    start read at the corner. The model peaked at 1.2021, 1.2024 and 1.2013 V against 1.2133,
@@ -849,8 +849,9 @@ Against the first model it read 142.6, 139.4, 175.4 and 157.7 mV at tt, ss_cold,
 and ff_hot (the transistors 157 to 196 mV), against the row model_undershoot, now 105 mV.
 The present model reads 154.7 and 188.0 mV at tt and ss_hot, from `signoff sim
 signoff/polrail.toml model --corner tt,ss_hot -j 2` in a copy of the project with the patch
-applied, and still holds the 1 ns step within 1.7 and 4.1 mV of the transistors there. A pass device at half its width moved the model by only 1 to
-2 mV, since Cgs halves as the drive needed grows, so it was not kept as the fault.
+applied, and still holds the 1 ns step within 1.7 and 4.1 mV of the transistors there. A
+pass device at half its width moved the model by only 1 to 2 mV, since Cgs halves as the
+drive needed grows, so it was not kept as the fault.
 
 Failures met and fixed:
 
