@@ -276,6 +276,82 @@ check model_gate_r_double [attempt {dict create r [measure::series_resistance {*
 check model_gate_r_sign [attempt {measure::series_resistance {*}[lmap v [gate_current 40.0 10e-12 1e8] {expr {-$v}}]}] \
     [dict create fail 1]
 
+# body node: 280 Ohm ahead of 5 pF at 30 MHz, read as resistance and capacitance
+# from one current; twice the capacitance; a source that delivers power fails
+check model_body_known [attempt {
+    set w [expr {2.0 * acos(-1.0) * 3e7}]
+    set y [gate_current 280.0 5e-12 3e7]
+    dict create r [measure::series_resistance {*}$y] c [measure::series_capacitance $w {*}$y]
+}] [dict create figures {r 280.0 1e-9 c 5e-12 1e-20}]
+check model_body_double [attempt {
+    dict create c [measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[gate_current 280.0 10e-12 3e7]]
+}] [dict create figures {c 10e-12 1e-20}]
+check model_body_sign [attempt {
+    measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[lmap v [gate_current 280.0 5e-12 3e7] {expr {-$v}}]
+}] [dict create fail 1]
+
+# source residual: a pass device with gm 0.1 S, eta 0.2, 36 Ohm ahead of 14 pF of gate
+# (11 pF to vout) and 280 Ohm behind its body (1.8 pF to the gate, 2.5 pF to vout),
+# whose source carries 2 pF more from the gate and 4 pF more from vout than those;
+# twice that; the source's currents with their signs turned fail
+proc source_currents {ksg kss} {
+    set w [expr {2.0 * acos(-1.0) * 1e6}]
+    set sg [expr {11e-12 - 0.1 * 36.0 * 14e-12 + 0.1 * 0.2 * 280.0 * 1.8e-12 + $ksg}]
+    set ss [expr {0.1 * 36.0 * 11e-12 + 0.1 * 0.2 * 280.0 * 2.5e-12 - 11e-12 - 2.5e-12 + $kss}]
+    return [list $w 0.2 36.0 280.0 11e-12 14e-12 1.8e-12 2.5e-12 0.1 [expr {$w * $sg}] -0.12 [expr {$w * $ss}]]
+}
+check model_residual_known [attempt {measure::source_residual {*}[source_currents 2e-12 4e-12]}] \
+    [dict create figures {ksg 2e-12 1e-18 kss 4e-12 1e-18}]
+check model_residual_double [attempt {measure::source_residual {*}[source_currents 4e-12 8e-12]}] \
+    [dict create figures {ksg 4e-12 1e-18 kss 8e-12 1e-18}]
+check model_residual_sign [attempt {
+    lassign [source_currents 2e-12 4e-12] w eta rg rbody cgs cgg cgb csb sg_re sg_im ss_re ss_im
+    measure::source_residual $w $eta $rg $rbody $cgs $cgg $cgb $csb [expr {-$sg_re}] $sg_im [expr {-$ss_re}] $ss_im
+}] [dict create fail 1]
+
+# soft-start lead: the (+) input is -s ln(exp(-inp/s) + exp(-(vsoft + lead)/s)), s 30 mV,
+# inp 0.6 V, and the first stage gives 20 uA tanh((v+ - fb) / 0.1 V); vsoft swept from
+# 0.1 to 0.8 V at fb 0.6 V and below. Far below inp the lead reads its value; the sweep
+# at fb 0.5 V balances where the lead is lead + s ln(1 - exp(-0.1 V / s)), at x = 0.5 V
+# less that less inp; the sweeps in either order; twice the lead; a sweep whose current
+# never returns, and two sweeps alone, fail
+proc lead_sweeps {lead levels} {
+    set sweeps {}
+    foreach fb $levels {
+        set rows {}
+        for {set k 0} {$k <= 350} {incr k} {
+            set vsoft [expr {0.1 + $k * 0.002}]
+            set vplus [expr {-0.03 * log(exp(-0.6 / 0.03) + exp(-($vsoft + $lead) / 0.03))}]
+            lappend rows [list $vsoft $fb 0.6 [expr {20e-6 * tanh(($vplus - $fb) / 0.1)}]]
+        }
+        lappend sweeps $rows
+    }
+    return $sweeps
+}
+proc lead_at {points x} {
+    return [measure::at $points 0 1 $x]
+}
+set lead_levels {0.6 0.595 0.59 0.58 0.56 0.53 0.5 0.45 0.4 0.3}
+set lead_expected [expr {0.1 + 0.03 * log(1.0 - exp(-0.1 / 0.03))}]
+check model_lead_known [attempt {
+    set points [measure::soft_lead [lead_sweeps 0.1 $lead_levels]]
+    dict create far [lindex $points 0 1] middle [lead_at $points [expr {0.5 - $lead_expected - 0.6}]]
+}] [dict create figures [list far 0.1 1e-4 middle $lead_expected 2e-4]]
+check model_lead_order [attempt {
+    set points [measure::soft_lead [lreverse [lead_sweeps 0.1 $lead_levels]]]
+    dict create far [lindex $points 0 1]
+}] [dict create figures {far 0.1 1e-4}]
+check model_lead_double [attempt {
+    set points [measure::soft_lead [lead_sweeps 0.2 $lead_levels]]
+    dict create far [lindex $points 0 1]
+}] [dict create figures {far 0.2 1e-4}]
+check model_lead_no_return [attempt {
+    set sweeps [lead_sweeps 0.1 $lead_levels]
+    lset sweeps end [lmap row [lindex $sweeps end] {lreplace $row 3 3 25e-6}]
+    measure::soft_lead $sweeps
+}] [dict create fail 1]
+check model_lead_two [attempt {measure::soft_lead [lead_sweeps 0.1 {0.6 0.3}]}] [dict create fail 1]
+
 # feedthrough: 0.8 pF from a node swinging 0.5 V at 30 degrees; against a
 # transconductance of 1.5 mS, which carries no imaginary part; a node that does not move
 set w [expr {2.0 * acos(-1.0) * 1e8}]
