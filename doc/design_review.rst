@@ -3,16 +3,19 @@ polrail design review
 
 The plan was reviewed before design by reading it against the requirements, read again for
 cases the first round missed (S1, S2), and reviewed once more after the first cut landed,
-with the schematic simulated at the signed corners and at crossings (R13 to R22). Each
-finding below held for the design it was made on. The table gives its failing case, its
-severity, the fix and the run or row that shows it now.
+with the schematic simulated at the signed corners and at crossings (R13 to R22). A third
+review, of the drawn core, the model, the logic and the documents, ran held-out cases on
+the extracted core and read the plan for the 0.90 V range (R23 to R41). Each finding below
+held for the design it was made on. The table gives its failing case, its severity, the fix
+and the run or row that shows it now.
 
 Runs are ``signoff run signoff/polrail.toml`` (every corner, mismatch where the row asks)
 unless another command is named. ``make crossings`` runs ``bench/crossings.toml`` at the
 fifteen crossing corners, and doc/crossings.md keeps its figures. Each figure says whether
 it comes from the schematic or from the extracted core (ea, bias and comp drawn and
-extracted, the rest schematic). Extracted figures are from revision 4a7b7d7, schematic
-figures from revision 7982ec2.
+extracted, the rest schematic). R1 to R22 quote extracted figures from revision 4a7b7d7
+and schematic figures from revision 7982ec2. R23 to R41 quote the whole run that the
+README names, on the extracted core, unless another command is named.
 
 .. list-table::
    :header-rows: 1
