@@ -244,19 +244,23 @@ README names, on the extracted core, unless another command is named.
    * - R29
      - The model held only on the judged 10 ns step: 22 to 27 mV low on 1 ns edges.
      - medium
-     - The pass gate's series resistance is read from the pass device alone at 100 and
-       300 MHz and placed ahead of its whole gate capacitance, and xm6's drain overlap
-       carries b6 into g. The model bench runs the 1 ns step on both sides.
-     - Row model_agreement_fast_edge. Still missed (signoff/pending, with its attempts in
-       doc/design-notes.md, Model).
+     - The pass device's gate resistance is read from the pass device alone up to 1 GHz.
+       Its body sits behind about 280 Ohm with about 5 pF, so on a fast edge the body
+       effect arrives late. The model carries that inner body node, its couplings to the
+       gate and vout against vgs, and the source current's remaining charge, all from the
+       pass block run at the corner. xm6's drain overlap carries b6 into g. The model bench
+       runs the 1 ns step on both sides.
+     - Row model_agreement_fast_edge: 5.93 to 7.15 mV over the five corners (limit 15). Three attempts are recorded in
+       doc/design-notes.md, Model.
    * - R30
      - The model's power-up was false: 1.332 V against 1.213 V at tt.
      - medium
-     - n1 is clamped to the rails, and vin_on, the soft start's charge current and the
-       time constants are read from block runs at the corner. The model bench runs the
-       startup bench's 1 us ramp into 1.2 kOhm on both sides.
-     - Row model_power_up (signoff/pending where missed, with its attempts in
-       doc/design-notes.md, Model).
+     - n1 is clamped to the rails, and vin_on, the soft start's charge current and its
+       lead over the (+) input, and the time constants are read from block runs at the
+       corner. The model bench runs the startup bench's 1 us ramp into 1.2 kOhm on both
+       sides.
+     - Row model_power_up: 0.07 to 2.77 mV over the five corners (limit 15). Three attempts are recorded in
+       doc/design-notes.md, Model.
    * - R31
      - The mismatch screen on the model could not fail.
      - medium

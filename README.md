@@ -16,7 +16,8 @@ amplifier offset at a sense pin and screens each die's accuracy in microseconds.
    │ beta  │ rst  │ mirror, NMOS CS 2nd   ├──────┴▶│ NMOS       ├──┬────────┬──────── vout
    │ mult. ├─────▶│ stage, push-pull gate │        │ follower   │  │        │
    │ start │      │ drive coupled to vout,│◀── vout└────────────┘  cout     r1 ┤├ c1
-   └───────┘      │ soft start            │                        50 pF     │
+   └───────┘      │ pull-up bias on vin,  │                        50 pF     │
+        │         │ soft start            │                                  │
         │ vbp     └──┬──────┬─────┬───────┘                                  │
         │         n1 │   inp│     │inn = fb ◀────────────────────────────────┤── 32k ── tg_fbs ── vout
         │  ┌─────────┴┐     │     │                                       r2 ┤├ c2
@@ -26,69 +27,84 @@ amplifier offset at a sense pin and screens each die's accuracy in microseconds.
            │ Cg       │     vout ── tg_sense ── 40k ── sense (tester)
            └──────────┘
   tm, tm_b (vcore logic) ─▶ lshift: level shifter, vcore-good detector, break-before-make ─▶ switches
-  tck, tdi, rst_n ─▶ polrail_tm (rtl/polrail_tm.sv) ─▶ tm, tm_b
+                            lshift: vcore-good detector ─▶ por_n (vcore domain, power-on reset)
+  tck, tdi, rst_n, por_n ─▶ polrail_tm (rtl/polrail_tm.sv) ─▶ tm, tm_b
 ```
 
 ## Results
 
-The error amplifier (ea), the bias block and the compensation network (comp) are drawn
-in Magic and every whole-circuit bench simulates their extracted netlists (C only); the
-pass device, the divider, the switches, the level shifter and the top stay schematic.
-signoff therefore labels each whole-circuit row "met on the schematic" (not every cell
-has a layout), although the core in it is the extracted one.
+Every block but the top is simulated from its schematic except the error amplifier (ea),
+the bias block and the compensation network (comp), which are drawn in Magic and
+simulated from their C-only extractions in every whole-circuit bench. signoff therefore
+labels each whole-circuit row "met on the schematic" (not every cell has a layout),
+although the core in it is the extracted one.
 
 Every figure below is the worst over the signed corners (tt 3.3 V 27 C; ss 3.0 V -40 C
 and 125 C; ff 3.6 V 125 C and -40 C) and, where the row asks, over 20 fixed-seed mismatch
-samples. All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on the
-revision that adds the model, the logic bench and the flow (the commit after 07d6f1b),
-whose last line is SIGNOFF PASS. The transistor rows are from the extracted core, the
-model rows from the real-number model characterised on it at each corner, and the flow's
-from the routed logic. signoff/pending still lists one crossing of the comp block's own
-row. The crossings (sf and fs at both ends of supply and temperature, ss and ff at the
-other ends, and transistors against passives) are in doc/crossings.md.
+samples. All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on
+revision 90afb26, whose last line is SIGNOFF PASS. The transistor rows are from the extracted
+core, the model rows from the real-number model characterised on it at each corner, and
+the flow's from the routed logic. The crossings (sf and fs at both ends of supply and
+temperature, ss and ff at the other ends, and transistors against passives) are in
+doc/crossings.md.
 
 | requirement | limit | worst | where | from |
 |---|---|---|---|---|
-| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 V | ff_hot, 10 mA, 3.0 V | extracted core |
-| phase margin, 1 and 10 mA | >= 55 deg | 106.2 deg | ff_hot, 1 mA | extracted core |
-| unity-gain frequency, 10 mA | >= 5 MHz | 7.58 MHz | ss_hot | extracted core |
+| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1902 to 1.2105 V | ss_hot, 1 mA, 3.6 V | extracted core |
+| phase margin, 1 and 10 mA | >= 55 deg | 106.5 deg | ff_hot, 1 mA | extracted core |
+| unity-gain frequency, 10 mA | >= 5 MHz | 7.49 MHz | ss_hot | extracted core |
 | undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 101.5 mV | ss_hot | extracted core |
-| recovery to within 10 mV | <= 1 us | 0.055 us | ss_hot | extracted core |
-| supply rejection, 100 kHz, 10 mA | >= 30 dB | 49.6 dB | ss_hot | extracted core |
-| quiescent current (tt) | <= 350 uA | 285.9 uA | tt, 10 mA | extracted core |
-| test-mode prediction error, 1 mA | <= 4 mV | 1.688 mV | ff_hot, sample 2 | extracted core |
-| screen time | <= 1000 us | 5.339 us | ss_hot, sample 2 | extracted core |
+| recovery to within 10 mV | <= 1 us | 0.061 us | ss_hot | extracted core |
+| supply rejection, 100 kHz, 10 mA | >= 30 dB | 59.4 dB | ss_hot | extracted core |
+| quiescent current (tt) | <= 350 uA | 315.2 uA | tt, 10 mA | extracted core |
+| test-mode prediction error, 1 mA | <= 4 mV | 1.376 mV | ff_hot, sample 17 | extracted core |
+| screen time | <= 1000 us | 5.339 us | ss_hot, sample 13 | extracted core |
 | regulates after power-up, typical | 1.176 to 1.224 V | 1.1998 V | tt | extracted core |
 | regulates after power-up | 1.176 to 1.224 V | 1.1997 V | ff_cold | extracted core |
-| start-up after 1 us and 200 us ramps | <= 50 us | 0.067 us | ff_hot, 1 us ramp | extracted core |
-| phase margin, stretch | >= 65 deg | 106.2 deg (met) | ff_hot, 1 mA | extracted core |
-| undershoot, stretch | <= 90 mV | 101.5 mV (missed) | ss_hot | extracted core |
-| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1909 to 1.2382 V | ss_hot, ff_hot | extracted core |
+| start-up after 1 us and 200 us ramps | <= 50 us | 0.353 us | ss_cold, 1 us ramp | extracted core |
+| phase margin, stretch | >= 65 deg | 106.5 deg (met) | ff_hot, 1 mA | extracted core |
+| undershoot, stretch | <= 90 mV | 101.5 mV (missed, also 92.0 mV at ff_hot) | ss_hot | extracted core |
+| line transient, vin 3.6 to 3.0 V and back in 1 us, 1 and 10 mA | 1.176 to 1.224 V | 1.1953 to 1.2059 V | ss_cold | extracted core |
+| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1908 to 1.2390 V | ss_hot, ff_hot | extracted core |
+| vout after power-up with rst_n high, flops started either way, vin or vcore first | 1.176 to 1.32 V | 1.1942 to 1.2022 V | ss_cold, ff_cold | extracted core |
+| switches normal after that power-up (1 = held) | >= 1 | 1 | every case | extracted core |
+| power-on reset held after vcore reaches 0.6 V | >= 0.2 us | 0.761 us | ff_hot | extracted core |
 | vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1997 to 1.2000 V | ff_cold, ss_hot | extracted core |
-| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2532 V | ff_hot, 1 us, 1.2 kOhm | extracted core |
-| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2033 V | ss_cold | extracted core |
-| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 90.7 mV | ss_hot | extracted core |
-| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.071 to 1.155 | ss_hot, ff_cold | extracted core |
-| phase margin in test mode | >= 45 deg | 86.3 deg | ff_hot, 1 mA | extracted core |
-| model undershoot less transistor undershoot | <= 15 mV | 6.09 mV | ff_hot | model and extracted core |
-| model undershoot | <= 110 mV | 95.6 mV | ss_hot | model |
-| failed checks of the logic bench around the model | 0 | 0 | | model and RTL |
-| unknown outputs after reset, Icarus | 0 | 0 | | RTL |
-| routing and DRC violations, stock OpenROAD flow | 0 | 0 | | routed logic |
-| setup slack, slow and fast, 5% derate | >= 0 ns | 38.52 ns | slow | routed logic |
-| hold slack, slow and fast, 5% derate | >= 0 ns | 0.14 ns | fast | routed logic |
+| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2066 V | ff_hot, 1 us, 1.2 kOhm | extracted core |
+| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2022 V | ff_cold | extracted core |
+| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 89.6 mV | ss_hot | extracted core |
+| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.074 to 1.141 | tt, 1 mA | extracted core |
+| phase margin in test mode | >= 45 deg | 88.5 deg | ff_hot, 1 mA | extracted core |
+| model undershoot less transistor undershoot, 10 ns edges | <= 15 mV | 3.35 mV | ss_hot | model and extracted core |
+| the same on 1 ns edges | <= 15 mV | 7.15 mV | tt | model and extracted core |
+| model power-up peak less the transistors', 1 us ramp, 1.2 kOhm | <= 15 mV | 2.77 mV | ff_hot | model and extracted core |
+| model undershoot (120 mV less the 15 mV band) | <= 105 mV | 98.2 mV | ss_hot | model |
+| failed checks of the logic bench around the model | 0 | 0 |  | model and RTL |
+| unknown outputs after reset, and tm not clear after reset, Icarus | 0 | 0 and 0 |  | RTL |
+| routing and DRC violations, stock OpenROAD flow | 0 | 0 |  | routed logic |
+| unit test and reset test on the routed netlist | 0 | 0 and 0 |  | routed logic |
+| setup slack, slow and fast, 5% derate | >= 0 ns | 38.48 ns | slow | routed logic |
+| hold slack, slow and fast, 5% derate | >= 0 ns | 0.13 ns | fast | routed logic |
 
-The flow's violation count leaves out the kit deck's chip-wide density rules, which a block
-this small cannot meet on its own die and which the chip's fill answers; the flow prints
-how many it left out (doc/design-notes.md, Flow).
+The flow's violation count leaves out the kit deck's chip-wide density rules (AFil, GFil,
+the metal and metal-fill density rules, TM1.c/d and TM2.c/d), which a block this small
+cannot meet on its own die and which the chip's fill answers; the stretch row
+flow_density_items prints how many it left out.
 
 The blocks' own rows (bias current and start-up, the shifter's break-before-make and its
-current, the logic's reset in the analog run) are met too; signoff prints them. The drawn
-blocks are signed by their own configurations: signoff/ea.toml (offset as a 0.6 V buffer),
-signoff/bias.toml (unit current) and signoff/comp.toml (nulling resistance), each with
-the kit's DRC deck, LVS and a C-only extraction. Design notes, with each failure met and
-its fix, are in doc/design-notes.md; the review's findings and the runs that show them are
-in doc/design_review.rst, and doc/datasheet.md gives every row over the corners.
+current, the logic's reset in the analog run, the power-on reset's hold) are met too;
+signoff prints them. The drawn blocks are signed by their own configurations:
+signoff/ea.toml (offset as a 0.6 V buffer), signoff/bias.toml (unit current) and
+signoff/comp.toml (nulling resistance), each with the kit's DRC deck, LVS and a C-only
+extraction, at the five signed corners. Design notes, with each failure met and its fix,
+are in doc/design-notes.md; the review's findings and the runs that show them are in
+doc/design_review.rst, and doc/datasheet.md gives every row over the corners with the
+ratings, area, regulation, margins, noise and rejection that an integrator budgets with.
+
+signoff/pending lists what is not built: the 0.90 V output range, and the specification's
+own script for the kit's LU.b and wide-line spacing rules. Both rules are judged by
+signoff's drc with the kit's own KLayout deck on every drawn block, and the project writes
+no second checker of signoff's checks.
 
 ## Views
 
@@ -96,46 +112,43 @@ in doc/design_review.rst, and doc/datasheet.md gives every row over the corners.
 |---|---|---|
 | SPICE | one hand-written subcircuit a block under spice/, simulated by the benches in bench/ | `signoff sim signoff/polrail.toml BENCH --corner tt --schematic` |
 | extracted core | ea, bias and comp drawn by layout/*.tcl and extracted with C only, simulated in every whole-circuit bench | `make layout`, then `make signoff` |
-| model | model/polrail.sv, a real-number model for the chip's simulations, its parameters taken by bench/model.tcl from the extracted core at a corner | `signoff sim signoff/polrail.toml model --corner tt`; records in doc/model-records.md by `make model-psrr` and `make model-screen` |
+| model | model/polrail.sv, a real-number model for the chip's simulations, its parameters taken by model/model.tcl from the extracted core at a corner | `signoff sim signoff/polrail.toml model --corner tt`; records in doc/model-records.md by `make model-psrr` and `make model-screen` |
 | RTL | rtl/polrail_tm.sv, the test-mode key logic, with its unit test, its bench around the model and its reset test | `make check`; `tclsh tests/logic/run.tcl` |
-| flow | the logic through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5% derate | `make flow` |
-| datasheet | doc/datasheet.md and its plots, written from the last whole run | `make signoff`, then `make datasheet` |
+| flow | the logic through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5% derate, and its routed netlist through the unit and reset tests | `make flow` |
+| datasheet | doc/datasheet.md and its plots, written from the last whole run, and the layout plots from the current GDS | `make signoff`, then `make datasheet` |
 
 ## Use
 
     make            # the whole regulator with its logic at typical (bench reg)
-    make check      # the project's tests: the logic's unit test and the bench measurements
+    make check      # the project's tests: the logic's unit test, the bench measurements,
+                    # the scripts that read runs, and the input pair's centroid
 
 `make layout` writes build/layout/ea.gds, bias.gds and comp.gds from the Magic scripts
 in layout/, and `make signoff` runs `signoff run signoff/polrail.toml` on them, every
-corner and sample, in about 13 minutes on 8 cores. `make crossings` runs the whole-circuit
-benches and the ea and comp block benches at the fifteen crossing corners of
+corner and sample, in about 143 core-minutes of CPU (user plus system, the run of 90afb26). `make crossings` runs the
+whole-circuit benches and the ea and comp block benches at the fifteen crossing corners of
 bench/crossing_corners.toml, with the rows' 20 mismatch samples for accuracy and
-offset_read, on the extracted core (about an hour; `make crossings-schematic` runs the
-whole-circuit benches on the schematic). `make layout-png` draws doc/layout_BLOCK.png.
-While designing, `signoff sim signoff/polrail.toml BENCH --corner tt` runs one bench at
-one corner.
+offset_read, on the extracted core (over an hour; `make crossings-schematic` runs the
+whole-circuit benches on the schematic). `make startup-ms` runs 1 and 10 ms supply ramps
+at the signed corners. `make layout-png` draws doc/layout_BLOCK.png. While designing,
+`signoff sim signoff/polrail.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Tools
 
 The project needs the `signoff` command, which is the project's sign-off: only a last line
 of SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and the Icarus
 co-simulation plug-in (ivlng), Icarus Verilog, Tcl 8.6 with tcllib, Magic (layout and
-extraction), netgen (LVS), KLayout and its Python module (the kit's DRC deck and the
-layout plots), OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME, gnuplot
+extraction), netgen (LVS), KLayout and its Python module (the kit's DRC deck, the layout
+plots and areas), OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME, gnuplot
 (Debian's gnuplot-nox, for the datasheet's plots), and the IHP SG13G2 kit under $PDK_ROOT.
-
-The kit's LU.b rule (every N+ area outside a well within 20 um of a substrate tie) and its
-wide-line spacing rules are judged by signoff's drc with the kit's own KLayout deck on
-every drawn block, so the project keeps no second checker of them.
 
 | path | contents |
 |---|---|
 | spice/ | one block a file: bias, ea, comp, pass, divider, tgate, lshift, and the top polrail; blocks.inc lists them for the benches |
 | bench/ | ngspice decks, their measurement includes, the logic's co-simulation harness, and the crossings' configurations and table script |
-| layout/ | one Magic Tcl script a drawn block (ea, bias, comp), and the plot script |
+| layout/ | one Magic Tcl script a drawn block (ea, bias, comp), the input pair's centroid check, and the plot and area scripts |
 | rtl/ | polrail_tm.sv, the test-mode key logic |
-| model/ | polrail.sv, the real-number model |
+| model/ | polrail.sv, the real-number model, and its characteriser with its decks |
 | flow/ | the OpenROAD flow script of the logic, its configuration and constraints |
 | signoff/ | polrail.toml, ea.toml, bias.toml, comp.toml, the locked limits, and the pending list |
 | tests/ | the logic's unit test, bench and reset test, the scripts' own tests with their cases (cases/), and the planted faults (faults/) |

@@ -1,6 +1,6 @@
 # polrail: 1.20 V capless regulator for IHP SG13G2
 
-Written by doc/datasheet.tcl from build/full1-signoff/spec/values.csv and build/full1-signoff/report.json. Edit the script or rerun it, not this file.
+Written by doc/datasheet.tcl from build/signoff/polrail/spec/values.csv and build/signoff/polrail/report.json. Edit the script or rerun it, not this file.
 
 polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref. The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature.
 
@@ -57,7 +57,7 @@ res, cap and hbt name the kit's corners of resistors, MIM capacitors and bipolar
 
 ## Electrical characteristics
 
-All figures come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c), whose verdict was SIGNOFF FAIL. 4 of its 48 input files differ from the tree now: bench/../spice/comp.spice, bench/por_meas.inc, bench/psrr_meas.inc, spice/comp.spice.
+All figures come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS. Its 48 input files match the files now in the tree.
 
 Min and max are taken over every corner, condition and mismatch sample of the row, and typ over those at tt.
 
@@ -72,7 +72,7 @@ Extracted means that bias, ea and comp were simulated from their layouts (Magic,
 | undershoot | Undershoot on a 1 to 10 mA load step with 10 ns edges | 67.525 | 79.322 | 101.54 | mV | at most 120 | all | ss_hot | extracted | step | met |
 | undershoot_stretch | Undershoot on the 1 to 10 mA step, stretch goal | 67.525 | 79.322 | 101.54 | mV | at most 90 | all | ss_hot | extracted | step | missed (stretch) |
 | recovery | Time from the start of the step until the output stays within 10 mV of its final value | 0.0275 | 0.0385 | 0.0605 | us | at most 1 | all | ss_hot | extracted | step | met |
-| psrr | Supply rejection at 100 kHz, 10 mA | - | - | - | dB | at least 30 | all |  | - | psrr | not measured |
+| psrr | Supply rejection at 100 kHz, 10 mA | 59.429 | 62.409 | 64.556 | dB | at least 30 | all | ss_hot iload=10m | extracted | psrr | met |
 | quiescent | Input current less the load current, at 1 and 10 mA | 314.43 | 314.43 to 315.24 | 315.24 | uA | at most 350 | tt | tt iload=10m | extracted | dc | met |
 | offset_read | Test-mode offset times the divider ratio, less the closed-loop output error at 1 mA | 0.017 | 0.031 to 1.195 | 1.376 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ff_hot sample 17 | extracted | testmode | met |
 | read_time | Screen time: first key clock to a sense reading settled within 0.2 mV | 4.615 | 4.985 to 4.989 | 5.339 | us | at most 1000 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot sample 13 | extracted | testmode | met |
@@ -99,7 +99,7 @@ Extracted means that bias, ea and comp were simulated from their layouts (Magic,
 | lshift_no_vcore | Switches held in normal mode with vcore absent, from either latch state (1 = held) | 1 | 1 | 1 |  | at least 1 | all | tt | schematic | lshift | met |
 | lshift_quiescent | Level shifter and vcore detector current from vin | 0.30542 | 0.53164 | 0.8952 | uA | at most 2 | all | ff_cold | schematic | lshift | met |
 | logic_reset_async | Test-mode logic in the analog run: rst_n falling to tm low, tck held | 1.1377 | 1.1505 | 1.201 | ns | at most 50 | all | ss_cold | schematic | cosim | met |
-| por_vout_low | Lowest output after power-up with rst_n high from t = 0 and the logic's flops started holding a full key or clear, vin first or vcore first, force pad unbonded, 1 mA | 1.1821 | 1.1998 | 1.2 | V | at least 1.176 | all | ss_cold start=1 vcore_first=1 | extracted | por | met |
+| por_vout_low | Lowest output after power-up with rst_n high from t = 0 and the logic's flops started holding a full key or clear, vin first or vcore first, force pad unbonded, 1 mA | 1.1942 | 1.1972 to 1.1998 | 1.2 | V | at least 1.176 | all | ss_cold start=1 vcore_first=1 | extracted | por | met |
 | por_vout_high | Highest output through power-up with rst_n high from t = 0 and the logic's flops started holding a full key or clear, vin first or vcore first, force pad unbonded, 1 mA | 1.2003 | 1.2013 | 1.2022 | V | at most 1.32 | all | ff_cold start=0 vcore_first=0 | extracted | por | met |
 | por_switches_normal | Switches held in normal mode after power-up with rst_n high from t = 0, from either start of the logic's flops, vin first or vcore first (1 = held) | 1 | 1 | 1 |  | at least 1 | all | tt start=0 vcore_first=0 | extracted | por | met |
 | por_hold | Power-on reset held after vcore reaches 0.6 V, each read at 0.6 V as the logic's pins are, vin first or vcore first | 0.76122 | 0.99549 to 1.9822 | 2.3891 | us | at least 0.2 | all | ff_hot start=0 vcore_first=0 | extracted | por | met |
@@ -110,15 +110,15 @@ The logic is placed and routed by the stock OpenROAD flow (flow/flow.tcl) on the
 
 | Row | Parameter | Value | Unit | Limit | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| model_agreement | Model undershoot less transistor undershoot, magnitude, on the 1 to 10 mA step | - | mV | at most 15 | - | model | not measured |
+| model_agreement | Model undershoot less transistor undershoot, magnitude, on the 1 to 10 mA step | 2.583 to 3.35 | mV | at most 15 | model | model | met |
 | logic_bench | Failed checks of the self-checking logic bench around the model | 0 |  | at most 0 | model | logic | met |
 | logic_reset | Outputs unknown after reset, in Icarus | 0 |  | at most 0 | model | logic | met |
 | flow_routed | Routing and DRC violations after the stock OpenROAD flow | 0 |  | at most 0 | extracted | flow | met |
 | flow_setup | Worst setup slack at the slow and fast corners with a 5% derate | 38.48 | ns | at least 0 | extracted | flow | met |
 | flow_hold | Worst hold slack at the slow and fast corners with a 5% derate | 0.13 | ns | at least 0 | extracted | flow | met |
-| model_undershoot | Undershoot of the real-number model on the 1 to 10 mA step with 10 ns edges, its parameters from the corner's block runs; 105 mV is the specification's 120 mV less the 15 mV agreement band, so a model within that band and this row leaves the transistors under 120 mV | - | mV | at most 105 | - | model | not measured |
-| model_agreement_fast_edge | Model undershoot less transistor undershoot, magnitude, on a 1 to 10 mA step with a 1 ns edge | - | mV | at most 15 | - | model | not measured |
-| model_power_up | Model power-up peak less the transistors', magnitude, on the startup bench's 1 us vin ramp into 1.2 kOhm | - | mV | at most 15 | - | model | not measured |
+| model_undershoot | Undershoot of the real-number model on the 1 to 10 mA step with 10 ns edges, its parameters from the corner's block runs; 105 mV is the specification's 120 mV less the 15 mV agreement band, so a model within that band and this row leaves the transistors under 120 mV | 64.595 to 98.192 | mV | at most 105 | model | model | met |
+| model_agreement_fast_edge | Model undershoot less transistor undershoot, magnitude, on a 1 to 10 mA step with a 1 ns edge | 5.931 to 7.146 | mV | at most 15 | model | model | met |
+| model_power_up | Model power-up peak less the transistors', magnitude, on the startup bench's 1 us vin ramp into 1.2 kOhm | 0.073 to 2.774 | mV | at most 15 | model | model | met |
 | logic_reset_clear | Samples of the reset test, in Icarus, where a known tm is high or tm_b low during or after a reset by rst_n, por_n or both | 0 |  | at most 0 | model | logic | met |
 | flow_netlist_unit | Failed checks of the logic's unit test on the routed netlist with the kit's standard-cell Verilog models, in Icarus | 0 |  | at most 0 | extracted | flow | met |
 | flow_netlist_reset | Unknown or not-clear outputs of the reset test on the routed netlist with the kit's standard-cell Verilog models, in Icarus | 0 |  | at most 0 | extracted | flow | met |
@@ -156,8 +156,10 @@ An estimate is 1.4 times the area of the block's own devices in its schematic: e
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| line regulation, vin 3.0 to 3.6 V, 1 and 10 mA | 0 | 0.05 to 0.083333 | 0.13333 | mV/V | dc, each mismatch sample, the same signoff run |
-| load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall) | 0.0011111 | 0.0022222 to 0.0033333 | 0.0044444 | mV/mA | dc, each mismatch sample, the same signoff run |
+| line regulation, vin 3.0 to 3.6 V, 1 and 10 mA | 0 | 50 to 83.333 | 133.33 | uV/V | dc, each mismatch sample, the same signoff run |
+| load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall) | 1.1111 | 2.2222 to 3.3333 | 4.4444 | uV/mA | dc, each mismatch sample, the same signoff run |
+
+dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA.
 
 The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:
 
@@ -185,7 +187,7 @@ The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 a
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | lowest supply rejection, 1 kHz to 100 MHz, 10 mA | 6.6546 | 7.1369 | 7.5664 | dB | psrr, the same signoff run |
-| frequency of the lowest rejection | 49.914 | 62.448 | 70.795 | MHz | psrr, the same signoff run |
+| frequency of the lowest rejection | 49.914 | 62.448 | 70.325 | MHz | psrr, the same signoff run |
 | output noise, 10 Hz to 10 MHz, 10 mA | 127.56 | 148.71 | 176.69 | uV rms | psrr, .noise, the same signoff run |
 
 Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only.
@@ -198,6 +200,10 @@ vref must come from a source of about 10 kOhm, the value every bench uses. With 
 
 | Row | Comparison | Over the corners | Unit |
 |---|---|---|---|
+| model_agreement | Model undershoot less transistor undershoot, magnitude, on the 1 to 10 mA step | 2.583 to 3.35 | mV |
+| model_undershoot | Undershoot of the real-number model on the 1 to 10 mA step with 10 ns edges, its parameters from the corner's block runs; 105 mV is the specification's 120 mV less the 15 mV agreement band, so a model within that band and this row leaves the transistors under 120 mV | 64.595 to 98.192 | mV |
+| model_agreement_fast_edge | Model undershoot less transistor undershoot, magnitude, on a 1 to 10 mA step with a 1 ns edge | 5.931 to 7.146 | mV |
+| model_power_up | Model power-up peak less the transistors', magnitude, on the startup bench's 1 us vin ramp into 1.2 kOhm | 0.073 to 2.774 | mV |
 
 The real-number model is compared with the transistors only in these runs, at the signed corners, and doc/model-records.md adds its supply rejection against the transistors' sweep. Outside them (other edges, loads above 10 mA, supplies outside 3.0 to 3.6 V, test mode's analog path) the model is not validated.
 
