@@ -639,8 +639,12 @@ Failures met and fixed:
 - The comp block's own row misses at ff with slow passives (44.8 kOhm against 10 to
   30 kOhm, make crossings). The block bench holds n1 at 0.8 V, while the replica puts the
   loop's n1 lower at that corner, so xm16 has less overdrive on the bench than in the
-  loop. zero_tracking holds there (1.10 to 1.18). The row stays as written, and the
-  crossing stands in signoff/pending with its figure.
+  loop. zero_tracking holds there (1.10 to 1.18). Fix: the bench holds n1 with a diode
+  copy of xm7 fed by 40 bias units, xm7's current in the loop, so n1 follows the replica
+  over the corners (0.75 V at ff_cold, 0.84 V at ss_cold). The row is unchanged. It reads
+  19.95 to 25.43 kOhm at the five signed corners (`signoff sim signoff/comp.toml
+  comp_block`) and 20.34 to 24.32 kOhm at the fifteen crossings (`signoff sim
+  bench/crossings_comp.toml comp_block`), and the crossing left signoff/pending.
 
 ## Flow
 
