@@ -33,9 +33,9 @@ amplifier offset at a sense pin and screens each die's accuracy in microseconds.
 
 ## Results
 
-Every block but the top is simulated from its schematic except the error amplifier (ea),
-the bias block and the compensation network (comp), which are drawn in Magic and
-simulated from their C-only extractions in every whole-circuit bench. signoff therefore
+The error amplifier (ea), the bias block and the compensation network (comp) are drawn in
+Magic, and every whole-circuit bench simulates their C-only extractions. The pass device,
+the divider, the switches, the level shifter and the top stay schematic. signoff therefore
 labels each whole-circuit row "met on the schematic" (not every cell has a layout),
 although the core in it is the extracted one.
 
