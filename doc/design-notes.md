@@ -645,6 +645,17 @@ Failures met and fixed:
   19.95 to 25.43 kOhm at the five signed corners (`signoff sim signoff/comp.toml
   comp_block`) and 20.34 to 24.32 kOhm at the fifteen crossings (`signoff sim
   bench/crossings_comp.toml comp_block`), and the crossing left signoff/pending.
+- psrr's frequency of the lowest rejection was void at tt, ss_hot and ff_hot in the
+  first whole run with the sweep to 100 MHz. Cause: `meas when rejection=psrr_min_db`
+  asks for a crossing of the lowest value itself, which the curve only touches. Fix: the
+  frequency is read where the curve falls through 0.01 dB above its minimum
+  (tests/cases/psrr_min_on_grid.sp).
+- After the pull-up bias change the por bench read 1.1821 V at ss_cold with vcore first
+  (limit 1.176), 1 us after vin was up. Cause: the window opened while the output was
+  still rising from its soft start, so it read start-up and not an excursion. Fix: the
+  window opens when the output first comes within 6 mV of 1.2 V after both supplies are up
+  (an output that never arrives is read from 1 us after them); the case now reads 1.1942 V
+  (tests/cases/por_vcore_first.sp, por_never_settles.sp).
 
 ## Flow
 
