@@ -328,6 +328,11 @@ proc spread {pairs} {
                  [number [tcl::mathfunc::max {*}$all]]]
 }
 
+# a table row: label, min, typ and max of {corner value ...}, unit and source
+proc figure_row {label pairs unit source} {
+    return [concat [list $label] [spread $pairs] [list $unit $source]]
+}
+
 # {corner value ...} from {folder value ...}
 proc by_corner {runs} {
     set pairs {}
@@ -651,8 +656,8 @@ proc integration_sections {values} {
     lappend md ""
     set both [regulation [run_figures dc vout]]
     lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [concat [list "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA"] [spread [dict get $both line]] [list uV/V "dc, each mismatch sample, $run"]] \
-        [concat [list "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)"] [spread [dict get $both load]] [list uV/mA "dc, each mismatch sample, $run"]]]]
+        [figure_row "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA" [dict get $both line] uV/V "dc, each mismatch sample, $run"] \
+        [figure_row "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)" [dict get $both load] uV/mA "dc, each mismatch sample, $run"]]]
     lappend md ""
     lappend md "dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA."
     lappend md ""
@@ -679,8 +684,8 @@ proc integration_sections {values} {
     set margin [by_corner [run_figures ac gain_margin_db]]
     set extra [by_corner [run_figures ac cext_max_pf]]
     lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [concat [list "gain margin, 1 and 10 mA"] [spread $margin] [list dB "ac, $run"]] \
-        [concat [list "largest extra capacitance at vout that keeps 55 deg, 1 and 10 mA"] [spread $extra] [list pF "ac, $run"]]]]
+        [figure_row "gain margin, 1 and 10 mA" $margin dB "ac, $run"] \
+        [figure_row "largest extra capacitance at vout that keeps 55 deg, 1 and 10 mA" $extra pF "ac, $run"]]]
     lappend md ""
     lappend md "The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current."
     lappend md ""
@@ -691,9 +696,9 @@ proc integration_sections {values} {
     set where [by_corner [run_figures psrr psrr_min_mhz]]
     set noise [by_corner [run_figures psrr noise_uvrms]]
     lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [concat [list "lowest supply rejection, 1 kHz to 100 MHz, 10 mA"] [spread $low] [list dB "psrr, $run"]] \
-        [concat [list "frequency of the lowest rejection"] [spread $where] [list MHz "psrr, $run"]] \
-        [concat [list "output noise, 10 Hz to 10 MHz, 10 mA"] [spread $noise] [list "uV rms" "psrr, .noise, $run"]]]]
+        [figure_row "lowest supply rejection, 1 kHz to 100 MHz, 10 mA" $low dB "psrr, $run"] \
+        [figure_row "frequency of the lowest rejection" $where MHz "psrr, $run"] \
+        [figure_row "output noise, 10 Hz to 10 MHz, 10 mA" $noise "uV rms" "psrr, .noise, $run"]]]
     lappend md ""
     lappend md "Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only."
     lappend md ""
