@@ -8,7 +8,7 @@ vin vin 0 pwl(0 0 2u {vdd})
 vcore vcore 0 pwl(0 0 3u 0 4u {vcore})
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
-vforce vforces 0 1.2
+vforce vforces 0 {1.2 - 0.3*vsel}
 rforce vforces force 1k
 csense sense 0 5p
 
@@ -16,7 +16,16 @@ csense sense 0 5p
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+* range select from the core logic through inverters on vcore, as tm:
+* vsel = 1 selects 0.90 V
+.param vsel=0
+.csparam vnom={1.2 - 0.3*vsel}
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 vil vout load 0
 il load 0 pwl(0 0 3u 0 4u {iload})
 

@@ -7,14 +7,23 @@ vin vin 0 pwl(0 0 1u 3.6 8u 3.6 9u 3.0 11.5u 3.0 12.5u 3.6)
 vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
-vforce vforces 0 1.2
+vforce vforces 0 {1.2 - 0.3*vsel}
 rforce vforces force 1k
 csense sense 0 5p
 
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
 
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+* range select from the core logic through inverters on vcore, as tm:
+* vsel = 1 selects 0.90 V
+.param vsel=0
+.csparam vnom={1.2 - 0.3*vsel}
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 il vout 0 pwl(0 0 1.5u 0 2u {iload})
 
 .control

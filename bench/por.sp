@@ -22,7 +22,16 @@ rref vrefs vref 10k
 cforce force 0 1p
 rforce force 0 1g
 csense sense 0 1p
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+* range select from the core logic through inverters on vcore, as tm:
+* vsel = 1 selects 0.90 V
+.param vsel=0
+.csparam vnom={1.2 - 0.3*vsel}
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 rload vout 0 1.2k
 
 * both supplies up, for the measures below

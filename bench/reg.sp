@@ -13,10 +13,19 @@ rck 0 tck 50
 rdi 0 tdi 50
 xlogic tck tdi rst_n por_n vcore 0 tm tm_b tm_logic
 rref vrefs vref 10k
-vforce vforces 0 1.2
+vforce vforces 0 {1.2 - 0.3*vsel}
 rforce vforces force 1k
 csense sense 0 5p
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+* range select from the core logic through inverters on vcore, as tm:
+* vsel = 1 selects 0.90 V
+.param vsel=0
+.csparam vnom={1.2 - 0.3*vsel}
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 il vout 0 pwl(0 0 2u 0 3u 1m 20u 1m 20.01u 10m)
 
 * vcore absent through the whole run, force pad unbonded,
@@ -26,13 +35,13 @@ rrefa vrefs vrefa 10k
 cforcea forcea 0 1p
 rforcea forcea 0 1g
 csensea sensea 0 1p
-xa vin 0 0 vouta vrefa forcea sensea 0 0 pora polrail
+xa vin 0 0 vouta vrefa forcea sensea 0 0 0 0 pora polrail
 rloada vouta 0 1.2k
 rrefb vrefs vrefb 10k
 cforceb forceb 0 1p
 rforceb forceb 0 1g
 csenseb senseb 0 1p
-xb vin 0 0 voutb vrefb forceb senseb 0 0 porb polrail
+xb vin 0 0 voutb vrefb forceb senseb 0 0 0 0 porb polrail
 rloadb voutb 0 1.2k
 ipusha 0 xa.xls.y pwl(0 1u 6u 1u 6.1u 0)
 ipulla xa.xls.x 0 pwl(0 1u 6u 1u 6.1u 0)

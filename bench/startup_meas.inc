@@ -1,5 +1,5 @@
 meas tran t_ramp when v(mark)=0.999 rise=1
-let outside = (abs(v(vout) - 1.2) gt 0.024) * time
+let outside = (abs(v(vout) - vnom) gt 0.02 * vnom) * time
 let t_last = vecmax(outside)
 meas tran peak max v(vout)
 let vout_peak = peak

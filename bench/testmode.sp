@@ -8,7 +8,7 @@ vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
 * reference, tester force and sense
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
-vforce vforces 0 1.2
+vforce vforces 0 {1.2 - 0.3*vsel}
 rforce vforces force 1k
 csense sense 0 10p
 
@@ -24,7 +24,16 @@ rdi di tdi 50
 rrs rs rst_n 50
 
 xlogic tck tdi rst_n por_n vcore 0 tm tm_b tm_logic
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+* range select from the core logic through inverters on vcore, as tm:
+* vsel = 1 selects 0.90 V
+.param vsel=0
+.csparam vnom={1.2 - 0.3*vsel}
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 il vout 0 pwl(0 0 1.5u 0 2u 1m)
 
 .control

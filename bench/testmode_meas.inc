@@ -9,8 +9,9 @@ meas tran tm_in find v(tm) at=12u
 meas tran vout_min min v(vout) from=6u to=16u
 meas tran vout_max max v(vout) from=6u to=16u
 let offset_mv = (v_sense - v_force) * 1000
-let error_mv = (v_normal - 1.2) * 1000
-let pred_err_mv = abs(2 * offset_mv - error_mv)
+* the output's error is the offset over beta: 2 in the 1.20 V range, 1.5 in the 0.90 V range
+let error_mv = (v_normal - vnom) * 1000
+let pred_err_mv = abs(vnom / 0.6 * offset_mv - error_mv)
 let unsettled = (abs(v(sense) - v_sense) gt 0.2m) * (time gt 6u) * (time lt 12u) * time
 let t_read_us = (vecmax(unsettled) - 6u) * 1e6
 

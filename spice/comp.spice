@@ -1,4 +1,4 @@
-.subckt comp vin vss vbp n1 g
+.subckt comp vin vss vbp n1 g sel sel_b
 * replica bias, one bias unit
 xm11 nb vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 * veff12 sets veff16
@@ -9,6 +9,15 @@ xm13 ns ns vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 * triode nulling resistor, rc = 1/gm7 + 1/(1.2 wt cc)
 * w/l against xm12 puts wz at 1.07 to 1.14 wt over the corners (whole run, extracted)
 xm16 n1 nb nc vss sg13_hv_nmos w=1u l=1u ng=1
+* 0.90 V range: beta = 2/3 raises wt by 4/3, so rc falls to 3/4 (R26):
+* three copies of xm16 in series, 3 rc, go in parallel with it
+xm16a n1 gz nz1 vss sg13_hv_nmos w=1u l=1u ng=1
+xm16b nz1 gz nz2 vss sg13_hv_nmos w=1u l=1u ng=1
+xm16c nz2 gz nc vss sg13_hv_nmos w=1u l=1u ng=1
+* gz follows nb in the 0.90 V range and sits at vss in the 1.20 V range
+xm17 nb sel gz vss sg13_hv_nmos w=1u l=0.6u ng=1
+xm18 nb sel_b gz vin sg13_hv_pmos w=1u l=0.5u ng=1
+xm19 gz sel_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 * miller capacitor, 0.73 pF: wt 9.4 MHz at tt with the push-pull gate drive (whole run, extracted)
 xcc nc g cap_cmim w=22u l=22u
 

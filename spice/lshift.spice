@@ -1,4 +1,4 @@
-.subckt lshift vin vss vcore tm tm_b nrm nrm_b tst tst_b por_n
+.subckt lshift vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b por_n
 * vcore detector, d high while vcore is absent
 * long l, gate on vcore: iq under 1 ua
 xmd1 d vcore vin vin sg13_hv_pmos w=0.3u l=20u ng=1
@@ -82,4 +82,17 @@ xpr7 pb rel vcore vcore sg13_hv_pmos w=2u l=0.5u ng=1
 xcpb vcore pb cap_cmim w=5u l=5u
 xpr8 por_n pb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpr9 por_n pb vcore vcore sg13_lv_pmos w=2u l=0.13u ng=1
+* range channel, sy high in the 0.90 V range: the test channel's latch
+xms1 sx vsel vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xms2 sy vsel_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmsp1 sx sy vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+xmsp2 sy sx vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+* held at the 1.20 V range while vcore is absent, as xmr holds the test channel
+xmsr sy bad vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+* two tap switches and the comp block's switch: about 25 fF
+xms3 sel_b sy vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xms4 sel_b sy vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xms5 sel sel_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xms6 sel sel_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+
 .ends lshift

@@ -1,9 +1,15 @@
-.subckt polrail vin vss vcore vout vref force sense tm tm_b por_n
+.subckt polrail vin vss vcore vout vref force sense tm tm_b vsel vsel_b por_n
 xbias vin vss vbp rst bias
 xea vin vss vbp inp fb n1 g vout rst ea
-xcomp vin vss vbp n1 g comp
+xcomp vin vss vbp n1 g sel sel_b comp
 xpass vin g vout vss pass
-xdiv vout fb bot vss divider
+xdiv vout t12 t09 bot vss divider
+
+* tap select: the switches carry no string current, so their ron adds no
+* dc error; about 1 kOhm into the 0.2 pF input, a pole near 1 GHz (R25)
+xtgs12 t12 fb sel_b sel vin vss tgate ng=1
+xtgs09 t09 fb sel sel_b vin vss tgate ng=1
+
 
 * output capacitor, 16 x 3.12 pF
 xcout00 vout vss cap_cmim w=45.6u l=45.6u
@@ -57,7 +63,7 @@ xrsense2 rsense1 rsense2 vss rppd w=2u l=76u b=0
 xrsense3 rsense2 rsense3 vss rppd w=2u l=76u b=0
 xrsense4 rsense3 sense vss rppd w=2u l=76u b=0
 
-xls vin vss vcore tm tm_b nrm nrm_b tst tst_b por_n lshift
+xls vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b por_n lshift
 
 * wire-load estimates between blocks; bias, ea and comp bring their own, extracted
 cwg g vss 60f
