@@ -32,7 +32,7 @@ il load 0 pwl(0 0 3u 0 4u {iload})
 .control
 set num_threads=1
 save v(vout) i(vin) i(vil)
-tran 10n 10u
+tran 50n 10u
 .include dc_meas.inc
 .endc
 .end

@@ -32,7 +32,7 @@ vmark mark 0 pwl(0 0 {tramp} 1)
 
 * 300 us, or half the ramp again for the millisecond ramps of make startup-ms
 .csparam tstop={max(300u, 1.5*tramp)}
-.csparam tstep={max(20n, tramp/10000)}
+.csparam tstep={max(100n, tramp/2000)}
 
 .control
 set num_threads=1

@@ -6,9 +6,11 @@ xpass vin g vout vss pass
 xdiv vout t12 t09 bot vss divider
 
 * tap select: the switches carry no string current, so their ron adds no
-* dc error; about 1 kOhm into the 0.2 pF input, a pole near 1 GHz (R25)
-xtgs12 t12 fb sel_b sel vin vss tgate ng=1
-xtgs09 t09 fb sel sel_b vin vss tgate ng=1
+* dc error, and about 300 Ohm into the 0.2 pF input puts no pole near wt (R25).
+* Four fingers, so fb stays one node with the tap on entering test mode: with
+* one finger fb ran ahead of inp through rfbs and vout dipped 27 mV at ss_hot
+xtgs12 t12 fb sel_b sel vin vss tgate ng=4
+xtgs09 t09 fb sel sel_b vin vss tgate ng=4
 
 
 * output capacitor, 16 x 3.12 pF
