@@ -238,7 +238,7 @@ proc worst_at {name item notes} {
 
 # conditions of a run folder: CORNER, then _KEY_VALUE pairs signoff appends
 proc folder_conditions {folder} {
-    set keys {iload vdd sample tramp rload}
+    set keys {iload vdd sample tramp rload vsel}
     set tokens [split $folder _]
     set first 0
     while {$first < [llength $tokens] && [lindex $tokens $first] ni $keys} {
@@ -273,6 +273,22 @@ proc run_figures {bench name} {
             }
         }
         if {$value ne {}} {
+            lappend found $folder $value
+        }
+    }
+    return $found
+}
+
+# the runs of one output range: vsel 1 for 0.90 V, absent or 0 for 1.20 V
+proc in_range {runs vsel} {
+    set found {}
+    foreach {folder value} $runs {
+        set conditions [folder_conditions $folder]
+        set range [expr {[dict exists $conditions vsel] ? [dict get $conditions vsel] : 0}]
+        if {![string is double -strict $range]} {
+            error "run folder $folder gives vsel as '$range'"
+        }
+        if {$range == $vsel} {
             lappend found $folder $value
         }
     }
@@ -519,7 +535,7 @@ plot [join [curves $found 1:2 {} {}] ", \\\n     "]"]
     set heavy {}
     foreach corner $corners {
         lappend light $corner ${corner}_rload_1.2k_tramp_1u
-        lappend heavy $corner ${corner}_rload_120_tramp_1u
+        lappend heavy $corner ${corner}_tramp_1u
     }
     set light [waveforms startup startup.dat $light]
     set heavy [waveforms startup startup.dat $heavy]
@@ -540,6 +556,36 @@ set yrange \[0:1.4\]
 set y2range \[0:4.2\]
 set y2tics
 plot [join $parts ", \\\n     "]"]
+    }
+
+    # range change
+    set light {}
+    set heavy {}
+    foreach corner $corners {
+        lappend light $corner ${corner}_iload_1m
+        lappend heavy $corner ${corner}_iload_10m
+    }
+    set light [waveforms range range.dat $light]
+    set heavy [waveforms range range.dat $heavy]
+    if {[llength $light] || [llength $heavy]} {
+        set down [concat [curves $light {(($1 - 10e-6) * 1e9):2} {} ", 1 mA"] \
+                      [curves $heavy {(($1 - 10e-6) * 1e9):2} {dashtype 2} ", 10 mA"]]
+        set up [concat [curves $light {(($1 - 30e-6) * 1e9):2} {} ", 1 mA"] \
+                    [curves $heavy {(($1 - 30e-6) * 1e9):2} {dashtype 2} ", 10 mA"]]
+        dict set plots range [gnuplot range "
+set multiplot layout 1,2 title 'Output range changed while running'
+set ylabel 'vout (V)'
+set xlabel 'time after the change to 0.90 V (ns)'
+set xrange \[-50:500\]
+set yrange \[0.85:1.35\]
+unset key
+plot [join $down ", \\\n     "]
+set xlabel 'time after the change to 1.20 V (ns)'
+set xrange \[-50:1000\]
+set key inside right top
+unset ylabel
+plot [join $up ", \\\n     "]
+unset multiplot"]
     }
 
     # test-mode read
@@ -654,51 +700,67 @@ proc integration_sections {values} {
 
     lappend md "## DC regulation"
     lappend md ""
-    set both [regulation [run_figures dc vout]]
-    lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [figure_row "line regulation, vin 3.0 to 3.6 V, 1 and 10 mA" [dict get $both line] uV/V "dc, each mismatch sample, $run"] \
-        [figure_row "load regulation, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)" [dict get $both load] uV/mA "dc, each mismatch sample, $run"]]]
+    set rows {}
+    foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
+        set both [regulation [in_range [run_figures dc vout] $vsel]]
+        lappend rows [figure_row "line regulation, $range, vin 3.0 to 3.6 V, 1 and 10 mA" [dict get $both line] uV/V "dc, each mismatch sample, $run"]
+        lappend rows [figure_row "load regulation, $range, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)" [dict get $both load] uV/mA "dc, each mismatch sample, $run"]
+    }
+    lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
     lappend md "dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA."
     lappend md ""
     lappend md "The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:"
     lappend md ""
     set rows {}
-    set iq [by_corner [run_figures dc iq_ua]]
-    foreach corner [lsort -unique [dict keys $iq]] {
-        set numbers {}
-        foreach {name value} $iq {
-            if {$name eq $corner} {
-                lappend numbers $value
-            }
-        }
-        lappend rows [list $corner [range_text $numbers] [llength $numbers]]
+    set ranges {}
+    foreach vsel {0 1} {
+        lappend ranges [by_corner [in_range [run_figures dc iq_ua] $vsel]]
     }
-    lappend md [table {Corner {Quiescent current (uA)} Runs} $rows]
+    foreach corner [lsort -unique [dict keys [lindex $ranges 0]]] {
+        set row [list $corner]
+        foreach iq $ranges {
+            set numbers {}
+            foreach {name value} $iq {
+                if {$name eq $corner} {
+                    lappend numbers $value
+                }
+            }
+            lappend row [expr {[llength $numbers] ? [range_text $numbers] : "-"}] [llength $numbers]
+        }
+        lappend rows $row
+    }
+    lappend md [table {Corner {1.20 V (uA)} Runs {0.90 V (uA)} Runs} $rows]
     lappend md ""
     lappend md "Each figure is the input current less the load current from the dc bench in $run."
     lappend md ""
 
     lappend md "## Stability and output capacitance"
     lappend md ""
-    set margin [by_corner [run_figures ac gain_margin_db]]
-    set extra [by_corner [run_figures ac cext_max_pf]]
-    lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [figure_row "gain margin, 1 and 10 mA" $margin dB "ac, $run"] \
-        [figure_row "largest extra capacitance at vout that keeps 55 deg, 1 and 10 mA" $extra pF "ac, $run"]]]
+    set rows {}
+    foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
+        set margin [by_corner [in_range [run_figures ac gain_margin_db] $vsel]]
+        set extra [by_corner [in_range [run_figures ac cext_max_pf] $vsel]]
+        lappend rows [figure_row "gain margin, $range, 1 and 10 mA" $margin dB "ac, $run"]
+        lappend rows [figure_row "largest extra capacitance at vout that keeps 55 deg, $range, 1 and 10 mA" $extra pF "ac, $run"]
+    }
+    lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
     lappend md "The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current."
     lappend md ""
 
     lappend md "## Supply rejection and noise"
     lappend md ""
-    set low [by_corner [run_figures psrr psrr_min_db]]
-    set where [by_corner [run_figures psrr psrr_min_mhz]]
-    set noise [by_corner [run_figures psrr noise_uvrms]]
-    lappend md [table {Parameter Min Typ Max Unit Source} [list \
-        [figure_row "lowest supply rejection, 1 kHz to 100 MHz, 10 mA" $low dB "psrr, $run"] \
-        [figure_row "frequency of the lowest rejection" $where MHz "psrr, $run"] \
-        [figure_row "output noise, 10 Hz to 10 MHz, 10 mA" $noise "uV rms" "psrr, .noise, $run"]]]
+    set rows {}
+    foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
+        set low [by_corner [in_range [run_figures psrr psrr_min_db] $vsel]]
+        set where [by_corner [in_range [run_figures psrr psrr_min_mhz] $vsel]]
+        set noise [by_corner [in_range [run_figures psrr noise_uvrms] $vsel]]
+        lappend rows [figure_row "lowest supply rejection, $range, 1 kHz to 100 MHz, 10 mA" $low dB "psrr, $run"]
+        lappend rows [figure_row "frequency of the lowest rejection, $range" $where MHz "psrr, $run"]
+        lappend rows [figure_row "output noise, $range, 10 Hz to 10 MHz, 10 mA" $noise "uV rms" "psrr, .noise, $run"]
+    }
+    lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
     lappend md "Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only."
     lappend md ""
@@ -724,6 +786,29 @@ proc integration_sections {values} {
     lappend md "The real-number model is compared with the transistors only in these runs, at the signed corners, and doc/model-records.md adds its supply rejection against the transistors' sweep. Outside them (other edges, loads above 10 mA, supplies outside 3.0 to 3.6 V, test mode's analog path) the model is not validated."
     lappend md ""
     return $md
+}
+
+# both ranges side by side: each row NAME beside its NAME_0v90, as
+# {name {min typ max} {min typ max} unit limit limit}, from the analog table
+proc range_pairs {analog} {
+    set found [dict create]
+    foreach row $analog {
+        dict set found [lindex $row 0] $row
+    }
+    set pairs {}
+    foreach row $analog {
+        set name [lindex $row 0]
+        if {[string match *_0v90 $name] || ![dict exists $found ${name}_0v90]} {
+            continue
+        }
+        set other [dict get $found ${name}_0v90]
+        if {[lindex $row 5] ne [lindex $other 5]} {
+            error "$name and ${name}_0v90 are in different units"
+        }
+        lappend pairs [list $name [lrange $row 2 4] [lrange $other 2 4] [lindex $row 5] \
+                           [lindex $row 6] [lindex $other 6]]
+    }
+    return $pairs
 }
 
 # document
@@ -822,11 +907,11 @@ proc main {} {
     set kept [dict get [bench_cells step] schematic]
 
     set md {}
-    lappend md "# polrail: 1.20 V capless regulator for IHP SG13G2"
+    lappend md "# polrail: 1.20 V and 0.90 V capless regulator for IHP SG13G2"
     lappend md ""
     lappend md "Written by $generator from [relative $spec]/values.csv and [relative $run]/report.json. Edit the script or rerun it, not this file."
     lappend md ""
-    lappend md "polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref. The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature."
+    lappend md "polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout, or 0.90 V when the chip's logic selects the low range, for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref (1.5 times in the 0.90 V range). The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature."
     lappend md ""
     lappend md "A keyed test mode turns the loop into a unity-gain buffer of the voltage at force. A tester then reads the amplifier's offset at sense, and with it the die's output error, in a few microseconds."
     lappend md ""
@@ -836,12 +921,14 @@ proc main {} {
         {vin supply vin {Input supply, 3.0 to 3.6 V}}
         {vss ground - {Ground of the regulator and its logic}}
         {vcore supply vcore {1.2 V core supply of the test-mode logic. The level shifter holds normal mode while it is absent}}
-        {vout output vin {Regulated 1.20 V output, 1 to 10 mA}}
-        {vref input vin {0.6 V reference, filtered on chip. vout is twice vref}}
-        {force {test input} vin {In test mode, the amplifier's + input in place of vref. Drive 1.20 V from 1 kOhm or less}}
+        {vout output vin {Regulated output, 1.20 V or 0.90 V, 1 to 10 mA}}
+        {vref input vin {0.6 V reference, filtered on chip. vout is twice vref, or 1.5 times in the 0.90 V range}}
+        {force {test input} vin {In test mode, the amplifier's + input in place of vref. Drive the range's output voltage (1.20 or 0.90 V) from 1 kOhm or less}}
         {sense {test output} vin {In test mode, vout through 40 kOhm on chip, for a high-impedance tester input}}
         {tm input vcore {Test-mode request from the logic, active high}}
         {tm_b input vcore {Complement of tm}}
+        {vsel input vcore {Range select from the chip's logic: high selects 0.90 V. The level shifter holds the 1.20 V range while vcore is absent}}
+        {vsel_b input vcore {Complement of vsel}}
         {tck {logic input} vcore {Key clock, 10 MHz, rising edge}}
         {tdi {logic input} vcore {Key data, most significant bit first}}
         {por_n output vcore {Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after both are good (por bench). Wire it to the logic's por_n}}
@@ -854,9 +941,11 @@ proc main {} {
     lappend md ""
     lappend md "At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset until vin and vcore are both good, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high."
     lappend md ""
+    lappend md "vsel selects the output range. Transmission gates connect either the string's midpoint (1.20 V) or its second tap, 4 of 12 segments below vout (0.90 V), to the amplifier's - input. The gates carry no string current, so they add no DC error. In the 0.90 V range the feedback factor is 2/3 instead of 1/2, so the loop's unity-gain frequency rises by 4/3, and the compensation block lowers its nulling resistance to 3/4 to hold the zero at the same fraction of it. The range can change while the regulator runs (range rows). A follower cannot sink current, so on a change down the load current alone discharges the output, about 20 mV/ns at 1 mA. While vcore is absent the range channel holds the 1.20 V range. With vsel high and vcore later than vin, vout therefore rises to 1.20 V first and changes down to 0.90 V once vcore is good (reg_power_up_peak_0v90). A load that must never see 1.20 V needs vcore up before vin."
+    lappend md ""
     lappend md "The logic (rtl/polrail_tm.sv) is reset by rst_n and by por_n together. It enters test mode when the first 16 bits on tdi after both resets rise equal the key 16'hB4E1, sampled on rising edges of tck. tm rises on the 16th edge. A wrong bit locks the logic out until the next reset, and clocks after the 16th change nothing. Asserting rst_n ends test mode at once."
     lappend md ""
-    lappend md "In test mode the level shifter opens the divider and the reference path and then closes the test switches, break before make. fb follows vout, force drives the amplifier's + input, and sense is connected to vout. The offset is v(sense) - v(force), and the normal-mode output error is predicted as twice that offset."
+    lappend md "In test mode the level shifter opens the divider and the reference path and then closes the test switches, break before make. fb follows vout, force drives the amplifier's + input, and sense is connected to vout. The offset is v(sense) - v(force), and the normal-mode output error is predicted as twice that offset. In the 0.90 V range the tester forces 0.90 V and the prediction is 1.5 times the offset."
     lappend md ""
     lappend md "## Operating conditions"
     lappend md ""
@@ -892,6 +981,17 @@ proc main {} {
     lappend md ""
     lappend md [table {Row Parameter Min Typ Max Unit Limit Corners {Worst at} Netlist Bench Status} $analog]
     lappend md ""
+    lappend md "### Both ranges"
+    lappend md ""
+    lappend md "Each row of the 1.20 V range beside its row in the 0.90 V range (the same bench at vsel = 1, from the same run), as min / typ / max over the row's corners, conditions and samples."
+    lappend md ""
+    set rows {}
+    foreach pair [range_pairs $analog] {
+        lassign $pair name high low unit limit_high limit_low
+        lappend rows [list $name [join $high " / "] [join $low " / "] $unit $limit_high $limit_low]
+    }
+    lappend md [table {Row {1.20 V} {0.90 V} Unit {Limit at 1.20 V} {Limit at 0.90 V}} $rows]
+    lappend md ""
     lappend md "## Test-mode logic and model"
     lappend md ""
     lappend md "The logic is placed and routed by the stock OpenROAD flow (flow/flow.tcl) on the kit's 1.2 V core library, and timed at its slow (1.08 V, 125 deg C) and fast (1.32 V, -40 deg C) corners with a 5% derate. Its netlist mark is extracted because the flow times the routed layout with OpenRCX parasitics. The model rows compare the real-number model (model/) with the transistors, and the logic bench runs the logic against that model."
@@ -906,9 +1006,10 @@ proc main {} {
         loop {Loop gain and phase at 10 mA at each corner, and at 1 mA at tt (dashed), from the error at the amplifier's inputs with the loop closed.}
         psrr {Supply rejection at 10 mA, -20 log of vout over vin. The limit applies at 100 kHz (dashed line).}
         startup {Power-up. vout on a 1 us vin ramp into 1.2 kOhm (1 mA, solid) and 120 Ohm (10 mA, dashed), with vin at tt (dotted, right axis). The soft start sets the pace, so the 10 mA curves lie under the 1 mA ones.}
+        range {Range change at each corner, 1 mA (solid) and 10 mA (dashed). The chip's logic selects 0.90 V at 10 us (left) and 1.20 V again at 30 us (right).}
         testmode {Test-mode read at tt. The key is clocked in from 6 us and tm rises on its 16th edge. sense then settles to vout, which follows force plus the offset. rst_n ends test mode at 12.5 us.}
     }
-    set sources {step step.dat loop loop.dat psrr psrr.dat startup startup.dat testmode testmode.dat}
+    set sources {step step.dat loop loop.dat psrr psrr.dat startup startup.dat range range.dat testmode testmode.dat}
     dict for {name caption} $captions {
         if {[dict exists $plots $name]} {
             set png [file tail [dict get $plots $name]]
@@ -946,7 +1047,7 @@ proc main {} {
     puts -nonewline $handle [join $md \n]
     close $handle
     puts "wrote doc/datasheet.md and [dict size $plots] plots"
-    foreach name {step loop psrr startup testmode} {
+    foreach name {step loop psrr startup range testmode} {
         if {![dict exists $plots $name]} {
             puts "no data for plot_$name.png"
         }
