@@ -505,6 +505,59 @@ Open:
   0.4-0.6 V while vin is below 1 V. This is below the switches' threshold, and the real gate
   load makes it smaller.
 
+## 0.90 V range
+
+The string of twelve equal rppd segments has a second tap, t09, 4 of 12 segments below
+vout, beside the midpoint t12. Two transmission gates (xtgs12, xtgs09) connect one tap to
+the amplifier's - input, so they carry no string current and their Ron adds no DC error.
+The speed-up capacitors are split so that each group of segments has the same r c
+(1.2 pF across the top four, 2.4 pF across the middle two, 0.65 pF under t12). At t12
+the string's time constant equals the single-tap divider's, so the reference filter still
+matches it on leaving test mode. At t09 the amplifier's 0.15 pF input leaves the tap about
+5% under-compensated.
+
+The feedback factor is 2/3 in the 0.90 V range, so wt rises by 4/3. wz/wt is
+1/(beta Af gm1 Rz), where Cc cancels, so the compensation block puts three series copies
+of xm16 in parallel with it (Rc to 3/4), their gates following nb through a transmission
+gate. The ac bench reads rc 14.7 kOhm against 19.0 kOhm at tt on the schematic, and wz/wt
+1.12 to 1.15 against 1.10 to 1.13.
+
+The level shifter has a second channel, the test channel's latch on vsel and vsel_b,
+held at the 1.20 V range by the vcore-good detector while vcore is absent. With vsel high
+and vcore late the output therefore powers up at 1.20 V and changes down once vcore is
+good.
+
+- A range-down discharge was drawn first: a 150 Ohm rppd switched onto vout for about
+  4 us from sel's rise. Cause: the output's 65 pF (50 pF and the couplings to b6 and a)
+  was taken to fall at 20 mV/us at 1 mA, when 1 mA / 50 pF is 20 mV/ns. The change down
+  needs no help: without the discharge the range bench settles within 2% in 33 to 37 ns
+  at tt (schematic, 1 and 10 mA), lowest 0.8917 V. The discharge also held 5 mA in the dc
+  bench's 0.90 V runs. Fix: removed, with its timer.
+- With one-finger tap switches the test-mode entry dipped vout to 1.1726 V at ss_hot
+  (schematic, testmode bench, limit 1.176), against 1.1909 V with the single-tap divider.
+  Cause: fb became a light node behind the switch, so through rfbs it rose ahead of inp
+  while the tap's 1.45 pF charged behind Ron. Hard-wired, the tap read 1.1912 V; two
+  fingers 1.1864 V; four fingers 1.1929 V. Fix: four fingers (about 300 Ohm), so fb and
+  the tap move as one node.
+- Trading phase margin for bandwidth to meet the 90 mV undershoot stretch: Cc 0.73,
+  0.62 and 0.50 pF read 101.8, 101.8 and 101.8 mV at ss_hot and 91.5, 91.5 and 91.5 mV at
+  ff_hot (step, schematic), while the unity-gain frequency at ss_hot, 1 mA, rose from
+  10.0 to 11.8 MHz and the phase margin fell from 100 to 93 deg. Cause: the droop is the
+  follower's own Vgs step in the first nanoseconds, before the gate moves, and the
+  push-pull branches coupled to vout set how fast the gate does move. The loop's
+  bandwidth does not enter. Cc stays at 0.73 pF, and the stretch row stays missed at
+  ss_hot and ff_hot.
+- The 0.90 V rows double most benches. To stay within the CPU budget the testmode deck's
+  largest step went from 2 ns to 10 ns (27.5 s to 12 s a run at tt, vout_min equal to
+  1 uV), the startup deck's from 20 ns to the larger of 100 ns and a 2000th of the ramp
+  (172 s to 53 s for eight runs at tt, schematic, peaks within 0.3 mV), and dc's from
+  10 ns to 50 ns (2.8 s to 2.1 s a run, the same readings). The lock's startup row runs
+  at the deck's 120 Ohm, so the project's peak rows at 120 Ohm now leave rload unset and
+  share those runs (eight runs a corner down to six).
+- The datasheet's readers of run folders mixed the two ranges once folder names carried
+  vsel. Fix: each figure is read from one range (in_range, with cases in
+  tests/datasheet).
+
 ## Layout
 
 The error amplifier, the bias block and the compensation network are drawn, each by one
