@@ -63,6 +63,8 @@ device m11 sg13_hv_pmos [dict merge $transistor {w 4.0 l 2.0 nf 2}]
 device m12 sg13_hv_nmos [dict merge $transistor {w 1.0 l 1.4}]
 device m16 sg13_hv_nmos [dict merge $transistor {w 1.0 l 1.0}]
 device m13 sg13_hv_nmos [dict merge $transistor {w 1.8 l 0.6}]
+device m17 sg13_hv_nmos [dict merge $transistor {w 1.0 l 0.6}]
+device m18 sg13_hv_pmos [dict merge $transistor {w 1.0 l 0.5}]
 device cg cap_cmim {w 52 l 52}
 device cc cap_cmim {w 22 l 22}
 
@@ -72,67 +74,91 @@ load comp
 place cg 26.6 26.6
 place cc 69.8 41.6
 
-# replica beside nulling resistor
-place m12 62.0 5.0
-place m16 65.5 5.0
-place m13 68.6 5.0
-ring hvpsd hvpsc 59.3 2.0 70.9 8.4
+# replica and nulling resistor row
+# xm16 and its three series copies are one cell at one pitch, with 1.62 um of field to
+# the next diffusion on both sides; the ring stands in for a neighbour at the right end
+place m13 61.6 5.0
+place m12 64.9 5.0
+foreach x {68.4 71.7 75.0 78.3} {
+    place m16 $x 5.0
+}
+ring hvpsd hvpsc 59.3 2.0 81.36 8.4
 
-# replica bias pmos
-set x 65.5
-set y 13.0
-place m11 $x $y
-rect nwell [expr {$x - 3.6}] [expr {$y - 3.4}] [expr {$x + 5.3}] [expr {$y + 3.2}]
-rect hvnsd [expr {$x + 4.0}] [expr {$y - 2.0}] [expr {$x + 4.6}] [expr {$y + 2.0}]
-rect m1 [expr {$x + 4.08}] [expr {$y - 1.92}] [expr {$x + 4.52}] [expr {$y + 1.92}]
-rect hvnsc [expr {$x + 4.15}] [expr {$y - 1.85}] [expr {$x + 4.45}] [expr {$y + 1.85}]
-
-# nb diode and gates
-rect m1 60.98 5.3 61.24 6.6
-rect m1 60.98 5.545 62.5 6.6
-rect m1 60.98 6.3 65.9 6.6
-rect m1 65.3 5.6 65.7 6.6
-via 1 61.11 6.45
-rect m2 60.91 6.25 61.31 10.6
-via 1 61.11 10.4
-rect m1 60.91 [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 2.45}]
-rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x - 2.25}] [expr {$y - 1.9}]
-rect m1 [expr {$x + 2.25}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 1.9}]
-pin nb m2 60.91 8.8 61.31 9.2
-
-# ns diode
-via 1 62.89 4.9
-rect m1 67.98 5.3 68.24 6.5
-rect m1 67.98 5.7 68.6 6.5
-via 1 68.29 6.3
-rect m2 62.69 4.7 63.09 7.2
-rect m2 62.69 6.8 68.49 7.2
-rect m2 68.09 6.1 68.49 7.2
-pin ns m2 64.0 6.8 64.4 7.2
-
-# vss to the cg plate
-rect m1 68.96 4.6 70.75 5.0
+# vss from xm13 to the ring and the cg plate
+rect m1 59.6 4.6 61.24 5.0
 rect m1 55.9 4.8 59.6 5.2
 stack 56.1 5.0 1 5
 rect m5 53.0 4.4 56.6 5.6
 pin vss m1 59.38 3.0 59.82 4.0 2
 
-# n1 drain out
-rect m1 64.68 3.0 64.94 4.6
-via 1 64.81 3.2
-rect m2 64.61 0.2 65.01 3.4
-pin n1 m2 64.61 0.2 65.01 0.6 4
+# ns diode and xm12 source
+rect m1 61.96 5.3 62.22 6.5
+rect m1 61.6 5.7 62.22 6.5
+rect m1 61.96 3.0 62.22 4.6
+rect m1 63.88 3.0 64.14 4.6
+rect m1 61.96 3.0 64.14 3.3
+pin ns m1 62.85 3.0 63.25 3.3
 
-# nc up to cc
-rect m1 66.06 3.0 66.32 4.6
-via 1 66.19 3.2
-rect m2 65.99 0.8 66.39 3.4
-rect m2 65.99 0.8 75.8 1.2
-via 2 75.6 1.0
-rect m3 75.4 0.8 75.8 27.2
-stack 75.6 27.0 3 6
-rect m6 74.7 26.1 76.5 31.5
-pin nc m3 75.4 10.0 75.8 10.4
+# nb diode and xm16 gate
+rect m1 65.66 5.3 65.92 6.6
+rect m1 64.9 5.545 65.92 6.6
+rect m1 65.66 6.3 68.6 6.6
+rect m1 68.2 5.6 68.6 6.6
+via 1 66.7 6.45
+rect m2 66.5 6.25 66.9 10.6
+pin nb m2 66.5 8.8 66.9 9.2
+
+# n1 to xm16 and xm16a
+foreach x {67.71 71.01} {
+    rect m1 [expr {$x - 0.13}] 3.0 [expr {$x + 0.13}] 4.6
+    via 1 $x 3.2
+    rect m2 [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] 3.4
+}
+rect m2 67.51 0.4 71.21 0.8
+pin n1 m2 67.51 0.4 67.91 0.8 4
+
+# series links nz1 and nz2
+foreach {left right} {72.39 74.31 75.69 77.61} {
+    rect m1 [expr {$left - 0.13}] 3.0 [expr {$left + 0.13}] 4.6
+    rect m1 [expr {$right - 0.13}] 3.0 [expr {$right + 0.13}] 4.6
+    rect m1 [expr {$left - 0.13}] 3.0 [expr {$right + 0.13}] 3.3
+}
+
+# nc from xm16 and xm16c, up to cc
+foreach x {69.09 78.99} {
+    rect m1 [expr {$x - 0.13}] 3.0 [expr {$x + 0.13}] 4.6
+    via 1 $x 3.2
+    rect m2 [expr {$x - 0.2}] 1.2 [expr {$x + 0.2}] 3.4
+    via 2 $x 1.4
+}
+rect m3 68.89 1.2 79.19 1.6
+rect m3 68.89 1.2 69.29 27.2
+stack 69.09 27.0 3 6
+rect m6 68.19 26.1 69.99 31.5
+pin nc m3 68.89 20.0 69.29 20.4
+
+# gz to the series copies' gates
+foreach x {71.7 75.0 78.3} {
+    rect m1 [expr {$x - 0.2}] 5.6 [expr {$x + 0.2}] 6.6
+}
+rect m1 71.5 6.3 78.5 6.6
+stack 73.35 6.45 1 3
+rect m3 73.15 6.25 73.55 11.4
+via 2 73.35 11.2
+
+# replica bias pmos
+set x 65.5
+set y 13.0
+place m11 $x $y
+rect hvnsd [expr {$x + 4.0}] [expr {$y - 2.0}] [expr {$x + 4.6}] [expr {$y + 2.0}]
+rect m1 [expr {$x + 4.08}] [expr {$y - 1.92}] [expr {$x + 4.52}] [expr {$y + 1.92}]
+rect hvnsc [expr {$x + 4.15}] [expr {$y - 1.85}] [expr {$x + 4.45}] [expr {$y + 1.85}]
+
+# nb to the xm11 drains
+rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 2.45}]
+rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x - 2.25}] [expr {$y - 1.9}]
+rect m1 [expr {$x + 2.25}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 1.9}]
+via 1 66.7 10.4
 
 # vbp gate strap
 rect m1 [expr {$x - 2.17}] [expr {$y + 2.045}] [expr {$x + 2.17}] [expr {$y + 2.205}]
@@ -144,6 +170,34 @@ via 1 $x $y
 via 1 [expr {$x + 4.3}] $y
 rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 4.5}] [expr {$y + 0.2}]
 pin vin m2 [expr {$x + 4.1}] [expr {$y - 0.2}] [expr {$x + 4.5}] [expr {$y + 0.2}] 1
+
+# range switches: xm18 in the xm11 well, then xm19 and xm17
+rect nwell 61.9 9.6 74.2 16.2
+place m18 72.2 $y
+place m17 77.2 $y
+place m17 80.1 $y
+
+# stripes down to the nb line at 10.4 and the gz line at 11.2
+foreach {stripe line} {71.76 10.4 72.64 11.2 76.71 11.2 79.61 10.4 80.59 11.2} {
+    rect m1 [expr {$stripe - 0.13}] [expr {$line - 0.2}] [expr {$stripe + 0.13}] [expr {$y - 0.4}]
+    via 1 $stripe $line
+}
+rect m2 66.5 10.2 79.81 10.6
+rect m2 72.44 11.0 80.79 11.4
+pin gz m2 75.0 11.0 75.4 11.4
+
+# xm19 source down to the ring
+rect m1 77.56 7.9 77.82 [expr {$y - 0.4}]
+
+# sel_b to xm18 and xm19, sel to xm17
+foreach gate {72.2 77.2 80.1} {
+    rect m1 [expr {$gate - 0.2}] [expr {$y + 0.6}] [expr {$gate + 0.2}] [expr {$y + 1.8}]
+    via 1 $gate [expr {$y + 1.6}]
+}
+rect m2 72.0 14.4 77.4 14.8
+pin sel_b m2 74.6 14.4 75.0 14.8 7
+rect m2 79.9 14.4 80.3 15.6
+pin sel m2 79.9 15.2 80.3 15.6 6
 
 # g between plates
 rect m5 54.6 40.0 58.4 43.2
