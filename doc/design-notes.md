@@ -943,6 +943,16 @@ At the crossing ff_cold_slowrc (`signoff sim bench/crossings_comp.toml comp_bloc
 fourteen crossings were not run. The sel-low figures moved by up to 1% from the earlier
 layout because xm16a's drain now also sits on n1.
 
+In the whole loop with the extracted ea, bias and comp (`signoff sim signoff/polrail.toml ac
+--corner tt --at vsel=0,1`), the zero holds its place in both ranges:
+
+| range, load | rc_kohm | wz_over_wt | pm_deg | ugf_mhz |
+|---|---|---|---|---|
+| 1.20 V, 1 mA | 19.30 | 1.103 | 108.4 | 9.30 |
+| 1.20 V, 10 mA | 19.21 | 1.127 | 110.7 | 9.18 |
+| 0.90 V, 1 mA | 14.98 | 1.120 | 102.8 | 11.95 |
+| 0.90 V, 10 mA | 14.93 | 1.155 | 106.0 | 11.68 |
+
 Findings:
 
 - The ratio reads 0.722 to 0.724 and not 0.750. The resistances are not the cause. A DC
