@@ -18,7 +18,7 @@ xi2n tmbi1 p1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xi2p tmbi1 p1 vc1 vc1 sg13_lv_pmos w=2u l=0.13u ng=1
 r1 tmi1 tm1 2k
 r2 tmbi1 tmb1 2k
-x1 vin1 0 vc1 tm1 tmb1 0 vc1 nrm1 nrmb1 tst1 tstb1 sel1 selb1 por1 lshift
+x1 vin1 0 vc1 tm1 tmb1 0 vc1 nrm1 nrmb1 tst1 tstb1 sel1 selb1 e12_sel1 e09_sel1 por1 lshift
 * loads: tg_div (six), tg_ref, tg_force, tg_sense, tg_fbs
 xl1a 0 0 nrm1 nrmb1 vinl 0 tgate
 xl1b 0 0 nrm1 nrmb1 vinl 0 tgate
@@ -44,7 +44,7 @@ xi4n tmbi4 p4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xi4p tmbi4 p4 vc4 vc4 sg13_lv_pmos w=2u l=0.13u ng=1
 r3 tmi4 tm4 2k
 r4 tmbi4 tmb4 2k
-x4 vin4 0 vc4 tm4 tmb4 0 vc4 nrm4 nrmb4 tst4 tstb4 sel4 selb4 por4 lshift
+x4 vin4 0 vc4 tm4 tmb4 0 vc4 nrm4 nrmb4 tst4 tstb4 sel4 selb4 e12_sel4 e09_sel4 por4 lshift
 xl4a 0 0 nrm4 nrmb4 vin4 0 tgate
 xl4b 0 0 nrm4 nrmb4 vin4 0 tgate
 xl4c 0 0 nrm4 nrmb4 vin4 0 tgate
@@ -56,13 +56,12 @@ xl4h vo vo tst4 tstb4 vin4 0 tgate
 xl4i vo vo tst4 tstb4 vin4 0 tgate
 xl4j vo vo tst4 tstb4 vin4 0 tgate
 
-* no vcore during the vin ramp, latch preset and driven both ways
+* no vcore during the vin ramp: test latch preset, both latches driven both ways
 vin2 vin2 0 pwl(0 0 0.5u {vdd})
 vq vq 0 {vcore}
-x2 vin2 0 0 0 vq 0 vq nrm2 nrmb2 tst2 tstb2 sel2 selb2 por2 lshift
-x3 vin2 0 0 vq 0 vq 0 nrm3 nrmb3 tst3 tstb3 sel3 selb3 por3 lshift
+x2 vin2 0 0 0 vq 0 vq nrm2 nrmb2 tst2 tstb2 sel2 selb2 e12_sel2 e09_sel2 por2 lshift
+x3 vin2 0 0 vq 0 vq 0 nrm3 nrmb3 tst3 tstb3 sel3 selb3 e12_sel3 e09_sel3 por3 lshift
 .ic v(x2.x)={vdd} v(x2.y)=0 v(x3.x)=0 v(x3.y)={vdd}
-+ v(x2.sx)=0 v(x2.sy)={vdd} v(x3.sx)={vdd} v(x3.sy)=0
 
 * range channel at the weakest drive: vsel high from 1 us to 2 us
 vs5 s5 0 pwl(0 0 1u 0 1.001u 1.08 2u 1.08 2.001u 0)
@@ -73,10 +72,10 @@ xi6n sbi5 s5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xi6p sbi5 s5 vc4 vc4 sg13_lv_pmos w=2u l=0.13u ng=1
 r5 si5 vsel5 2k
 r6 sbi5 vselb5 2k
-x5 vin4 0 vc4 0 vc4 vsel5 vselb5 nrm5 nrmb5 tst5 tstb5 sel5 selb5 por5 lshift
+x5 vin4 0 vc4 0 vc4 vsel5 vselb5 nrm5 nrmb5 tst5 tstb5 sel5 selb5 e12_sel5 e09_sel5 por5 lshift
 * loads: two tap switches, the comp block's switch
-xl5a vo vo sel5 selb5 vin4 0 tgate ng=1
-xl5b vo vo selb5 sel5 vin4 0 tgate ng=1
+xl5a vo vo e12_sel5 sel5 vin4 0 tgate ng=4
+xl5b vo vo e09_sel5 selb5 vin4 0 tgate ng=4
 xl5c vo vo sel5 selb5 vin4 0 tgate ng=1
 
 .tran 50n 4.6u

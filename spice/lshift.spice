@@ -1,4 +1,4 @@
-.subckt lshift vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b por_n
+.subckt lshift vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b en12 en09 por_n
 * vcore detector, d high while vcore is absent
 * long l, gate on vcore: iq under 1 ua
 xmd1 d vcore vin vin sg13_hv_pmos w=0.3u l=20u ng=1
@@ -89,10 +89,21 @@ xmsp1 sx sy vin vin sg13_hv_pmos w=0.5u l=2u ng=1
 xmsp2 sy sx vin vin sg13_hv_pmos w=0.5u l=2u ng=1
 * held at the 1.20 V range while vcore is absent, as xmr holds the test channel
 xmsr sy bad vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-* two tap switches and the comp block's switch: about 25 fF
+* the comp block's switch
 xms3 sel_b sy vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xms4 sel_b sy vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 xms5 sel sel_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xms6 sel sel_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 
+* tap switch gates: each rises in a few ns and falls in about 0.4 us, so the
+* new tap is on before the old one lets go and fb is always held by one
+* switch fully on, with no pole in the loop (R25). The target jumps half way
+* and glides the rest: a full step down at 1 mA left vout 27 mV under
+* 0.90 V at ss_cold, since the follower cannot sink and the gate fell too far
+xme1 en12 sy vss vss sg13_hv_nmos w=0.3u l=20u ng=1
+xme2 en12 sy vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xce12 en12 vss cap_cmim w=16u l=16u
+xme3 en09 sx vss vss sg13_hv_nmos w=0.3u l=20u ng=1
+xme4 en09 sx vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xce09 en09 vss cap_cmim w=16u l=16u
 .ends lshift

@@ -9,8 +9,8 @@ xdiv vout t12 t09 bot vss divider
 * dc error, and about 300 Ohm into the 0.2 pF input puts no pole near wt (R25).
 * Four fingers, so fb stays one node with the tap on entering test mode: with
 * one finger fb ran ahead of inp through rfbs and vout dipped 27 mV at ss_hot
-xtgs12 t12 fb sel_b sel vin vss tgate ng=4
-xtgs09 t09 fb sel sel_b vin vss tgate ng=4
+xtgs12 t12 fb en12 sel vin vss tgate ng=4
+xtgs09 t09 fb en09 sel_b vin vss tgate ng=4
 
 
 * output capacitor, 16 x 3.12 pF
@@ -65,7 +65,7 @@ xrsense2 rsense1 rsense2 vss rppd w=2u l=76u b=0
 xrsense3 rsense2 rsense3 vss rppd w=2u l=76u b=0
 xrsense4 rsense3 sense vss rppd w=2u l=76u b=0
 
-xls vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b por_n lshift
+xls vin vss vcore tm tm_b vsel vsel_b nrm nrm_b tst tst_b sel sel_b en12 en09 por_n lshift
 
 * wire-load estimates between blocks; bias, ea and comp bring their own, extracted
 cwg g vss 60f
