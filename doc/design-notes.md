@@ -523,7 +523,9 @@ gate. The ac bench reads rc 14.7 kOhm against 19.0 kOhm at tt on the schematic, 
 1.12 to 1.15 against 1.10 to 1.13.
 
 The level shifter has a second channel, the test channel's latch on vsel and vsel_b,
-held at the 1.20 V range by the vcore-good detector while vcore is absent. With vsel high
+held at the 1.20 V range by the vcore-good detector while vcore is absent. It drives the
+comp block's switch and the tap switches' PMOS gates at once, and each tap switch's NMOS
+gate through an inverter that rises fast and falls slowly (make before break, below). With vsel high
 and vcore late the output therefore powers up at 1.20 V and changes down once vcore is
 good.
 
@@ -539,6 +541,18 @@ good.
   while the tap's 1.45 pF charged behind Ron. Hard-wired, the tap read 1.1912 V; two
   fingers 1.1864 V; four fingers 1.1929 V. Fix: four fingers (about 300 Ohm), so fb and
   the tap move as one node.
+- A change down with the switches flipped at once left vout 27.3 mV under 0.90 V at
+  ss_cold and 1.2 mV at ff_cold, 1 mA (range bench, schematic: 0.8727 and 0.8810 V,
+  limit 0.882). The follower cannot sink, so the amplifier drives the gate far down while
+  the load alone discharges the output, and the gate comes back late. First fix tried:
+  both switch gates ramped over about 0.4 us in opposite directions. It was worse (tt
+  0.8783 V, ss_cold 0.8684 V): while both switches were half on, fb sat behind tens of
+  kOhm, a pole near the loop's unity gain (R25), and vout rang at about 20 ns. Fix: make
+  before break. Each tap switch's NMOS gate rises in a few ns and falls in about 0.4 us,
+  so the new tap is on before the old lets go and one switch always holds fb. The target
+  jumps half way and glides the rest. Lowest output 0.8992 to 0.8998 V at the four outer
+  corners, 0.8995 V at tt; highest on the change up 1.2111 to 1.2773 V (range bench,
+  extracted comp).
 - Trading phase margin for bandwidth to meet the 90 mV undershoot stretch: Cc 0.73,
   0.62 and 0.50 pF read 101.8, 101.8 and 101.8 mV at ss_hot and 91.5, 91.5 and 91.5 mV at
   ff_hot (step, schematic), while the unity-gain frequency at ss_hot, 1 mA, rose from
