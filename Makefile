@@ -6,8 +6,9 @@ DRAWN := ea bias comp
 JOBS ?= 8
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc
 CROSSING_BENCHES := dc ac step psrr reg startup testmode bias lshift cosim por line
+COMPARE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,ss_hot_fastrc,ss_cold_fastrc,ff_hot_slowrc,ff_cold_slowrc,sf_cold_3v0,sf_cold_3v6,sf_hot_3v0,sf_hot_3v6,fs_cold_3v0,fs_cold_3v6,fs_hot_3v0,fs_hot_3v6
 
-.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic startup-ms flow datasheet model-params model-psrr model-screen clean
+.PHONY: all rtl check signoff layout layout-png crossings crossings-schematic compare-rc startup-ms flow datasheet model-params model-psrr model-screen clean
 
 all: rtl
 	signoff sim $(CONFIG) reg --corner $(CORNER)
@@ -51,6 +52,18 @@ crossings: rtl layout
 crossings-schematic: rtl
 	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings-schematic
 	tclsh bench/crossings_table.tcl build/crossings-schematic/spec/values.csv > build/crossings-schematic/matrix.md
+
+# the tracking nulling resistor against a fixed rppd one (bench/comp_rc.spice), both
+# schematic, the same benches and corners; outside CI, about 15 minutes of the machine
+# at JOBS=2. The quiescent current runs at tt alone.
+compare-rc:
+	-signoff sim bench/crossings.toml ac step --corner $(COMPARE_CORNERS) --schematic -j $(JOBS) --out build/compare-rc/tracking
+	-signoff sim bench/compare_rc.toml ac step --corner $(COMPARE_CORNERS) --schematic -j $(JOBS) --out build/compare-rc/fixed
+	-signoff sim bench/crossings.toml dc --corner tt --samples 0 --schematic -j $(JOBS) --out build/compare-rc/tracking-iq
+	-signoff sim bench/compare_rc.toml dc --corner tt --samples 0 --schematic -j $(JOBS) --out build/compare-rc/fixed-iq
+	for side in tracking fixed; do cat build/compare-rc/$$side/spec/values.csv > build/compare-rc/$$side.csv; tail -n +2 build/compare-rc/$$side-iq/spec/values.csv >> build/compare-rc/$$side.csv; done
+	tclsh bench/compare_rc_table.tcl build/compare-rc/tracking.csv build/compare-rc/fixed.csv > build/compare-rc/table.md
+	cat build/compare-rc/table.md
 
 MODEL_RECORDS := build/model-records
 MODEL_PARAMS = $(MODEL_RECORDS)/char/spec/model/$(CORNER)/model.params
