@@ -54,8 +54,8 @@ crossings-schematic: rtl
 	tclsh bench/crossings_table.tcl build/crossings-schematic/spec/values.csv > build/crossings-schematic/matrix.md
 
 # the tracking nulling resistor against a fixed rppd one (bench/comp_rc.spice), both
-# schematic, the same benches and corners; outside CI, about 15 minutes of the machine
-# at JOBS=2. The quiescent current runs at tt alone.
+# schematic, with the same benches and corners; outside CI, about 12 minutes at JOBS=2.
+# The quiescent current runs at tt alone.
 compare-rc:
 	-signoff sim bench/crossings.toml ac step --corner $(COMPARE_CORNERS) --schematic -j $(JOBS) --out build/compare-rc/tracking
 	-signoff sim bench/compare_rc.toml ac step --corner $(COMPARE_CORNERS) --schematic -j $(JOBS) --out build/compare-rc/fixed

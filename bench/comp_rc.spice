@@ -5,7 +5,7 @@ xm11 nb vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
 xm12 nb nb vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 
 * fixed nulling resistor, rppd, sized at tt for the tracking block's wz/wt
-* four 1 um segments, 19.6 kohm read by the ac bench at tt
+* four 1 um segments, 21.2 kohm at tt, which the ac bench reads as 19.6 kohm
 xrc1 n1 rc1 vss rppd w=1u l=20.4u b=0
 xrc2 rc1 rc2 vss rppd w=1u l=20.4u b=0
 xrc3 rc2 rc3 vss rppd w=1u l=20.4u b=0
@@ -27,7 +27,8 @@ xrz10 rz9 rz10 vss rppd w=1u l=20.4u b=0
 xrz11 rz10 rz11 vss rppd w=1u l=20.4u b=0
 xrz12 rz11 nc vss rppd w=1u l=20.4u b=0
 
-* miller capacitor
+* miller capacitor, the tracking block's 0.73 pF: the worst corner already
+* holds over 100 deg, so none is added for the slow corner
 xcc nc g cap_cmim w=22u l=22u
 
 * gate-node capacitor, 4 pF, as in the tracking block

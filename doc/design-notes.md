@@ -912,3 +912,23 @@ Failures met and fixed:
 - Every time constant of the switches, the reference filter and the sense path was typed
   (20 to 400 ns). Fix: each is read as one pole from the char run at the corner (tau_sense
   206 ns at tt against the 400 ns typed).
+
+## Fixed nulling resistor, compared
+
+bench/comp_rc.spice replaces xm16 with four rppd segments (1 um x 20.4 um) and keeps Cc,
+the gate capacitor and one bias unit from vin, so the regulator can be run with a fixed
+resistor beside the tracking one (`make compare-rc`, doc/compare-rc.md). It is a bench
+block and no product option.
+
+- The first fixed resistor, four 18 um segments sized at 260 Ohm/sq for the 18.9 kOhm that
+  the ac bench reads for xm16 at tt, gave wz/wt 1.39 at tt, and 23 um gave 0.85. Cause: the
+  bench reads Rc from node voltages with the loop attached, about 8% below the resistor's
+  own value (21.2 kOhm read 19.6 kOhm), and wt itself rises with Rz through the zero. Fix:
+  the length is set on the bench's wz/wt at tt (20.4 um, 1.11 and 1.12 at 1 and 10 mA).
+- The fixed resistor misses the zero_tracking row at ff_cold_slowrc (wz/wt 0.944 at 1 mA,
+  0.957 at 10 mA, against 0.96) and reaches 1.31 at ss_hot_fastrc. Cause: with a
+  constant-gm bias both resistors cancel in wz/wt, which is left with gm1 RB, and that
+  moves with the pair's inversion level where transistors and passives part. No Miller
+  capacitance was added, because the fixed block already holds 104.5 deg or more at every
+  corner, so its unity gain (7.20 against 7.36 MHz at ss_hot) and undershoot (102.0 against
+  101.8 mV at ss_hot) stay level with the tracking block's. The product keeps xm16.
