@@ -25,13 +25,14 @@ capacitor and the same 4 pF gate-node capacitor.
 
 The fixed resistor was sized at tt for the tracking block's wz/wt there. The ac bench reads
 Rc and Cc from node voltages with the rest of the loop attached, so its Rc read is about 8%
-below the resistor's own 21.2 kOhm (an operating point of the four segments alone). The
-segment length was therefore set on the bench's wz/wt and not on a hand value.
+below the resistor's own 21.2 kOhm (the kit's typical 260 Ohm/sq on 1.006 um of effective
+width, and 35 Ohm at each contact). The segment length was therefore set on the bench's
+wz/wt and not on a hand value.
 
-The Miller capacitor was to be raised until the worst of the five signed corners held
-55 deg of phase margin at 1 and 10 mA. With the tracking block's 0.73 pF the fixed block's
-worst signed margin is already 105.6 deg (ff_hot, 1 mA), so Cc was not raised and carries
-no padding. The margin hardly depends on where the zero sits in this loop: over all 17
+The fixed block's Miller capacitor is the smallest, from the tracking block's 0.73 pF up,
+with which the worst of the five signed corners holds 55 deg of phase margin at 1 and
+10 mA. At 0.73 pF the worst signed margin is already 105.6 deg (ff_hot, 1 mA), so Cc stays
+there and carries no padding. The margin hardly depends on where the zero sits in this loop: over all 17
 corners both blocks hold 104 to 116 deg while the fixed block's zero moves from 0.94 to
 1.31 wt.
 
