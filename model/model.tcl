@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: tclsh model/model.tcl                   a signoff command bench, one corner
+# usage: tclsh model/model.tcl                   a signoff command bench, one corner, in the
+#                                                range of SIGNOFF_VSEL (1 selects 0.90 V)
 #        tclsh model/model.tcl -typical PARAMS   writes PARAMS into the model's defaults
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -70,10 +71,12 @@ proc main {} {
     global root
     set directory [setting SIGNOFF_DIR]
     set vdd [setting SIGNOFF_VDD]
+    set range [params::range [expr {[info exists ::env(SIGNOFF_VSEL)] ? $::env(SIGNOFF_VSEL) : ""}]]
+    set target [params::target $range]
     file mkdir $directory
 
     # transistor step: the reference figures and the 1 mA levels
-    set text [spice $directory step "transistor step" [file join $root model model_step.inc] {}]
+    set text [spice $directory step "transistor step" [file join $root model model_step.inc] [dict create vsel $range]]
     set reference [measure::figure $text undershoot_mv]
     set reference_settle [measure::figure $text settle_us]
     set reference_fast [measure::figure $text undershoot_1ns_mv]
@@ -85,15 +88,15 @@ proc main {} {
     }
 
     # transistor power-up from rest
-    set text [spice $directory power "transistor power-up" [file join $root model model_power.inc] {}]
+    set text [spice $directory power "transistor power-up" [file join $root model model_power.inc] [dict create vsel $range]]
     set reference_peak [measure::figure $text power_peak_v]
 
     # open-loop characterisation at those levels, and the pass device alone
-    set operating [dict create vout_op [dict get $levels vout] g_op [dict get $levels g] \
+    set operating [dict create vsel $range vout_op [dict get $levels vout] g_op [dict get $levels g] \
         n1_op [dict get $levels n1] vbp_op [dict get $levels vbp]]
     set text [spice $directory char "characterisation" [file join $root model model_char.inc] $operating]
     set pass_text [spice $directory pass "pass device" [file join $root model model_pass.inc] $operating]
-    set params [params::characterise $directory $text $pass_text $levels $vdd]
+    set params [params::characterise $directory $text $pass_text $levels $vdd $range]
     params::write $params [file join $directory model.params]
 
     # the model's own steps, test-mode read and power-up
@@ -104,7 +107,7 @@ proc main {} {
     }
     set parameters [file join $directory model.params]
     set wave [file join $directory model_step.txt]
-    model_run $directory $vvp [dict create run step params $parameters out $wave vdd $vdd]
+    model_run $directory $vvp [dict create run step params $parameters out $wave vdd $vdd vsel $range]
     set rows [measure::read_columns $wave 5]
     set step [measure::step_response $rows 3000.0 5000.0]
     if {[dict get $step drift_mv] >= 0.5} {
@@ -114,18 +117,18 @@ proc main {} {
     set v_sense [measure::window_mean $rows 2 9500.0 10000.0]
 
     set wave [file join $directory model_fast.txt]
-    model_run $directory $vvp [dict create run fast params $parameters out $wave vdd $vdd sample 0.1]
+    model_run $directory $vvp [dict create run fast params $parameters out $wave vdd $vdd vsel $range sample 0.1]
     set fast [measure::step_response [measure::read_columns $wave 5] 3000.0 3400.0]
     if {[dict get $fast drift_mv] >= 0.5} {
         error "the model had not settled before the 1 ns step: [dict get $fast drift_mv] mV"
     }
 
     set wave [file join $directory model_power.txt]
-    model_run $directory $vvp [dict create run power params $parameters out $wave vdd $vdd \
-        ramp 1000 rload 1200 until 10000 step 0.5 sample 2]
+    model_run $directory $vvp [dict create run power params $parameters out $wave vdd $vdd vsel $range \
+        ramp 1000 rload [expr {$target / 1e-3}] until 10000 step 0.5 sample 2]
     set power [measure::read_columns $wave 5]
     set peak [measure::peak $power 1]
-    if {[measure::window_mean $power 1 9500.0 10000.0] < 1.1} {
+    if {[measure::window_mean $power 1 9500.0 10000.0] < $target - 0.1} {
         error "the model did not start"
     }
 
@@ -142,8 +145,8 @@ proc main {} {
     puts [format "peak_err_mv = %.3f" [expr {abs($peak - $reference_peak) * 1000.0}]]
     puts [format "settle_us = %.4f" [dict get $step settle_us]]
     puts [format "transistor_settle_us = %.4f" $reference_settle]
-    puts [format "sense_offset_mv = %.4f" [expr {($v_sense - 1.2) * 1000.0}]]
-    puts [format "normal_error_mv = %.4f" [expr {($v_normal - 1.2) * 1000.0}]]
+    puts [format "sense_offset_mv = %.4f" [expr {($v_sense - $target) * 1000.0}]]
+    puts [format "normal_error_mv = %.4f" [expr {($v_normal - $target) * 1000.0}]]
     params::report $params
 }
 

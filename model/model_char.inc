@@ -5,9 +5,13 @@
 
 xitm vcore tm vcore 0 core_inv
 xitmb 0 tm_b vcore 0 core_inv
-xdut vin 0 vcore vout vref force sense tm tm_b por_n polrail
+esel rs_in 0 vcore 0 {1 - vsel}
+eselb rs_inb 0 vcore 0 {vsel}
+xisel rs_in vs vcore 0 core_inv
+xiselb rs_inb vs_b vcore 0 core_inv
+xdut vin 0 vcore vout vref force sense tm tm_b vs vs_b por_n polrail
 vcore vcore 0 {vcore}
-vforce forcer 0 dc 1.2 ac 0
+vforce forcer 0 dc {1.2 - 0.3*vsel} ac 0
 rforce forcer force 1k
 csense sense 0 5p
 
@@ -28,12 +32,24 @@ ia 0 xdut.xea.a dc 0 ac 0
 ifb 0 xdut.fb dc 0 ac 0
 isoft 0 xdut.xea.vsoft dc 0 ac 0
 
-* switches held in normal mode: an operating point alone can leave the
-* level shifter's latch in either state
+* switches held in normal mode and in the run's range: an operating point
+* alone can leave the level shifter's latches in either state
 vnrm xdut.nrm vin 0
 vnrmb xdut.nrm_b 0 0
 vtst xdut.tst 0 0
 vtstb xdut.tst_b vin 0
+ehsel xdut.sel 0 vin 0 {vsel}
+ehselb xdut.sel_b 0 vin 0 {1 - vsel}
+
+* the range's target, and the rise of vout that puts fb at the test-mode
+* common mode, where beta = 1 holds fb at the target
+.param vnom={1.2 - 0.3*vsel}
+.csparam sel_on={vsel}
+.csparam sel_off={1 - vsel}
+.csparam vo_test={vnom * (vnom / 0.6 - 1)}
+.csparam ref_low={vnom - 0.65}
+.csparam ref_high={vnom - 0.55}
+.csparam lead_scale={vnom / 1.2}
 
 * b6 and a held at ac ground only while the gate capacitance is split
 cb6h xdut.xea.b6 0 1e-18
@@ -54,10 +70,16 @@ set wr_vecnames
 
 op
 let beta = v(xdut.fb) / v(vout)
+let beta12 = v(xdut.t12) / v(vout)
+let beta09 = v(xdut.t09) / v(vout)
 let vcm = (v(xdut.inp) + v(xdut.fb)) / 2
 let io = i(vo)
 let vbp = v(xdut.vbp)
+let vout_test = v(vout) + vo_test
 echo "op beta $&beta"
+echo "op beta12 $&beta12"
+echo "op beta09 $&beta09"
+echo "op vout_test $&vout_test"
 echo "op vcm $&vcm"
 echo "op io $&io"
 echo "op vbp $&vbp"
@@ -67,15 +89,15 @@ set vpos = $&supply
 set vneg = $&supply_neg
 
 * first stage: output current against the differential input, n1 held,
-* at the normal common mode and at the test-mode one (vout doubled)
+* at the normal common mode and at the test-mode one (vout raised by vo_test)
 dc vref 0 -0.4 -0.01
 let vd = v(xdut.inp) - v(xdut.fb)
 wrdata stage1_low.txt vd i(vn1)
 dc vref 0 0.4 0.01
 let vd = v(xdut.inp) - v(xdut.fb)
 wrdata stage1_high.txt vd i(vn1)
-alter vo dc = 1.2
-dc vref 0.55 0.65 0.01
+alter vo dc = $&vo_test
+dc vref $&ref_low $&ref_high 0.01
 let vd = v(xdut.inp) - v(xdut.fb)
 wrdata stage1_test.txt vd i(vn1)
 alter vo dc = 0
@@ -94,9 +116,11 @@ dc vn1 0 0.8 0.02
 wrdata soft_high.txt v(xdut.n1) i(vsoft)
 
 * the soft-start device's lead: with fb lowered step by step, the vsoft at which
-* the first stage's current returns to its level at the operating point
+* the first stage's current returns to its level at the operating point; vout
+* moves by the steps times vnom / 1.2, so fb takes the same steps in both ranges
 foreach dv 0 -0.005 -0.01 -0.02 -0.04 -0.07 -0.12 -0.2 -0.35 -0.6
-  alter vo dc = $dv
+  let shift = $dv * lead_scale
+  alter vo dc = $&shift
   dc vsoft 0.1 0.8 0.02
   wrdata lead_{$dv}.txt v(xdut.fb) v(xdut.inp) i(vn1)
 end
@@ -139,7 +163,28 @@ let ig_im = imag(i(vg))
 let i1_re = real(i(vn1))
 let i1_im = imag(i(vn1))
 echo "ac_n1 $&nc_re $&nc_im $&ig_re $&ig_im $&i1_re $&i1_im"
+
+* the other range's nulling resistor and divider tap, the select switches turned:
+* its first stage saturates, but n1 and g are held
+alter ehsel gain = $&sel_off
+alter ehselb gain = $&sel_on
+ac lin 1 1meg 1meg
+let nc_re = real(v(xdut.xcomp.nc))
+let nc_im = imag(v(xdut.xcomp.nc))
+let ig_re = real(i(vg))
+let ig_im = imag(i(vg))
+let i1_re = real(i(vn1))
+let i1_im = imag(i(vn1))
+echo "ac_n1_other $&nc_re $&nc_im $&ig_re $&ig_im $&i1_re $&i1_im"
 alter vn1 acmag = 0
+alter ifb acmag = 1
+ac lin 1 1meg 1meg
+let h_re = real(v(xdut.fb))
+let h_im = imag(v(xdut.fb))
+echo "ac_path div_other $&h_re $&h_im"
+alter ifb acmag = 0
+alter ehsel gain = $&sel_on
+alter ehselb gain = $&sel_off
 
 * g driven at 1 MHz over the gate levels, alone and then with vout, b6 and a
 * held: read on the gate current alone, since the follower's own current lags its gate

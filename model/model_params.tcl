@@ -40,17 +40,39 @@ proc params::deviation {rows} {
     return [params::uniform $moved 0 1 0.02 0.0 $current]
 }
 
-proc params::characterise {directory text pass_text levels vdd} {
+# the range select (SIGNOFF_VSEL, empty when no row sets it): 0 for the 1.20 V range,
+# 1 for the 0.90 V range
+proc params::range {value} {
+    if {$value eq ""} {
+        return 0
+    }
+    if {![measure::number $value] || ($value != 0 && $value != 1)} {
+        error "the range select is 0 or 1, not $value"
+    }
+    return [expr {$value == 1 ? 1 : 0}]
+}
+
+# the output that the range sets from the 0.6 V reference
+proc params::target {range} {
+    return [expr {$range ? 0.9 : 1.2}]
+}
+
+proc params::characterise {directory text pass_text levels vdd range} {
     variable pi
     set w [expr {2.0 * $pi * 1e6}]
     set vout_op [dict get $levels vout]
     set g_op [dict get $levels g]
     set n1_op [dict get $levels n1]
     set op [measure::echoed_op $text]
-    foreach name {beta vcm io vbp} {
+    foreach name {beta beta12 beta09 vout_test vcm io vbp} {
         if {![dict exists $op $name]} {
             error "no operating-point value $name"
         }
+    }
+    set own [expr {$range ? "09" : "12"}]
+    set other [expr {$range ? "12" : "09"}]
+    if {abs([dict get $op beta] - [dict get $op beta$own]) > 1e-3} {
+        error "fb sits at [dict get $op beta] of vout, not on the range's tap ([dict get $op beta$own])"
     }
     if {abs([dict get $op vbp] - [dict get $levels vbp]) > 0.005} {
         error "the open loop found vbp at [dict get $op vbp] V, the step [dict get $levels vbp] V"
@@ -60,7 +82,8 @@ proc params::characterise {directory text pass_text levels vdd} {
     }
 
     set p [dict create step_ns 0.1 vdd_char $vdd vout_char $vout_op g_char $g_op n1_char $n1_op]
-    dict set p beta [dict get $op beta]
+    dict set p beta12 [dict get $op beta12]
+    dict set p beta09 [dict get $op beta09]
 
     # first stage at the normal and the test-mode common mode
     set stage1 [lmap row [params::halves $directory stage1 3] {lrange $row 1 2}]
@@ -72,7 +95,7 @@ proc params::characterise {directory text pass_text levels vdd} {
     dict set p vcm_char [dict get $op vcm]
     set test [lmap row [measure::read_columns [file join $directory stage1_test.txt] 3] {lrange $row 1 2}]
     set vd0_test [measure::crossing $test 0 1 0.0]
-    set vcm_test [expr {[dict get $op beta] * ($vout_op + 1.2) + $vd0_test / 2.0}]
+    set vcm_test [expr {[dict get $op beta] * [dict get $op vout_test] + $vd0_test / 2.0}]
     dict set p kcm [expr {($vd0_test - [dict get $fit vd0]) / ($vcm_test - [dict get $op vcm])}]
 
     # second stage and the first stage's output conductance against n1
@@ -111,12 +134,15 @@ proc params::characterise {directory text pass_text levels vdd} {
     dict set p gvin_g [expr {([lindex $supply end 3] - [lindex $supply 0 3]) / $dv}]
     dict set p gvin_1 [expr {([lindex $supply end 4] - [lindex $supply 0 4]) / $dv}]
 
-    # compensation from the n1 drive
+    # compensation from the n1 drive, and the other range's nulling resistor
     set compensation [measure::compensation $w {*}[lindex [measure::echoed $text ac_n1 6] 0]]
-    foreach name {cc rc c1} {
+    foreach name {cc c1} {
         dict set p $name [dict get $compensation $name]
     }
+    dict set p rc$own [dict get $compensation rc]
     set gm7 [dict get $compensation gm7]
+    set switched [measure::compensation $w {*}[lindex [measure::echoed $text ac_n1_other 6] 0]]
+    dict set p rc$other [dict get $switched rc]
 
     # the pass device's own gate resistance, and its inner body: resistance to the
     # substrate pin and whole capacitance
@@ -250,7 +276,8 @@ proc params::characterise {directory text pass_text levels vdd} {
         lassign $line name h_re h_im
         dict set paths $name [measure::single_pole $w $h_re $h_im]
     }
-    foreach {name key} {ref tau_ref div tau_div force tau_force fbs tau_fbs sense tau_sense} {
+    foreach {name key} [list ref tau_ref div tau_div$own div_other tau_div$other force tau_force \
+            fbs tau_fbs sense tau_sense] {
         if {![dict exists $paths $name]} {
             error "no path $name"
         }
@@ -280,7 +307,7 @@ proc params::characterise {directory text pass_text levels vdd} {
     # printed only
     set i7b [lindex [dict get $p gate_a values] 0]
     set i6 [expr {[lindex [dict get $p gate_n1 values] 0] + $i7b}]
-    dict set p report [dict create gm7 $gm7 i6 $i6 i7b $i7b \
+    dict set p report [dict create range $range gm7 $gm7 i6 $i6 i7b $i7b \
         vgs_1ma [measure::crossing $vgs_rows 0 1 [expr {1e-3 + $i_off}]] \
         vgs_10ma [measure::crossing $vgs_rows 0 1 [expr {10e-3 + $i_off}]]]
     return $p
@@ -354,6 +381,7 @@ proc params::charge {p from to} {
 
 proc params::report {p} {
     set extra [dict get $p report]
+    set own [expr {[dict get $extra range] ? "09" : "12"}]
     set vgs_1 [dict get $extra vgs_1ma]
     set vgs_10 [dict get $extra vgs_10ma]
     set figures [list \
@@ -361,7 +389,8 @@ proc params::report {p} {
         itail_ua [expr {([dict get $p isrc] + [dict get $p isnk]) / 2.0 * 1e6}] \
         slew_v_per_us [expr {[dict get $p isnk] / [dict get $p cc] * 1e-6}] \
         cc_pf [expr {[dict get $p cc] * 1e12}] \
-        rc_kohm [expr {[dict get $p rc] / 1e3}] \
+        rc_kohm [expr {[dict get $p rc$own] / 1e3}] \
+        rc_ratio [expr {[dict get $p rc09] / [dict get $p rc12]}] \
         mirror_tau_ns [expr {[dict get $p tau_mirror] * 1e9}] \
         gm7_ms [expr {[dict get $extra gm7] * 1e3}] \
         pullup_ua [expr {[dict get $extra i6] * 1e6}] \
@@ -381,7 +410,7 @@ proc params::report {p} {
         soft_cap_pf [expr {[dict get $p csoft] * 1e12}] \
         vin_on_v [dict get $p vin_on] \
         ref_tau_ns [expr {[dict get $p tau_ref] * 1e9}] \
-        divider_tau_ns [expr {[dict get $p tau_div] * 1e9}] \
+        divider_tau_ns [expr {[dict get $p tau_div$own] * 1e9}] \
         force_tau_ns [expr {[dict get $p tau_force] * 1e9}] \
         fbs_tau_ns [expr {[dict get $p tau_fbs] * 1e9}] \
         sense_tau_ns [expr {[dict get $p tau_sense] * 1e9}]]

@@ -3,14 +3,14 @@
 module model_tb;
 
   real vin, vss, vcore, vref, \force , iload;
-  logic tm, tm_b;
+  logic tm, tm_b, vsel, vsel_b;
   real vout, sense;
 
-  polrail_model dut (.vin, .vss, .vcore, .vout, .vref, .\force (\force ), .sense, .tm, .tm_b, .iload);
+  polrail_model dut (.vin, .vss, .vcore, .vout, .vref, .\force (\force ), .sense, .tm, .tm_b, .vsel, .vsel_b, .iload);
 
   string out_path, run;
   real vdd, sample_ns, fine_ns, frequency, amplitude, offset_mv, ramp_ns, rload, until_ns;
-  int out, dies, seed;
+  int out, dies, seed, range;
 
   task automatic ramp(input real from, input real to, input real edge_ns);
     for (int k = 1; k <= 200; k++) begin
@@ -38,16 +38,22 @@ module model_tb;
     if (!$value$plusargs("vdd=%f", vdd)) vdd = 3.3;
     if (!$value$plusargs("sample=%f", sample_ns)) sample_ns = 0.25;
     if (!$value$plusargs("until=%f", until_ns)) until_ns = 10000.0;
+    if (!$value$plusargs("vsel=%d", range)) range = 0;
+    if (range != 0 && range != 1) $fatal(1, "model_tb: +vsel is 0 or 1");
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "model_tb: cannot write %0s", out_path);
     vss = 0.0;
     vin = vdd;
     vcore = 1.2;
     vref = 0.6;
-    \force  = 1.2;
     iload = 1e-3;
     tm = 1'b0;
     tm_b = 1'b1;
+
+    // vsel high selects 0.90 V, where the tester forces 0.90 V
+    vsel = range == 1;
+    vsel_b = range != 1;
+    \force  = range == 1 ? 0.9 : 1.2;
 
     // 1 to 10 to 1 mA with 10 ns edges, then a test-mode read at 1 mA;
     // the model takes its fine step only around the edges

@@ -32,7 +32,7 @@ module tb_logic;
   polrail_model regulator (
     .vin(vin), .vss(vss), .vcore(vcore), .vout(vout),
     .vref(vref), .\force (vforce), .sense(sense),
-    .tm(tm), .tm_b(tm_b), .por_n(por_n), .iload(iload)
+    .tm(tm), .tm_b(tm_b), .vsel(1'b0), .vsel_b(1'b1), .por_n(por_n), .iload(iload)
   );
 
   int failures = 0;

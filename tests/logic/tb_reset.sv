@@ -43,7 +43,7 @@ module tb_reset;
   polrail_model regulator (
     .vin(vin), .vss(vss), .vcore(vcore), .vout(vout),
     .vref(vref), .\force (vforce), .sense(sense),
-    .tm(tm), .tm_b(tm_b), .iload(iload)
+    .tm(tm), .tm_b(tm_b), .vsel(1'b0), .vsel_b(1'b1), .iload(iload)
   );
 
   int unknowns = 0;

@@ -417,5 +417,22 @@ check model_paths_garbled [attempt {measure::echoed_words "ac_path 2ref 0.9 -0.2
 check model_paths_short [attempt {measure::echoed_words "ac_path ref 0.9\n" ac_path 3}] [dict create fail 1]
 check model_paths_none [attempt {measure::echoed_words "ac_gate 1 2 3\n" ac_path 3}] [dict create fail 1]
 
+# range select as signoff sets it: unset or 0 is the 1.20 V range, 1 (or 1.0) the 0.90 V
+# range; any other value fails
+foreach {name value range target} {
+    model_range_unset "" 0 1.2
+    model_range_high 0 0 1.2
+    model_range_low 1 1 0.9
+    model_range_low_real 1.0 1 0.9
+} {
+    check $name [attempt {
+        set selected [params::range $value]
+        dict create range $selected target [params::target $selected]
+    }] [dict create figures [list range $range 0 target $target 1e-12]]
+}
+foreach {name value} {model_range_two 2 model_range_half 0.5 model_range_word high} {
+    check $name [attempt {params::range $value}] [dict create fail 1]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
