@@ -19,6 +19,10 @@ proc spice {directory name title body parameters} {
     set deck [file join $directory $name.sp]
     set handle [open $deck w]
     puts $handle "polrail model: $title"
+
+    # KLU takes a third off the characterisation, whose many operating points dominate
+    # it; no deck here runs .noise, which KLU breaks
+    puts $handle ".options klu"
     puts $handle ".include \"[setting SIGNOFF_HEADER]\""
     puts $handle ".include \"[setting SIGNOFF_NETLIST]\""
     dict for {key value} $parameters {
