@@ -554,6 +554,33 @@ proc measure::series_capacitance {w y_re y_im} {
     return [expr {-$magnitude / ($w * $y_im)}]
 }
 
+# a current into the substrate pin with the body's resistance taken out: the inner
+# body carries the substrate current as well as its capacitances, and that current
+# reaches the pin through rbody and cbody, so a drive's current i becomes
+# i / (1 + rbody y), y being the pin's own current with the pin driven
+proc measure::behind_body {rbody body_re body_im i_re i_im} {
+    if {$rbody <= 0.0} {
+        error "no body resistance: $rbody"
+    }
+    set d_re [expr {1.0 + $rbody * $body_re}]
+    set d_im [expr {$rbody * $body_im}]
+    set magnitude [expr {$d_re * $d_re + $d_im * $d_im}]
+    if {$magnitude == 0.0} {
+        error "the body's own current cancels its resistance"
+    }
+    return [list [expr {($i_re * $d_re + $i_im * $d_im) / $magnitude}] \
+        [expr {($i_im * $d_re - $i_re * $d_im) / $magnitude}]]
+}
+
+# capacitance of a node from its own driving source's current at w; a conductance
+# beside it does not enter
+proc measure::shunt_capacitance {w y_re y_im} {
+    if {$w <= 0.0 || $y_im >= 0.0} {
+        error "node admittance out of range: $y_re $y_im"
+    }
+    return [expr {-$y_im / $w}]
+}
+
 # what the pass device's source current carries at w beyond the model's gate behind
 # rg and body behind rbody, to first order in w: ksg with the gate driven, kss with
 # the source driven; sg and ss are the source's currents, gm is the real part of sg
@@ -616,27 +643,22 @@ proc measure::feedthrough {w v_re v_im i_re i_im} {
 }
 
 # supply at which the bias core releases the soft start: rows of vin and rst on a
-# rising ramp; rst rises with vin until the core runs, then falls; the first vin after
-# the peak where rst is under half the peak
+# rising ramp; rst rises with vin until the core runs, then falls; the first vin where
+# rst is under half its highest value so far, once that has passed 50 mV. At ss_cold
+# rst climbs again near the end of the 1 us ramp, so the first release is taken, not
+# the fall after the highest point.
 proc measure::release {rows} {
     set peak 0.0
-    set peak_index -1
-    set index 0
     foreach row $rows {
-        if {[lindex $row 1] > $peak} {
-            set peak [lindex $row 1]
-            set peak_index $index
-        }
-        incr index
-    }
-    if {$peak_index < 0 || $peak < 0.05} {
-        error "the reset never rises"
-    }
-    foreach row [lrange $rows $peak_index end] {
         lassign $row vin rst
-        if {$rst < $peak / 2.0} {
+        if {$rst > $peak} {
+            set peak $rst
+        } elseif {$peak >= 0.05 && $rst < $peak / 2.0} {
             return $vin
         }
+    }
+    if {$peak < 0.05} {
+        error "the reset never rises"
     }
     error "the reset never falls"
 }

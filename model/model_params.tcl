@@ -1,7 +1,7 @@
 # the model's parameters from the characterisation run, and their file
 
 namespace eval params {
-    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft cgb csb ksg kss lead}
+    variable tables {pass cgs cgnd gate_n1 gate_b6 gate_a cgx soft cgb csb ksg kss lead cbody}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -145,7 +145,7 @@ proc params::characterise {directory text pass_text levels vdd range} {
     dict set p rc$other [dict get $switched rc]
 
     # the pass device's own gate resistance, and its inner body: resistance to the
-    # substrate pin and whole capacitance
+    # substrate pin, and the pin's own current over the gate levels at 1 MHz
     set gate_resistance {}
     foreach line [measure::echoed $pass_text pass_rg 3] {
         lassign $line frequency y_re y_im
@@ -154,11 +154,17 @@ proc params::characterise {directory text pass_text levels vdd range} {
     dict set p rg [expr {[tcl::mathop::+ {*}$gate_resistance] / [llength $gate_resistance]}]
     lassign [lindex [measure::echoed $pass_text pass_bb 3] 0] frequency y_re y_im
     dict set p rbody [measure::series_resistance $y_re $y_im]
-    dict set p cbody [measure::series_capacitance [expr {2.0 * $pi * $frequency}] $y_re $y_im]
+    set body [dict create]
+    foreach line [measure::echoed $pass_text pass_cb 3] {
+        lassign $line dg y_re y_im
+        dict set body $dg [list $y_re $y_im]
+    }
 
     # over the gate levels: cgs to vout, the rest of its gate to the ac grounds, the
-    # shares of the body's capacitance on the gate and on vout, and what the source
-    # current carries beyond these at 1 MHz
+    # body's whole capacitance and its shares on the gate and on vout, and what the
+    # source current carries beyond these at 1 MHz. The substrate current, which
+    # grows with the drain voltage in the 0.90 V range, reaches the pin through the
+    # body's resistance, so the pin's currents are read behind it.
     set lines [dict create]
     foreach key {pass_gg pass_gs pass_sg pass_ss pass_bg pass_bs} {
         dict set lines $key [measure::echoed $pass_text $key 3]
@@ -166,9 +172,10 @@ proc params::characterise {directory text pass_text levels vdd range} {
             error "$key and pass_gg differ in length"
         }
     }
-    foreach name {cgs cgx cgb csb ksg kss} {
+    foreach name {cgs cgx cgb csb ksg kss cbody} {
         set pass_rows($name) {}
     }
+    set cbody_op {}
     for {set k 0} {$k < [llength [dict get $lines pass_gg]]} {incr k} {
         set dg [lindex [dict get $lines pass_gg] $k 0]
         foreach key {pass_gg pass_gs pass_sg pass_ss pass_bg pass_bs} {
@@ -184,9 +191,17 @@ proc params::characterise {directory text pass_text levels vdd range} {
         if {$cgs <= 0.0 || $cgg <= $cgs} {
             error "pass gate capacitance out of range at $dg V: cgg $cgg cgs $cgs"
         }
-        set cgb [measure::feedthrough $w 1.0 0.0 {*}$y(pass_bg)]
-        set csb [measure::feedthrough $w 1.0 0.0 {*}$y(pass_bs)]
-        if {$cgb + $csb >= [dict get $p cbody]} {
+        if {![dict exists $body $dg]} {
+            error "no body reading at $dg V"
+        }
+        set pin [list [dict get $p rbody] {*}[dict get $body $dg]]
+        set cgb [measure::feedthrough $w 1.0 0.0 {*}[measure::behind_body {*}$pin {*}$y(pass_bg)]]
+        set csb [measure::feedthrough $w 1.0 0.0 {*}[measure::behind_body {*}$pin {*}$y(pass_bs)]]
+        set cbody [measure::shunt_capacitance $w {*}[measure::behind_body {*}$pin {*}[dict get $body $dg]]]
+        if {$dg == 0} {
+            set cbody_op $cbody
+        }
+        if {$cgb + $csb >= $cbody} {
             error "the pass device's body couplings exceed its capacitance at $dg V"
         }
         set residual [measure::source_residual $w [dict get $p eta] [dict get $p rg] \
@@ -197,6 +212,10 @@ proc params::characterise {directory text pass_text levels vdd range} {
         lappend pass_rows(csb) [list $vgs $csb]
         lappend pass_rows(ksg) [list $vgs [dict get $residual ksg]]
         lappend pass_rows(kss) [list $vgs [dict get $residual kss]]
+        lappend pass_rows(cbody) [list $vgs $cbody]
+    }
+    if {$cbody_op eq ""} {
+        error "no body reading at the operating point"
     }
     set cgs_rows $pass_rows(cgs)
     set cgx_rows $pass_rows(cgx)
@@ -229,7 +248,7 @@ proc params::characterise {directory text pass_text levels vdd range} {
         error "no gate level with the follower off"
     }
     set c_out_off [expr {-$io_im / $w}]
-    foreach name {cgs cgx cgb csb ksg kss} {
+    foreach name {cgs cgx cgb csb ksg kss cbody} {
         dict set p $name [params::uniform $pass_rows($name) 0 1 0.05 [expr {$g_op - $vout_op}]]
     }
     dict set p cgnd [params::uniform $cgnd_rows 0 1 0.05 [expr {$g_op - $vout_op}]]
@@ -308,6 +327,7 @@ proc params::characterise {directory text pass_text levels vdd range} {
     set i7b [lindex [dict get $p gate_a values] 0]
     set i6 [expr {[lindex [dict get $p gate_n1 values] 0] + $i7b}]
     dict set p report [dict create range $range gm7 $gm7 i6 $i6 i7b $i7b \
+        cbody $cbody_op \
         vgs_1ma [measure::crossing $vgs_rows 0 1 [expr {1e-3 + $i_off}]] \
         vgs_10ma [measure::crossing $vgs_rows 0 1 [expr {10e-3 + $i_off}]]]
     return $p
@@ -405,7 +425,7 @@ proc params::report {p} {
         body_eta [dict get $p eta] \
         gate_resistance_ohm [dict get $p rg] \
         body_resistance_ohm [dict get $p rbody] \
-        body_cap_pf [expr {[dict get $p cbody] * 1e12}] \
+        body_cap_pf [expr {[dict get $extra cbody] * 1e12}] \
         pullup_feedthrough_pf [expr {[dict get $p cg6] * 1e12}] \
         soft_cap_pf [expr {[dict get $p csoft] * 1e12}] \
         vin_on_v [dict get $p vin_on] \

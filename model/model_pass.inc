@@ -1,6 +1,7 @@
 * the pass device alone at the 1 mA levels: over the gate levels, the currents of
-* its gate, its source and its substrate pin with the gate and then vout driven; its
-* gate resistance, and its inner body behind the body resistance
+* its gate, its source and its substrate pin with the gate, then vout, then the
+* substrate pin driven; its gate resistance, and its inner body behind the body
+* resistance
 vd d 0 {vdd}
 vg g 0 dc {g_op} ac 0
 vs s 0 dc {vout_op} ac 0
@@ -40,9 +41,15 @@ foreach dg -0.5 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
   echo "pass_gs $dg $&gs_re $&gs_im"
   echo "pass_ss $dg $&ss_re $&ss_im"
   echo "pass_bs $dg $&bs_re $&bs_im"
+  alter vs acmag = 0
+  alter vb acmag = 1
+  ac lin 1 1meg 1meg
+  let cb_re = real(i(vb))
+  let cb_im = imag(i(vb))
+  echo "pass_cb $dg $&cb_re $&cb_im"
+  alter vb acmag = 0
 end
 alter vg dc = $gop
-alter vs acmag = 0
 
 * gate resistance above the body's pole, where the body no longer adds to it
 alter vg acmag = 1
@@ -54,8 +61,8 @@ echo "pass_rg $&fr $&gg_re $&gg_im"
 
 alter vg acmag = 0
 
-* the body driven: its resistance and whole capacitance, read between its
-* pole and the junction's own conductance
+* the body driven: its resistance, read between its pole and the junction's own
+* conductance
 alter vb acmag = 1
 ac lin 1 30meg 30meg
 let fr = real(frequency)

@@ -12,8 +12,8 @@ module polrail_model (
 );
 
   localparam int PASS = 0, CGS = 1, CGND = 2, GATE_N1 = 3, GATE_B6 = 4, GATE_A = 5, CGX = 6, SOFT = 7;
-  localparam int CGB = 8, CSB = 9, KSG = 10, KSS = 11, LEAD = 12;
-  localparam int TABLES = 13, POINTS = 512;
+  localparam int CGB = 8, CSB = 9, KSG = 10, KSS = 11, LEAD = 12, CBODY = 13;
+  localparam int TABLES = 14, POINTS = 512;
   localparam int OPEN = 0, NORMAL = 1, TEST = 2;
 
   // integration step, ns
@@ -32,9 +32,9 @@ module polrail_model (
   // gate node and second stage
   real go2, rg;
 
-  // the pass device's inner body: its resistance to the substrate and its whole
-  // capacitance
-  real rbody, cbody;
+  // the pass device's inner body: its resistance to the substrate (its whole
+  // capacitance is a table)
+  real rbody;
 
   // follower and output node
   real co, gdiv, eta, gds_pass;
@@ -65,7 +65,8 @@ module polrail_model (
   // against b6 and a; soft-start charge current against n1; the shares of the pass
   // device's body capacitance on its gate and on vout, and the source current's
   // residual charge against its gate and against vout, against vgs; the lead that
-  // the soft-start device needs over the (+) input, against vsoft less that input
+  // the soft-start device needs over the (+) input, against vsoft less that input;
+  // the body's whole capacitance against vgs
   real tab [0:TABLES-1][0:POINTS-1];
   real tab_x0 [0:TABLES-1];
   real tab_dx [0:TABLES-1];
@@ -84,7 +85,7 @@ module polrail_model (
   int k;
   int gate_k;
   real gate_f;
-  int gate_tables [5] = '{CGX, CGB, CSB, KSG, KSS};
+  int gate_tables [6] = '{CGX, CGB, CSB, KSG, KSS, CBODY};
 
   function real lookup(input int id, input real x);
     u = (x - tab_x0[id]) / tab_dx[id];
@@ -135,6 +136,7 @@ module polrail_model (
         else if ($sscanf(name, "ksg[%d]", index) == 1) set_point(KSG, index, value);
         else if ($sscanf(name, "kss[%d]", index) == 1) set_point(KSS, index, value);
         else if ($sscanf(name, "lead[%d]", index) == 1) set_point(LEAD, index, value);
+        else if ($sscanf(name, "cbody[%d]", index) == 1) set_point(CBODY, index, value);
         else case (name)
           "pass_x0": tab_x0[PASS] = value;
           "pass_dx": tab_dx[PASS] = value;
@@ -162,6 +164,8 @@ module polrail_model (
           "kss_dx": tab_dx[KSS] = value;
           "lead_x0": tab_x0[LEAD] = value;
           "lead_dx": tab_dx[LEAD] = value;
+          "cbody_x0": tab_x0[CBODY] = value;
+          "cbody_dx": tab_dx[CBODY] = value;
           "step_ns": step_ns = value;
           "vdd_char": vdd_char = value;
           "vout_char": vout_char = value;
@@ -186,7 +190,6 @@ module polrail_model (
           "go2": go2 = value;
           "rg": rg = value;
           "rbody": rbody = value;
-          "cbody": cbody = value;
           "co": co = value;
           "gdiv": gdiv = value;
           "eta": eta = value;
@@ -234,7 +237,7 @@ module polrail_model (
       if (tab_x0[gate_tables[index]] != tab_x0[CGS] || tab_dx[gate_tables[index]] != tab_dx[CGS] ||
           tab_n[gate_tables[index]] != tab_n[CGS])
         $fatal(1, "polrail_model: the pass gate's tables are not on one grid");
-    if (rbody <= 0.0 || cbody <= 0.0)
+    if (rbody <= 0.0 || tab[CBODY][0] <= 0.0)
       $fatal(1, "polrail_model: the pass device's body is missing");
     if (step_ns <= 0.0 || rg <= 0.0 || csoft <= 0.0 || vin_on <= 0.0 || tau_ref <= 0.0 || tau_force <= 0.0 ||
         tau_div12 <= 0.0 || tau_div09 <= 0.0 || tau_fbs <= 0.0 || tau_sense <= 0.0 || t_bbm_ns <= 0.0)
@@ -266,7 +269,7 @@ module polrail_model (
 
   real dt, supply, dvin, vin_last, vplus, vsoft_in, e, istage, i1, ib, igate;
   real beta, beta_last, rc, tau_div;
-  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, cgb_now, csb_now, ksg_now, kss_now;
+  real vgs, vgs_body, ipass, gmp, cgs_now, cgx_now, cgnd_now, cgb_now, csb_now, ksg_now, kss_now, cbody_now;
   real k6, ka, tau6, taua, grg;
   real m11, m12, m21, m22, m23, m32, m33, r1, r2, r3, dvg, dvgi, dvout, db6_step, body_step;
 
@@ -341,6 +344,7 @@ module polrail_model (
       csb_now = tab[CSB][gate_k] + gate_f * (tab[CSB][gate_k + 1] - tab[CSB][gate_k]);
       ksg_now = tab[KSG][gate_k] + gate_f * (tab[KSG][gate_k + 1] - tab[KSG][gate_k]);
       kss_now = tab[KSS][gate_k] + gate_f * (tab[KSS][gate_k + 1] - tab[KSS][gate_k]);
+      cbody_now = tab[CBODY][gate_k] + gate_f * (tab[CBODY][gate_k + 1] - tab[CBODY][gate_k]);
       k6 = cf / cb6;
       ka = ca / cat;
       tau6 = rb6 * cb6;
@@ -371,7 +375,7 @@ module polrail_model (
 
       // inner body, moved by the gate, vout and the drain, and held by the substrate
       body_step = vbody;
-      vbody = (cbody * vbody + cgb_now * dvgi + csb_now * dvout + (cbody - cgb_now - csb_now) * dvin) / (cbody + dt / rbody);
+      vbody = (cbody_now * vbody + cgb_now * dvgi + csb_now * dvout + (cbody_now - cgb_now - csb_now) * dvin) / (cbody_now + dt / rbody);
       body_step = vbody - body_step;
 
       // b6 and a follow vout through their coupling capacitors, lag vin, and relax;
@@ -402,57 +406,56 @@ module polrail_model (
     gm1 = 0.000148599089;
     isrc = 1.93810863e-05;
     isnk = 1.92875702e-05;
-    vos_sys = -3.08012707e-05;
+    vos_sys = -3.08012702e-05;
     vcm_char = 0.600003;
-    kcm = 3.17589016e-06;
-    go1 = 7.65204454e-07;
-    gdiv = 8.56854904e-06;
+    kcm = 3.17588563e-06;
+    go1 = 7.65204467e-07;
+    gdiv = 8.56854912e-06;
     go2 = 3.64088992e-05;
-    eta = 0.189193907;
+    eta = 0.189193908;
     gds_pass = 0.000456178219;
-    gvin_g = 1.22890571e-05;
-    gvin_1 = 2.22754766e-10;
-    cc = 7.84216661e-13;
-    c1 = 1.94740397e-13;
-    rc12 = 20176.1873;
-    rc09 = 15307.2631;
+    gvin_g = 1.22890572e-05;
+    gvin_1 = 2.2265691e-10;
+    cc = 7.84215916e-13;
+    c1 = 1.94745171e-13;
+    rc12 = 20176.1856;
+    rc09 = 15307.2658;
     rg = 35.8481278;
     rbody = 280.092973;
-    cbody = 5.08533538e-12;
-    first_direct = 0.110648611;
+    first_direct = 0.110648272;
     tau_mirror = 2.2e-09;
     tau_stage = 0;
-    cf = 1.47102739e-11;
-    cb6 = 1.74795215e-11;
-    rb6 = 7980.55912;
-    ca = 2.00456505e-12;
-    cat = 2.04162198e-12;
-    ra = 115712.993;
-    co = 5.17891091e-11;
+    cf = 1.47102568e-11;
+    cb6 = 1.74794834e-11;
+    rb6 = 7980.57897;
+    ca = 2.00456313e-12;
+    cat = 2.04161797e-12;
+    ra = 115721.499;
+    co = 5.17891281e-11;
     cg6 = 7.4452101e-13;
-    csoft = 7.98106029e-13;
+    csoft = 7.98103538e-13;
     vin_on = 1.05560007;
-    tau_ref = 5.35109198e-08;
-    tau_div12 = 4.95253798e-08;
-    tau_div09 = 5.12901713e-08;
-    tau_force = 3.82065992e-08;
-    tau_fbs = 3.68774762e-08;
-    tau_sense = 2.05890966e-07;
-    kv6 = 0.828671414;
-    kva = 0.0087450963;
-    cvin_o = 5.18276931e-12;
-    cvin_g = 3.26234211e-12;
+    tau_ref = 5.35115035e-08;
+    tau_div12 = 4.95295061e-08;
+    tau_div09 = 5.12940227e-08;
+    tau_force = 3.82068285e-08;
+    tau_fbs = 3.68804278e-08;
+    tau_sense = 2.0589508e-07;
+    kv6 = 0.828572484;
+    kva = 0.00878857835;
+    cvin_o = 5.18280114e-12;
+    cvin_g = 3.26242169e-12;
     begin
       real v [0:219] = '{
-        1.12811e-11, 3.61116e-11, 6.52805e-11, 9.95303e-11, 1.39616e-10, 1.86634e-10,
-        2.41729e-10, 3.06365e-10, 3.82281e-10, 4.71265e-10, 5.75616e-10, 6.98056e-10,
-        8.41634e-10, 1.01008e-09, 1.20772e-09, 1.43955e-09, 1.71153e-09, 2.03061e-09,
-        2.40498e-09, 2.84423e-09, 3.35957e-09, 3.96429e-09, 4.6739e-09, 5.50655e-09,
-        6.48358e-09, 7.6301e-09, 8.97562e-09, 1.05547e-08, 1.24079e-08, 1.45828e-08,
-        1.71354e-08, 2.01314e-08, 2.36479e-08, 2.77755e-08, 3.26205e-08, 3.83076e-08,
-        4.49836e-08, 5.28205e-08, 6.20204e-08, 7.33846e-08, 8.67446e-08, 1.01848e-07,
+        1.12402e-11, 3.61861e-11, 6.54063e-11, 9.94424e-11, 1.39486e-10, 1.86563e-10,
+        2.41676e-10, 3.06352e-10, 3.82156e-10, 4.71035e-10, 5.75509e-10, 6.98025e-10,
+        8.41523e-10, 1.01003e-09, 1.20783e-09, 1.43969e-09, 1.71158e-09, 2.03064e-09,
+        2.40499e-09, 2.84422e-09, 3.35962e-09, 3.96427e-09, 4.67376e-09, 5.50641e-09,
+        6.48346e-09, 7.63e-09, 8.97562e-09, 1.05546e-08, 1.24078e-08, 1.45827e-08,
+        1.71354e-08, 2.01314e-08, 2.36479e-08, 2.77755e-08, 3.26204e-08, 3.83076e-08,
+        4.49835e-08, 5.28204e-08, 6.20203e-08, 7.33844e-08, 8.67444e-08, 1.01848e-07,
         1.1958e-07, 1.40399e-07, 1.64843e-07, 1.93544e-07, 2.27245e-07, 2.66817e-07,
-        3.13284e-07, 3.67849e-07, 4.31925e-07, 5.07171e-07, 5.95537e-07, 6.99311e-07,
+        3.13284e-07, 3.67849e-07, 4.31925e-07, 5.07171e-07, 5.95536e-07, 6.99311e-07,
         8.21184e-07, 9.64314e-07, 1.13241e-06, 1.32984e-06, 1.56171e-06, 1.83403e-06,
         2.15388e-06, 2.52954e-06, 2.97075e-06, 3.48895e-06, 4.09757e-06, 4.81236e-06,
         5.65183e-06, 6.63771e-06, 7.79546e-06, 9.15498e-06, 1.07513e-05, 1.26255e-05,
@@ -497,7 +500,7 @@ module polrail_model (
     begin
       real v [0:16] = '{
         4.22776e-12, 4.22802e-12, 4.22828e-12, 4.22854e-12, 4.2288e-12, 4.22906e-12,
-        4.22932e-12, 4.22958e-12, 4.22984e-12, 4.23017e-12, 4.23054e-12, 4.23095e-12,
+        4.22932e-12, 4.22958e-12, 4.22984e-12, 4.23018e-12, 4.23054e-12, 4.23096e-12,
         4.23137e-12, 4.2318e-12, 4.23224e-12, 4.2328e-12, 4.23336e-12
       };
       tab_x0[CGND] = 0.34254;
@@ -595,12 +598,12 @@ module polrail_model (
     end
     begin
       real v [0:77] = '{
-        -2.10321e-10, -2.10321e-10, -2.10321e-10, -2.10257e-10, -2.10093e-10, -2.10093e-10,
-        -2.10093e-10, -2.1003e-10, -2.09866e-10, -2.09739e-10, -2.09285e-10, -2.08703e-10,
-        -2.07541e-10, -2.05279e-10, -2.01236e-10, -1.94286e-10, -1.81841e-10, -1.59729e-10,
-        -1.20294e-10, -4.96627e-11, 7.62479e-11, 3.00841e-10, 7.01594e-10, 1.41376e-09,
-        2.67551e-09, 4.89369e-09, 8.7368e-09, 1.52228e-08, 2.57376e-08, 4.19031e-08,
-        6.53114e-08, 9.72733e-08, 1.38717e-07, 1.90228e-07, 2.52158e-07, 3.24708e-07,
+        -2.10276e-10, -2.10276e-10, -2.10276e-10, -2.10276e-10, -2.10276e-10, -2.10276e-10,
+        -2.10214e-10, -2.10054e-10, -2.09992e-10, -2.09709e-10, -2.09265e-10, -2.08635e-10,
+        -2.07401e-10, -2.05415e-10, -2.01503e-10, -1.94396e-10, -1.82056e-10, -1.59735e-10,
+        -1.20213e-10, -4.97192e-11, 7.59802e-11, 3.00713e-10, 7.01316e-10, 1.41372e-09,
+        2.67525e-09, 4.8937e-09, 8.73681e-09, 1.52224e-08, 2.57374e-08, 4.19031e-08,
+        6.53114e-08, 9.72733e-08, 1.38716e-07, 1.90228e-07, 2.52158e-07, 3.24708e-07,
         4.07997e-07, 5.02088e-07, 6.07007e-07, 7.2275e-07, 8.49288e-07, 9.86566e-07,
         1.13451e-06, 1.29301e-06, 1.46196e-06, 1.64122e-06, 1.83064e-06, 2.03005e-06,
         2.23928e-06, 2.45813e-06, 2.6864e-06, 2.92388e-06, 3.17037e-06, 3.42564e-06,
@@ -616,9 +619,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        3.23038e-12, 3.19955e-12, 3.16871e-12, 3.13787e-12, 3.10703e-12, 3.07619e-12,
-        3.04535e-12, 3.01452e-12, 2.98368e-12, 2.83525e-12, 2.50733e-12, 2.12855e-12,
-        1.85809e-12, 1.6915e-12, 1.58783e-12, 1.52982e-12, 1.47181e-12
+        3.23076e-12, 3.19996e-12, 3.16915e-12, 3.13835e-12, 3.10754e-12, 3.07674e-12,
+        3.04593e-12, 3.01513e-12, 2.98432e-12, 2.83702e-12, 2.51266e-12, 2.1397e-12,
+        1.87425e-12, 1.71005e-12, 1.60605e-12, 1.54491e-12, 1.48376e-12
       };
       tab_x0[CGB] = 0.34254;
       tab_dx[CGB] = 0.05;
@@ -627,9 +630,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        1.08322e-12, 1.08949e-12, 1.09577e-12, 1.10204e-12, 1.10831e-12, 1.11458e-12,
-        1.12086e-12, 1.12713e-12, 1.1334e-12, 1.2849e-12, 1.65337e-12, 2.08799e-12,
-        2.39979e-12, 2.59246e-12, 2.71278e-12, 2.77963e-12, 2.84649e-12
+        1.08327e-12, 1.08948e-12, 1.09569e-12, 1.1019e-12, 1.1081e-12, 1.11431e-12,
+        1.12052e-12, 1.12673e-12, 1.13293e-12, 1.2826e-12, 1.64511e-12, 2.06893e-12,
+        2.36879e-12, 2.55132e-12, 2.66433e-12, 2.72809e-12, 2.79185e-12
       };
       tab_x0[CSB] = 0.34254;
       tab_dx[CSB] = 0.05;
@@ -638,9 +641,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        -2.93163e-14, -3.14406e-14, -3.35649e-14, -3.56892e-14, -3.78135e-14, -3.99378e-14,
-        -4.20621e-14, -4.41864e-14, -4.63106e-14, -1.0121e-13, -1.01126e-13, 3.71865e-13,
-        1.54259e-12, 3.28821e-12, 5.43172e-12, 7.92203e-12, 1.04123e-11
+        -2.93163e-14, -3.14473e-14, -3.35783e-14, -3.57093e-14, -3.78403e-14, -3.99712e-14,
+        -4.21022e-14, -4.42332e-14, -4.63642e-14, -1.01895e-13, -1.08738e-13, 3.31943e-13,
+        1.43597e-12, 3.09981e-12, 5.17475e-12, 7.65783e-12, 1.01409e-11
       };
       tab_x0[KSG] = 0.34254;
       tab_dx[KSG] = 0.05;
@@ -649,9 +652,9 @@ module polrail_model (
     end
     begin
       real v [0:16] = '{
-        -1.90986e-17, 1.0538e-14, 2.1095e-14, 3.16521e-14, 4.22091e-14, 5.27662e-14,
-        6.33233e-14, 7.38803e-14, 8.44374e-14, 3.54259e-13, 1.02893e-12, 1.82128e-12,
-        2.26759e-12, 2.33523e-12, 2.17399e-12, 1.92401e-12, 1.67403e-12
+        3.45517e-17, 1.05314e-14, 2.10282e-14, 3.1525e-14, 4.20218e-14, 5.25187e-14,
+        6.30155e-14, 7.35123e-14, 8.40091e-14, 3.52845e-13, 1.03246e-12, 1.87049e-12,
+        2.44098e-12, 2.71189e-12, 2.80869e-12, 2.83414e-12, 2.85959e-12
       };
       tab_x0[KSS] = 0.34254;
       tab_dx[KSS] = 0.05;
@@ -669,6 +672,17 @@ module polrail_model (
       tab_dx[LEAD] = 0.02;
       tab_n[LEAD] = 31;
       for (int index = 0; index < 31; index++) tab[LEAD][index] = v[index];
+    end
+    begin
+      real v [0:16] = '{
+        5.27587e-12, 5.25075e-12, 5.22563e-12, 5.2005e-12, 5.17538e-12, 5.15026e-12,
+        5.12514e-12, 5.10002e-12, 5.0749e-12, 5.0749e-12, 5.10783e-12, 5.15256e-12,
+        5.1823e-12, 5.19732e-12, 5.2038e-12, 5.2046e-12, 5.20539e-12
+      };
+      tab_x0[CBODY] = 0.34254;
+      tab_dx[CBODY] = 0.05;
+      tab_n[CBODY] = 17;
+      for (int index = 0; index < 17; index++) tab[CBODY][index] = v[index];
     end
   endtask
   // TYPICAL END

@@ -290,6 +290,57 @@ check model_body_sign [attempt {
     measure::series_capacitance [expr {2.0 * acos(-1.0) * 3e7}] {*}[lmap v [gate_current 280.0 5e-12 3e7] {expr {-$v}}]
 }] [dict create fail 1]
 
+# an inner body behind 270 Ohm with 1 pF to the gate, 3.6 pF to the source and 0.7 pF
+# to the drain, and a substrate current into it of 0.12 mS from the gate, -0.15 mS from
+# the source and -0.16 mS from itself: the substrate pin's currents at 1 MHz with the
+# gate, the source and the pin driven, in closed form, i = (g + j w c) / (1 - r gb + j w r
+# ctotal), the pin's own with -j w ctotal; read behind the body, the capacitances come
+# back exactly; twice them; a body with no resistance fails
+proc body_currents {scale} {
+    set w [expr {2.0 * acos(-1.0) * 1e6}]
+    set r 270.0
+    set total [expr {5.3e-12 * $scale}]
+    set d_re [expr {1.0 + 270.0 * 1.6e-4}]
+    set d_im [expr {$w * $r * $total}]
+    set magnitude [expr {$d_re * $d_re + $d_im * $d_im}]
+    set currents {}
+    foreach {g c} [list 1.2e-4 [expr {1e-12 * $scale}] -1.5e-4 [expr {3.6e-12 * $scale}] -1.6e-4 [expr {-$total}]] {
+        set n_im [expr {$w * $c}]
+        lappend currents [expr {($g * $d_re + $n_im * $d_im) / $magnitude}] [expr {($n_im * $d_re - $g * $d_im) / $magnitude}]
+    }
+    return [list $w $r {*}$currents]
+}
+proc behind_case {scale} {
+    lassign [body_currents $scale] w r g_re g_im s_re s_im b_re b_im
+    dict create \
+        cgb [measure::feedthrough $w 1.0 0.0 {*}[measure::behind_body $r $b_re $b_im $g_re $g_im]] \
+        csb [measure::feedthrough $w 1.0 0.0 {*}[measure::behind_body $r $b_re $b_im $s_re $s_im]] \
+        cbody [measure::shunt_capacitance $w {*}[measure::behind_body $r $b_re $b_im $b_re $b_im]]
+}
+check model_behind_body_known [attempt {behind_case 1.0}] \
+    [dict create figures {cgb 1e-12 1e-18 csb 3.6e-12 1e-18 cbody 5.3e-12 1e-18}]
+check model_behind_body_double [attempt {behind_case 2.0}] \
+    [dict create figures {cgb 2e-12 1e-18 csb 7.2e-12 1e-18 cbody 10.6e-12 1e-18}]
+check model_behind_body_no_resistance [attempt {measure::behind_body 0.0 -1.6e-4 -3e-5 1.2e-4 6e-6}] \
+    [dict create fail 1]
+
+# body capacitance at 1 MHz: 5 pF behind 280 Ohm, read within 0.05 %; twice the
+# capacitance; 1 mS of substrate current's conductance beside it changes nothing; a
+# source that delivers power fails
+check model_shunt_known [attempt {
+    dict create c [measure::shunt_capacitance [expr {2.0 * acos(-1.0) * 1e6}] {*}[gate_current 280.0 5e-12 1e6]]
+}] [dict create figures {c 5e-12 5e-16}]
+check model_shunt_double [attempt {
+    dict create c [measure::shunt_capacitance [expr {2.0 * acos(-1.0) * 1e6}] {*}[gate_current 280.0 10e-12 1e6]]
+}] [dict create figures {c 10e-12 5e-15}]
+check model_shunt_conductance [attempt {
+    lassign [gate_current 280.0 5e-12 1e6] y_re y_im
+    dict create c [measure::shunt_capacitance [expr {2.0 * acos(-1.0) * 1e6}] [expr {$y_re - 1e-3}] $y_im]
+}] [dict create figures {c 5e-12 5e-16}]
+check model_shunt_sign [attempt {
+    measure::shunt_capacitance [expr {2.0 * acos(-1.0) * 1e6}] {*}[lmap v [gate_current 280.0 5e-12 1e6] {expr {-$v}}]
+}] [dict create fail 1]
+
 # source residual: a pass device with gm 0.1 S, eta 0.2, 36 Ohm ahead of 14 pF of gate
 # (11 pF to vout) and 280 Ohm behind its body (1.8 pF to the gate, 2.5 pF to vout),
 # whose source carries 2 pF more from the gate and 4 pF more from vout than those;
@@ -391,6 +442,19 @@ check model_release_known [attempt {dict create vin [measure::release [reset_row
 check model_release_later [attempt {dict create vin [measure::release [reset_rows 0.3 2.0]]}] \
     [dict create figures {vin 2.1 1e-9}]
 check model_release_stuck [attempt {measure::release [reset_rows 0.3 9.0]}] [dict create fail 1]
+
+# the same release, with rst climbing again from 2.5 V to 0.6 V at 3.3 V: the first
+# release still reads 1.4 V, and with the climb lower than the first peak as well
+proc climbing_rows {top} {
+    return [lmap row [reset_rows 0.3 1.3] {
+        lassign $row vin rst
+        list $vin [expr {$vin > 2.5 ? $top * ($vin - 2.5) / 0.8 : $rst}]
+    }]
+}
+check model_release_climb_higher [attempt {dict create vin [measure::release [climbing_rows 0.6]]}] \
+    [dict create figures {vin 1.4 1e-9}]
+check model_release_climb_lower [attempt {dict create vin [measure::release [climbing_rows 0.2]]}] \
+    [dict create figures {vin 1.4 1e-9}]
 check model_release_flat [attempt {measure::release [reset_rows 0.0 1.3]}] [dict create fail 1]
 
 # peak of a column, the highest first and last
