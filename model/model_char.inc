@@ -218,22 +218,28 @@ alter cb6h c = 1e-18
 alter cah c = 1e-18
 
 * vout driven: b6 and a coupling, output capacitance, and the first stage's
-* response to fb, whose mirror half lags
+* response to fb, whose mirror half lags; two decade sweeps give 1, 3, 10, 30,
+* 100 and 300 MHz at the cost of two operating points
 alter vo acmag = 1
-foreach f 1meg 3meg 10meg 30meg 100meg 300meg
-  ac lin 1 $f $f
-  let b6_re = real(v(xdut.xea.b6))
-  let b6_im = imag(v(xdut.xea.b6))
-  let a_re = real(v(xdut.xea.a))
-  let a_im = imag(v(xdut.xea.a))
-  let io_re = real(i(vo))
-  let io_im = imag(i(vo))
-  let fb_re = real(v(xdut.fb))
-  let fb_im = imag(v(xdut.fb))
-  let i1_re = real(i(vn1))
-  let i1_im = imag(i(vn1))
-  let fr = real(frequency)
-  echo "ac_out $&fr $&b6_re $&b6_im $&a_re $&a_im $&io_re $&io_im $&fb_re $&fb_im $&i1_re $&i1_im"
+foreach f 1meg 3meg
+  let stop = $f * 100
+  ac dec 1 $f $&stop
+  let k = 0
+  while k < length(frequency)
+    let b6_re = real(v(xdut.xea.b6)[k])
+    let b6_im = imag(v(xdut.xea.b6)[k])
+    let a_re = real(v(xdut.xea.a)[k])
+    let a_im = imag(v(xdut.xea.a)[k])
+    let io_re = real(i(vo)[k])
+    let io_im = imag(i(vo)[k])
+    let fb_re = real(v(xdut.fb)[k])
+    let fb_im = imag(v(xdut.fb)[k])
+    let i1_re = real(i(vn1)[k])
+    let i1_im = imag(i(vn1)[k])
+    let fr = real(frequency[k])
+    echo "ac_out $&fr $&b6_re $&b6_im $&a_re $&a_im $&io_re $&io_im $&fb_re $&fb_im $&i1_re $&i1_im"
+    let k = k + 1
+  end
 end
 alter vo acmag = 0
 
@@ -265,20 +271,22 @@ alter ia acmag = 0
 * vin driven: supply coupling into vout, g and n1, and b6 and a against their
 * references vbp and na, which follow vin
 alter vin acmag = 1
-foreach f 1meg 10meg
-  ac lin 1 $f $f
-  let fr = real(frequency)
-  let io_re = real(i(vo))
-  let io_im = imag(i(vo))
-  let ig_re = real(i(vg))
-  let ig_im = imag(i(vg))
-  let i1_re = real(i(vn1))
-  let i1_im = imag(i(vn1))
-  let b6_re = real(v(xdut.xea.b6) - v(xdut.vbp))
-  let b6_im = imag(v(xdut.xea.b6) - v(xdut.vbp))
-  let a_re = real(v(xdut.xea.a) - v(xdut.xea.na))
-  let a_im = imag(v(xdut.xea.a) - v(xdut.xea.na))
+ac dec 1 1meg 10meg
+let k = 0
+while k < length(frequency)
+  let fr = real(frequency[k])
+  let io_re = real(i(vo)[k])
+  let io_im = imag(i(vo)[k])
+  let ig_re = real(i(vg)[k])
+  let ig_im = imag(i(vg)[k])
+  let i1_re = real(i(vn1)[k])
+  let i1_im = imag(i(vn1)[k])
+  let b6_re = real(v(xdut.xea.b6)[k] - v(xdut.vbp)[k])
+  let b6_im = imag(v(xdut.xea.b6)[k] - v(xdut.vbp)[k])
+  let a_re = real(v(xdut.xea.a)[k] - v(xdut.xea.na)[k])
+  let a_im = imag(v(xdut.xea.a)[k] - v(xdut.xea.na)[k])
   echo "ac_vin $&fr $&io_re $&io_im $&ig_re $&ig_im $&i1_re $&i1_im $&b6_re $&b6_im $&a_re $&a_im"
+  let k = k + 1
 end
 
 * filters and paths of the switches at 1 MHz: vref to inp, fb and vsoft fed
