@@ -739,7 +739,8 @@ characteriser is beside it in model/.
 | pass gate | the pass device's gate resistance ahead of its whole gate: Cgs to vout and the rest of its gate to ground, both against vgs; its inner body behind the body resistance, moved by the gate and vout through their shares of the body's capacitance, and shifting the threshold by the body effect; the charge that its source carries beyond these, against the gate and against vout |
 | b6 and a | each a node coupled to vout (14.5 pF and 2 pF at tt), relaxing to vbp or na, and lagging vin once the bias core runs |
 | follower | current against the inner vgs from a table, with body effect and drain conductance |
-| output | cout and the divider's load; fb through the divider or, in test mode, through tg_fbs |
+| output | cout and the divider's load; fb through the range's tap or, in test mode, through tg_fbs |
+| range | vsel and vsel_b as the range channel reads them, held at 1.20 V while vcore is absent; the divider tap (beta), the nulling resistance and the tap's pole of each range |
 | start-up | the loop held off until vin passes the supply at which the bias core releases the soft start; vsoft charged by a current against n1 into its own capacitance, and the (+) input the lower of the filtered reference and vsoft plus the lead that the quarter-width soft-start device needs, from a table |
 | test mode | tm, tm_b and vcore as the level shifter reads them, a break-before-make, force and vref through the reference filter, sense through its 40 kOhm path |
 
@@ -777,8 +778,10 @@ whole gate capacitance, the shares of the inner body's capacitance on the gate a
 (2.5 and 1.7 pF at the operating point at tt), and the charge that the source carries
 beyond the model's gate and body to first order in frequency (up to 2.3 pF against vout at
 tt). The gate resistance is the real part of the gate's impedance at 1 GHz (35.8 Ohm at
-tt), above the body's pole, and the body's resistance and whole capacitance come from the
-substrate pin driven at 30 MHz (280 Ohm and 5.1 pF). Every parameter comes from node
+tt), above the body's pole, and the body's resistance comes from the substrate pin driven
+at 30 MHz (280 Ohm). The body's whole capacitance (5.1 pF at the operating point) is read
+at 1 MHz over the gate levels, and it and the two shares are read behind the body's
+resistance (see Model in the 0.90 V range). Every parameter comes from node
 voltages and source currents. The model then
 runs the same steps and the power-up in Icarus, and the bench prints both sides.
 
@@ -912,3 +915,98 @@ Failures met and fixed:
 - Every time constant of the switches, the reference filter and the sense path was typed
   (20 to 400 ns). Fix: each is read as one pole from the char run at the corner (tau_sense
   206 ns at tt against the 400 ns typed).
+
+### Model in the 0.90 V range
+
+The model takes the range on two logic pins, vsel and vsel_b, as the top cell does. The
+range channel reads them only while vcore is good, so the model holds the 1.20 V range
+while vcore is absent. The range selects the divider tap (beta12 or beta09), the nulling
+resistance (rc12 or rc09) and the tap's pole (tau_div12 or tau_div09), and the target
+follows from beta. On a range change in normal mode fb moves to the other tap at once, as
+the tap switches move it. Every parameter file carries both ranges' values. The char run
+reads both taps against vout at its operating point, then turns the select switches and
+reads the other range's nulling resistance from the n1 drive and the other tap's pole,
+while n1 and g stay held. The rest of the file is read at the run's own range and levels.
+
+The bench reads the range from SIGNOFF_VSEL (unset is the 1.20 V range) and passes it to
+every deck as vsel. The decks drive vsel and vsel_b through the core inverters as the
+benches do, the tester's force is 0.90 V in that range, and the power-up load draws 1 mA at
+the target (900 Ohm). The test-mode common mode of the first stage is reached by raising
+vout until fb sits at the target, and the soft-start lead sweeps move vout by their steps
+times vnom / 1.2 so that fb takes the same steps in both ranges. The row
+model_agreement_0v90 runs the bench at vsel = 1.
+
+| corner | range | 10 ns step, model | transistors | difference | 1 ns step, model | transistors | difference | power-up peak, model | transistors | difference |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 V | 76.6 mV | 79.5 mV | 2.9 mV | 157.6 mV | 164.7 mV | 7.1 mV | 1.2003 V | 1.2011 V | 0.9 mV |
+| tt | 0.90 V | 74.4 mV | 77.5 mV | 3.1 mV | 156.2 mV | 164.0 mV | 7.8 mV | 0.9020 V | 0.9000 V | 2.0 mV |
+| ss_cold | 1.20 V | 71.5 mV | 74.6 mV | 3.0 mV | 143.4 mV | 150.4 mV | 7.0 mV | 1.2002 V | 1.2004 V | 0.2 mV |
+| ss_cold | 0.90 V | 69.8 mV | 72.9 mV | 3.0 mV | 142.8 mV | 149.2 mV | 6.4 mV | 0.9003 V | 1.0222 V | 121.9 mV |
+| ss_hot | 1.20 V | 97.9 mV | 101.8 mV | 3.9 mV | 177.0 mV | 183.4 mV | 6.4 mV | 1.2009 V | 1.2002 V | 0.7 mV |
+| ss_hot | 0.90 V | 95.5 mV | 98.8 mV | 3.4 mV | 175.5 mV | 183.4 mV | 7.9 mV | 0.9003 V | 0.9002 V | 0.04 mV |
+| ff_hot | 1.20 V | 88.7 mV | 91.5 mV | 2.8 mV | 182.5 mV | 189.4 mV | 6.9 mV | 1.2037 V | 1.2048 V | 1.1 mV |
+| ff_hot | 0.90 V | 85.3 mV | 88.7 mV | 3.4 mV | 179.6 mV | 188.3 mV | 8.6 mV | 0.9028 V | 0.9044 V | 1.6 mV |
+| ff_cold | 1.20 V | 64.5 mV | 67.1 mV | 2.5 mV | 149.0 mV | 155.8 mV | 6.7 mV | 1.2021 V | 1.1998 V | 2.3 mV |
+| ff_cold | 0.90 V | 62.0 mV | 64.8 mV | 2.8 mV | 146.6 mV | 155.8 mV | 9.2 mV | 0.9023 V | 0.9984 V | 96.1 mV |
+
+From `signoff sim signoff/polrail.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
+--schematic -j 2 --out build/sim/final`, which runs both ranges since the row
+model_agreement_0v90 exists. Every block is schematic. The extracted comp (build/layout/comp.gds)
+has no sel and sel_b ports until its layout is redrawn, so signoff cannot extract it.
+With bias and ea extracted and comp schematic, the bench read 76.7 against 79.8 mV at tt
+in the 1.20 V range and 74.6 against 77.9 mV in the 0.90 V range (tclsh model/model.tcl on
+the header and netlist that signoff wrote at tt for a copy of the configuration without
+comp's layout key). At tt in the 1.20 V range the schematic run of the
+parent commit, before the range, read 76.5 against 78.8 mV (2.3 mV), 157.7 against
+164.4 mV and 1.2003 against 1.2010 V. The transistors' undershoot rose 0.7 mV with the
+range's switches and the split divider, the model's 0.1 mV. The model's typical block is
+written from the tt run of build/sim/final, so it is the schematic's until the comp layout
+has its ports.
+
+The bench takes about the CPU time it took before the range. Run side by side on the same
+loaded machine at tt on the schematic, the bench took 42.9 s in the 1.20 V range against
+42.7 s for the parent commit's bench, and 40.3 s in the 0.90 V range against 37.9 s. With
+bias and ea extracted it took 62 to 65 s in the 1.20 V range and 68 to 76 s in the 0.90 V
+range with six other processes on the eight cores. The range's switches made the
+transistor runs slower (the schematic step from 15.4 to 19.4 s), and two changes won it
+back. The decks solve with KLU, which took the char run from 27.1 to 18.7 s and the step
+from 35.0 to 32.8 s with bias and ea extracted. The step's figures were unchanged to the
+printed digit and the char run's main readings moved by under 0.01 %. The vout and vin
+drives of the char run are decade sweeps, so six single frequencies cost two operating
+points.
+
+Failures met and fixed:
+
+- The 0.90 V char run stopped on "no crossing" in the soft-start lead. Cause: vout moved by
+  the same steps as in the 1.20 V range, so fb fell by 2/3 of each, and the lowest sweep
+  put the balance below the start of the vsoft sweep. Fix: the steps are scaled by
+  vnom / 1.2, which leaves the 1.20 V run unchanged.
+- At ss_cold the bench stopped on "the reset never falls" in both ranges, and so did the
+  parent commit's bench on the schematic. Cause: rst (the bias block's ns) falls at
+  vin 1.3 V and climbs to 0.53 V again in the last 0.1 us of the 1 us ramp, and the measure
+  looked for a fall after the highest point. Fix: the first release, where rst falls under
+  half its highest value so far (cases model_release_climb_higher and _lower).
+- At ff_hot and ff_cold in the 0.90 V range the bench stopped on "the pass device's body
+  couplings exceed its capacitance" at 0.2 to 0.3 V above the 1 mA gate level. Cause: with
+  0.3 V more across the pass device, its substrate current grows to a conductance of
+  0.16 mS at the inner body, and that current reaches the substrate pin through the body's
+  280 Ohm and 5 pF, so its lag read as capacitance in the shares, and the 30 MHz series
+  fit of the whole capacitance took it as resistance (137 Ohm). Fix: each current into the
+  pin is divided by 1 + rbody y, y being the pin's own current with the pin driven, which
+  is exact for the body as the model carries it (cases model_behind_body_*). The whole
+  capacitance is read at 1 MHz at every gate level and becomes a table on the pass gate's
+  grid. At ff_cold in the 0.90 V range the drain's share is then 0.69 to 0.87 pF at every
+  level, where it went negative before. At the operating point at tt in the 1.20 V range
+  the shares and the whole capacitance moved by under 0.5 %.
+- KLU reports a singular matrix at xdut.xls.pb at every operating point of the char run
+  and finishes each by gmin stepping. A 1 GOhm resistor from pb to ground does not clear
+  it, and Sparse does not report it. The figures agree with Sparse's to five digits.
+
+Not fixed: the model's power-up peak in the 0.90 V range misses the transistors' by
+121.9 mV at ss_cold and 96.1 mV at ff_cold. During the 1 us vin ramp the transistors'
+output follows vin up to about 1.0 V and drops to 0.45 V when the ramp ends, before the
+soft start brings it to 0.90 V. The 1.20 V target hides the same excursion. The model holds
+its loop off until vin_on and carries no path that lifts vout with the ramp. No row judges
+the model's power-up in the 0.90 V range. The transistors' peaks, 1.0222 and 0.9984 V on
+the schematic with vcore present, are above the plan's 0.99 V for the 0.90 V power-up on
+the same 1 us ramp into 900 Ohm.

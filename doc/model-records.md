@@ -3,7 +3,9 @@
 These records run the real-number model (model/polrail.sv) beside the transistors where a
 curve or a population is wanted. Each uses the parameter file that the model bench
 (model/model.tcl) writes at one corner from the extracted core. They are make targets and
-are not part of `signoff run`.
+are not part of `signoff run`. Both run the model in the 1.20 V range (vsel low), from the
+parameter file of a bench run without vsel, and the screen reads the output's error
+against 1.2 V. They were not run again after the model took the range.
 
 | target | record | time at tt |
 |---|---|---|
