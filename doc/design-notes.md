@@ -983,82 +983,6 @@ Failures met and fixed:
   (20 to 400 ns). Fix: each is read as one pole from the char run at the corner (tau_sense
   206 ns at tt against the 400 ns typed).
 
-## Compensation block in the 0.90 V range
-
-In the 0.90 V range the nulling resistor is xm16 in parallel with three series copies of
-itself (xm16a to xm16c), so it falls to 3/4. Their gate gz follows nb through the
-transmission gate xm17 and xm18 when sel is high and is held at vss by xm19 when sel is
-low. In the layout the four copies are one cell placed at one pitch in the replica row
-(xm13, xm12, xm16, xm16a, xm16b, xm16c), all with the gate contact at the top and 1.62 um
-of field to the next diffusion on each side. The ring stands at the same distance beyond
-xm16c, so each copy sees the same ends. xm18 shares xm11's well, and xm17 and xm19 sit
-beside it. nb and gz run on Metal2 lines below the switches. nb, ns, nc and gz are
-labelled, and sel and sel_b are ports on Metal2. The block is now 81.6 x 53.2 um with
-42.3 fF of wiring capacitance.
-
-The block bench probes two instances, one with sel low and one with sel high. Each has its
-own bias block and n1 source, so the two probes share only ideal sources. Figures from
-`signoff run signoff/comp.toml` (SIGNOFF PASS, extracted netlist):
-
-| corner | rc_kohm (sel low) | rc_sel_kohm (sel high) | rc_ratio |
-|---|---|---|---|
-| tt | 22.31 | 16.14 | 0.7233 |
-| ss_cold | 24.08 | 17.42 | 0.7235 |
-| ss_hot | 25.16 | 18.16 | 0.7218 |
-| ff_hot | 21.01 | 15.18 | 0.7228 |
-| ff_cold | 19.79 | 14.33 | 0.7241 |
-
-At the crossing ff_cold_slowrc (`signoff sim bench/crossings_comp.toml comp_block
---corner ff_cold_slowrc`) the bench reads 22.99 kOhm, 16.63 kOhm and 0.7232. The other
-fourteen crossings were not run. The sel-low figures moved by up to 1% from the earlier
-layout because xm16a's drain now also sits on n1.
-
-In the whole loop with the extracted ea, bias and comp (`signoff sim signoff/polrail.toml ac
---corner tt --at vsel=0,1`), the zero holds its place in both ranges:
-
-| range, load | rc_kohm | wz_over_wt | pm_deg | ugf_mhz |
-|---|---|---|---|---|
-| 1.20 V, 1 mA | 19.30 | 1.103 | 108.4 | 9.30 |
-| 1.20 V, 10 mA | 19.21 | 1.127 | 110.7 | 9.18 |
-| 0.90 V, 1 mA | 14.98 | 1.120 | 102.8 | 11.95 |
-| 0.90 V, 10 mA | 14.93 | 1.155 | 106.0 | 11.68 |
-
-Findings:
-
-- The ratio reads 0.722 to 0.724 and not 0.750. The resistances are not the cause. A DC
-  sweep of n1 on the schematic at tt, with nc held at n1, gives 22.85 and 17.14 kOhm
-  (ratio 0.7501). The bench reads the real part of the n1 impedance through cc. Capacitance
-  at n1 and along the chain lowers that reading by about (1 + C/Cc)^2, and in the sel-high
-  range the gate capacitance of the three conducting copies adds to C. The read at tt is
-  0.9% low with sel low and 2.7% low with sel high between 2 and 20 MHz, and 0.7256 at
-  200 MHz on the schematic. Below about 1 MHz the 10 GOhm rshunt on every node adds to the
-  real part, so no lower read frequency is clean. The row keeps the 200 MHz read, which is
-  the same read as the sel-low row, and the margin to the 0.70 limit is 0.022. These
-  figures come from scratch decks under /tmp that are not kept.
-- The layout passed DRC and LVS at its first build (12 devices and 7 ports match). Each
-  range switch has its own line, nb at 10.4 um and gz at 11.2 um. The drain and source
-  stripes drop to those lines on Metal1, so no Metal2 line crosses another one.
-
-## Fixed nulling resistor, compared
-
-bench/comp_rc.spice replaces xm16 with four rppd segments (1 um x 20.4 um) and keeps Cc,
-the gate capacitor and one bias unit from vin, so the regulator can be run with a fixed
-resistor beside the tracking one (`make compare-rc`, doc/compare-rc.md). It is a bench
-block and no product option.
-
-- The first fixed resistor, four 18 um segments sized at 260 Ohm/sq for the 18.9 kOhm that
-  the ac bench reads for xm16 at tt, gave wz/wt 1.39 at tt, and 23 um gave 0.85. Cause: the
-  bench reads Rc from node voltages with the loop attached, about 8% below the resistor's
-  own value (21.2 kOhm read 19.6 kOhm), and wt itself rises with Rz through the zero. Fix:
-  the length is set on the bench's wz/wt at tt (20.4 um, 1.11 and 1.12 at 1 and 10 mA).
-- The fixed resistor misses the zero_tracking row at ff_cold_slowrc (wz/wt 0.944 at 1 mA,
-  0.957 at 10 mA, against 0.96) and reaches 1.31 at ss_hot_fastrc. Cause: with a
-  constant-gm bias both resistors cancel in wz/wt, which is left with gm1 RB, and that
-  moves with the pair's inversion level where transistors and passives part. No Miller
-  capacitance was added, because the fixed block already holds 104.5 deg or more at every
-  corner, so its unity gain (7.20 against 7.36 MHz at ss_hot) and undershoot (102.0 against
-  101.8 mV at ss_hot) stay level with the tracking block's. The product keeps xm16.
-
 ### Model in the 0.90 V range
 
 The model takes the range on two logic pins, vsel and vsel_b, as the top cell does. The
@@ -1153,3 +1077,79 @@ its loop off until vin_on and carries no path that lifts vout with the ramp. No 
 the model's power-up in the 0.90 V range. The transistors' peaks, 1.0222 and 0.9984 V on
 the schematic with vcore present, are above the plan's 0.99 V for the 0.90 V power-up on
 the same 1 us ramp into 900 Ohm.
+
+## Compensation block in the 0.90 V range
+
+In the 0.90 V range the nulling resistor is xm16 in parallel with three series copies of
+itself (xm16a to xm16c), so it falls to 3/4. Their gate gz follows nb through the
+transmission gate xm17 and xm18 when sel is high and is held at vss by xm19 when sel is
+low. In the layout the four copies are one cell placed at one pitch in the replica row
+(xm13, xm12, xm16, xm16a, xm16b, xm16c), all with the gate contact at the top and 1.62 um
+of field to the next diffusion on each side. The ring stands at the same distance beyond
+xm16c, so each copy sees the same ends. xm18 shares xm11's well, and xm17 and xm19 sit
+beside it. nb and gz run on Metal2 lines below the switches. nb, ns, nc and gz are
+labelled, and sel and sel_b are ports on Metal2. The block is now 81.6 x 53.2 um with
+42.3 fF of wiring capacitance.
+
+The block bench probes two instances, one with sel low and one with sel high. Each has its
+own bias block and n1 source, so the two probes share only ideal sources. Figures from
+`signoff run signoff/comp.toml` (SIGNOFF PASS, extracted netlist):
+
+| corner | rc_kohm (sel low) | rc_sel_kohm (sel high) | rc_ratio |
+|---|---|---|---|
+| tt | 22.31 | 16.14 | 0.7233 |
+| ss_cold | 24.08 | 17.42 | 0.7235 |
+| ss_hot | 25.16 | 18.16 | 0.7218 |
+| ff_hot | 21.01 | 15.18 | 0.7228 |
+| ff_cold | 19.79 | 14.33 | 0.7241 |
+
+At the crossing ff_cold_slowrc (`signoff sim bench/crossings_comp.toml comp_block
+--corner ff_cold_slowrc`) the bench reads 22.99 kOhm, 16.63 kOhm and 0.7232. The other
+fourteen crossings were not run. The sel-low figures moved by up to 1% from the earlier
+layout because xm16a's drain now also sits on n1.
+
+In the whole loop with the extracted ea, bias and comp (`signoff sim signoff/polrail.toml ac
+--corner tt --at vsel=0,1`), the zero holds its place in both ranges:
+
+| range, load | rc_kohm | wz_over_wt | pm_deg | ugf_mhz |
+|---|---|---|---|---|
+| 1.20 V, 1 mA | 19.30 | 1.103 | 108.4 | 9.30 |
+| 1.20 V, 10 mA | 19.21 | 1.127 | 110.7 | 9.18 |
+| 0.90 V, 1 mA | 14.98 | 1.120 | 102.8 | 11.95 |
+| 0.90 V, 10 mA | 14.93 | 1.155 | 106.0 | 11.68 |
+
+Findings:
+
+- The ratio reads 0.722 to 0.724 and not 0.750. The resistances are not the cause. A DC
+  sweep of n1 on the schematic at tt, with nc held at n1, gives 22.85 and 17.14 kOhm
+  (ratio 0.7501). The bench reads the real part of the n1 impedance through cc. Capacitance
+  at n1 and along the chain lowers that reading by about (1 + C/Cc)^2, and in the sel-high
+  range the gate capacitance of the three conducting copies adds to C. The read at tt is
+  0.9% low with sel low and 2.7% low with sel high between 2 and 20 MHz, and 0.7256 at
+  200 MHz on the schematic. Below about 1 MHz the 10 GOhm rshunt on every node adds to the
+  real part, so no lower read frequency is clean. The row keeps the 200 MHz read, which is
+  the same read as the sel-low row, and the margin to the 0.70 limit is 0.022. These
+  figures come from scratch decks under /tmp that are not kept.
+- The layout passed DRC and LVS at its first build (12 devices and 7 ports match). Each
+  range switch has its own line, nb at 10.4 um and gz at 11.2 um. The drain and source
+  stripes drop to those lines on Metal1, so no Metal2 line crosses another one.
+
+## Fixed nulling resistor, compared
+
+bench/comp_rc.spice replaces xm16 with four rppd segments (1 um x 20.4 um) and keeps Cc,
+the gate capacitor and one bias unit from vin, so the regulator can be run with a fixed
+resistor beside the tracking one (`make compare-rc`, doc/compare-rc.md). It is a bench
+block and no product option.
+
+- The first fixed resistor, four 18 um segments sized at 260 Ohm/sq for the 18.9 kOhm that
+  the ac bench reads for xm16 at tt, gave wz/wt 1.39 at tt, and 23 um gave 0.85. Cause: the
+  bench reads Rc from node voltages with the loop attached, about 8% below the resistor's
+  own value (21.2 kOhm read 19.6 kOhm), and wt itself rises with Rz through the zero. Fix:
+  the length is set on the bench's wz/wt at tt (20.4 um, 1.11 and 1.12 at 1 and 10 mA).
+- The fixed resistor misses the zero_tracking row at ff_cold_slowrc (wz/wt 0.944 at 1 mA,
+  0.957 at 10 mA, against 0.96) and reaches 1.31 at ss_hot_fastrc. Cause: with a
+  constant-gm bias both resistors cancel in wz/wt, which is left with gm1 RB, and that
+  moves with the pair's inversion level where transistors and passives part. No Miller
+  capacitance was added, because the fixed block already holds 104.5 deg or more at every
+  corner, so its unity gain (7.20 against 7.36 MHz at ss_hot) and undershoot (102.0 against
+  101.8 mV at ss_hot) stay level with the tracking block's. The product keeps xm16.
