@@ -6,7 +6,7 @@ vg g 0 dc 2.0
 
 * 1.20 V range: sel low
 xbias vin 0 vbp softstart bias
-xdut vin 0 vbp n1 g 0 vin comp
+xdut vin 0 vbp n1 g 0 vin vbp comp
 
 * n1 held where the loop holds it: a diode copy of xm7 at xm7's 200 ua
 * (40 bias units), so n1 tracks the replica's vgs13 over the corners
@@ -18,7 +18,7 @@ vn1 n1 n1d dc 0 ac 1
 * 0.90 V range: sel high, on a bias and n1 source of its own so the two probes share
 * only ideal sources
 xbias_sel vin 0 vbp_sel softstart_sel bias
-xsel vin 0 vbp_sel n1_sel g vin 0 comp
+xsel vin 0 vbp_sel n1_sel g vin 0 vbp_sel comp
 xsrc_sel n1d_sel vbp_sel vin vin sg13_hv_pmos w=320u l=2u ng=40
 xm7c_sel n1d_sel n1d_sel 0 0 sg13_hv_nmos w=72u l=0.6u ng=12
 vn1_sel n1_sel n1d_sel dc 0 ac 1

@@ -1,7 +1,9 @@
-.subckt comp vin vss vbp n1 g sel sel_b
+.subckt comp vin vss vbp n1 g sel sel_b b6
 * plain bias leg, one bias unit: keeps the quiescent current of the
-* tracking block's replica, and nb drives nothing here
-xm11 nb vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
+* tracking block's replica, half from vbp and half from b6 as there,
+* and nb drives nothing here
+xm11 nb vbp vin vin sg13_hv_pmos w=4u l=2u ng=1
+xm11b nb b6 vin vin sg13_hv_pmos w=4u l=2u ng=1
 xm12 nb nb vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 
 * fixed nulling resistor, rppd, sized at tt for the tracking block's wz/wt

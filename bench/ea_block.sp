@@ -8,8 +8,8 @@ vrefs refs 0 0.6
 rref refs inp 10k
 
 xbias vin 0 vbp ns bias
-xdut vin 0 vbp inp vout n1 g vout ns ea
-xcomp vin 0 vbp n1 g comp
+xdut vin 0 vbp inp vout n1 g vout ns b6 ea
+xcomp vin 0 vbp n1 g 0 vin b6 comp
 xpass vin g vout 0 pass
 
 * 1 mA at 0.6 V, 16 x 3.12 pF

@@ -160,10 +160,13 @@ rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x - 2.25}] [expr {$y - 1.9
 rect m1 [expr {$x + 2.25}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 1.9}]
 via 1 66.7 10.4
 
-# vbp gate strap
-rect m1 [expr {$x - 2.17}] [expr {$y + 2.045}] [expr {$x + 2.17}] [expr {$y + 2.205}]
-rect m1 [expr {$x - 0.3}] [expr {$y + 2.045}] [expr {$x + 0.3}] [expr {$y + 3.0}]
-pin vbp m1 [expr {$x - 0.3}] [expr {$y + 2.6}] [expr {$x + 0.3}] [expr {$y + 3.0}] 3
+# gate straps: the left finger on vbp, the right one on b6
+rect m1 [expr {$x - 2.17}] [expr {$y + 2.045}] [expr {$x - 0.2}] [expr {$y + 2.205}]
+rect m1 [expr {$x - 1.5}] [expr {$y + 2.045}] [expr {$x - 0.9}] [expr {$y + 3.0}]
+pin vbp m1 [expr {$x - 1.5}] [expr {$y + 2.6}] [expr {$x - 0.9}] [expr {$y + 3.0}] 3
+rect m1 [expr {$x + 0.2}] [expr {$y + 2.045}] [expr {$x + 2.17}] [expr {$y + 2.205}]
+rect m1 [expr {$x + 0.9}] [expr {$y + 2.045}] [expr {$x + 1.5}] [expr {$y + 3.0}]
+pin b6 m1 [expr {$x + 0.9}] [expr {$y + 2.6}] [expr {$x + 1.5}] [expr {$y + 3.0}] 8
 
 # vin source and tie
 via 1 $x $y

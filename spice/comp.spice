@@ -1,6 +1,10 @@
-.subckt comp vin vss vbp n1 g sel sel_b
-* replica bias, one bias unit
-xm11 nb vbp vin vin sg13_hv_pmos w=8u l=2u ng=2
+.subckt comp vin vss vbp n1 g sel sel_b b6
+* replica bias, one bias unit: half from vbp, half from b6, which sits at vbp
+* once running. On a fast vin ramp b6 runs the first stage before the bias core
+* does, and the replica must run with it: on vbp alone xm16 stayed off, the
+* loop lost cc and rang to 1.0 V on a 1 us ramp at ss_cold
+xm11 nb vbp vin vin sg13_hv_pmos w=4u l=2u ng=1
+xm11b nb b6 vin vin sg13_hv_pmos w=4u l=2u ng=1
 * veff12 sets veff16
 xm12 nb nb ns vss sg13_hv_nmos w=1u l=1.4u ng=1
 * xm7 at 1/40 of its current and equal l: vgs13 = vgs7

@@ -1,4 +1,4 @@
-.subckt ea vin vss vbp inp inn n1 g vout rst
+.subckt ea vin vss vbp inp inn n1 g vout rst b6
 * input pair, one well tied to the tail
 * gm/id about 15 at 10 uA, so gm1 tracks the bias core's 1/rb
 xm1 n1a inn tail tail sg13_hv_pmos w=80u l=1u ng=8

@@ -1,7 +1,7 @@
 .subckt polrail vin vss vcore vout vref force sense tm tm_b vsel vsel_b por_n
 xbias vin vss vbp rst bias
-xea vin vss vbp inp fb n1 g vout rst ea
-xcomp vin vss vbp n1 g sel sel_b comp
+xea vin vss vbp inp fb n1 g vout rst b6 ea
+xcomp vin vss vbp n1 g sel sel_b b6 comp
 xpass vin g vout vss pass
 xdiv vout t12 t09 bot vss divider
 
