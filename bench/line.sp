@@ -28,9 +28,9 @@ il vout 0 pwl(0 0 1.5u 0 2u {iload})
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xea.b6)
+save v(vout) v(xdut.b6)
 tran 2n 15u
-let pullup = v(xdut.xea.b6)
+let pullup = v(xdut.b6)
 .include line_meas.inc
 .endc
 .end

@@ -33,9 +33,9 @@ xq dq gq sq 0 pass
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xea.b6) i(vdq) i(vgq)
+save v(vout) v(xdut.b6) i(vdq) i(vgq)
 tran 1n 12u
-let pullup = v(xdut.xea.b6)
+let pullup = v(xdut.b6)
 .include step_meas.inc
 wrdata step.dat v(vout)
 .endc

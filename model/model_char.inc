@@ -27,7 +27,7 @@ vg xdut.g gx dc 0 ac 0
 vgb gx 0 {g_op}
 vn1 xdut.n1 n1x dc 0 ac 0
 vn1b n1x 0 {n1_op}
-ib6 0 xdut.xea.b6 dc 0 ac 0
+ib6 0 xdut.b6 dc 0 ac 0
 ia 0 xdut.xea.a dc 0 ac 0
 ifb 0 xdut.fb dc 0 ac 0
 isoft 0 xdut.xea.vsoft dc 0 ac 0
@@ -52,7 +52,7 @@ ehselb xdut.sel_b 0 vin 0 {1 - vsel}
 .csparam lead_scale={vnom / 1.2}
 
 * b6 and a held at ac ground only while the gate capacitance is split
-cb6h xdut.xea.b6 0 1e-18
+cb6h xdut.b6 0 1e-18
 cah xdut.xea.a 0 1e-18
 
 * vbp held only while b6 is swept, vsoft only while its charge current is
@@ -134,9 +134,9 @@ dc ia 0 4u 0.4u
 wrdata xm7b_high.txt v(xdut.xea.a) i(vg)
 alter rbp resistance = 1e-3
 dc ib6 0 -30u -1u
-wrdata pullup_low.txt v(xdut.xea.b6) i(vg)
+wrdata pullup_low.txt v(xdut.b6) i(vg)
 dc ib6 0 30u 1u
-wrdata pullup_high.txt v(xdut.xea.b6) i(vg)
+wrdata pullup_high.txt v(xdut.b6) i(vg)
 alter rbp resistance = 1e9
 
 * follower: gate swept with vout at its level and 0.1 V below
@@ -226,8 +226,8 @@ foreach f 1meg 3meg
   ac dec 1 $f $&stop
   let k = 0
   while k < length(frequency)
-    let b6_re = real(v(xdut.xea.b6)[k])
-    let b6_im = imag(v(xdut.xea.b6)[k])
+    let b6_re = real(v(xdut.b6)[k])
+    let b6_im = imag(v(xdut.b6)[k])
     let a_re = real(v(xdut.xea.a)[k])
     let a_im = imag(v(xdut.xea.a)[k])
     let io_re = real(i(vo)[k])
@@ -246,15 +246,15 @@ alter vo acmag = 0
 * 1 A into b6, then into a: coupling capacitance to vout
 alter ib6 acmag = 1
 ac lin 1 1meg 1meg
-let z_re = real(v(xdut.xea.b6))
-let z_im = imag(v(xdut.xea.b6))
+let z_re = real(v(xdut.b6))
+let z_im = imag(v(xdut.b6))
 let io_re = real(i(vo))
 let io_im = imag(i(vo))
 echo "ac_b6 $&z_re $&z_im $&io_re $&io_im"
 ac lin 1 100meg 100meg
 let fr = real(frequency)
-let b_re = real(v(xdut.xea.b6))
-let b_im = imag(v(xdut.xea.b6))
+let b_re = real(v(xdut.b6))
+let b_im = imag(v(xdut.b6))
 let ig_re = real(i(vg))
 let ig_im = imag(i(vg))
 echo "ac_b6g $&fr $&b_re $&b_im $&ig_re $&ig_im"
@@ -281,8 +281,8 @@ while k < length(frequency)
   let ig_im = imag(i(vg)[k])
   let i1_re = real(i(vn1)[k])
   let i1_im = imag(i(vn1)[k])
-  let b6_re = real(v(xdut.xea.b6)[k] - v(xdut.vbp)[k])
-  let b6_im = imag(v(xdut.xea.b6)[k] - v(xdut.vbp)[k])
+  let b6_re = real(v(xdut.b6)[k] - v(xdut.vbp)[k])
+  let b6_im = imag(v(xdut.b6)[k] - v(xdut.vbp)[k])
   let a_re = real(v(xdut.xea.a)[k] - v(xdut.xea.na)[k])
   let a_im = imag(v(xdut.xea.a)[k] - v(xdut.xea.na)[k])
   echo "ac_vin $&fr $&io_re $&io_im $&ig_re $&ig_im $&i1_re $&i1_im $&b6_re $&b6_im $&a_re $&a_im"

@@ -32,9 +32,9 @@ xq dq gq sq 0 pass
 .control
 set num_threads=1
 option numdgt=10
-save v(vout) v(xdut.xea.b6) i(vdq) i(vgq) v(xdut.g) v(xdut.n1) v(xdut.vbp)
+save v(vout) v(xdut.b6) i(vdq) i(vgq) v(xdut.g) v(xdut.n1) v(xdut.vbp)
 tran 1n 12.9u
-let pullup = v(xdut.xea.b6)
+let pullup = v(xdut.b6)
 .include ../bench/step_meas.inc
 .include model_fast_meas.inc
 
