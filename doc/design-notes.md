@@ -553,6 +553,19 @@ good.
   jumps half way and glides the rest. Lowest output 0.8992 to 0.8998 V at the four outer
   corners, 0.8995 V at tt; highest on the change up 1.2111 to 1.2773 V (range bench,
   extracted comp).
+- The power-up peak in the 0.90 V range read 0.9987 V at ss_cold on a 1 us ramp into
+  900 Ohm (whole run on the extracted core, limit 0.99 V; the model bench's char run read
+  1.0222 V on the schematic). vout rang between 0.3 and 1.0 V at about 50 ns through the
+  ramp. Cause: b6 and xm6t run the first stage as soon as vin rises, but the replica that
+  biases xm16 ran from vbp alone, and vin - vbp stayed under 0.8 V until the bias core
+  started near the ramp's end. nb sat at 0.55 to 0.85 V, xm16 was off, the loop had no
+  Miller capacitor and rang. The same ringing is in the 1.20 V range, under its 1.32 V
+  limit. Two fixes were tried on the schematic at ss_cold: a 50 kOhm rppd across xm16
+  (peak 0.9005 V, but rc in steady state falls by a third), and half the replica's unit
+  from b6 (peak 0.9005 V). Fix: xm11 is split, one finger on vbp and one on b6, which
+  sits at vbp once running. b6 became a port of ea and comp. wz/wt moved from 1.10 to
+  1.16 up to 1.16 to 1.22 (tt, ss_cold, ff_hot, extracted), since b6 sits a little
+  below vbp.
 - Trading phase margin for bandwidth to meet the 90 mV undershoot stretch: Cc 0.73,
   0.62 and 0.50 pF read 101.8, 101.8 and 101.8 mV at ss_hot and 91.5, 91.5 and 91.5 mV at
   ff_hot (step, schematic), while the unity-gain frequency at ss_hot, 1 mA, rose from
