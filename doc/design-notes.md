@@ -564,8 +564,8 @@ good.
   (peak 0.9005 V, but rc in steady state falls by a third), and half the replica's unit
   from b6 (peak 0.9005 V). Fix: xm11 is split, one finger on vbp and one on b6, which
   sits at vbp once running. b6 became a port of ea and comp. wz/wt moved from 1.10 to
-  1.16 up to 1.16 to 1.22 (tt, ss_cold, ff_hot, extracted), since b6 sits a little
-  below vbp.
+  1.16 up to 1.16 to 1.22 (tt, ss_cold, ff_hot, extracted), since b6 sits near vbp
+  but not exactly at it, and the replica's current moved with it.
 - Trading phase margin for bandwidth to meet the 90 mV undershoot stretch: Cc 0.73,
   0.62 and 0.50 pF read 101.8, 101.8 and 101.8 mV at ss_hot and 91.5, 91.5 and 91.5 mV at
   ff_hot (step, schematic), while the unity-gain frequency at ss_hot, 1 mA, rose from
