@@ -1,32 +1,36 @@
 # polrail
 
 polrail is a capless point-of-load linear regulator for IHP SG13G2. It takes 3.0 to 3.6 V
-and gives 1.20 V at 1 to 10 mA to a fast digital load, with 50 pF of MIM capacitance on
-chip and no external capacitor. The pass device is an NMOS source follower driven by a
+and gives 1.20 V, or 0.90 V when the chip's logic selects the low range, at 1 to 10 mA to
+a fast digital load, with 50 pF of MIM capacitance on chip and no external capacitor. The pass device is an NMOS source follower driven by a
 two-stage Miller error amplifier. The amplifier is lead-compensated by a triode MOS nulling
 resistor whose gate bias comes from a replica of the second stage, so the zero follows the
 loop's unity-gain frequency over process and temperature. A keyed test mode turns the loop
-into a unity-gain buffer of a tester-forced 1.20 V, so a production tester reads the
-amplifier offset at a sense pin and screens each die's accuracy in microseconds.
+into a unity-gain buffer of a tester-forced 1.20 V (or 0.90 V), so a production tester
+reads the amplifier offset at a sense pin and screens each die's accuracy in microseconds.
 
 ```
- vin ──┬──────────────┬──────────────────────────┬─────────────────── vin
+ vin ──┬──────────────┬──────────────────────────┬─────────────────────────── vin
    ┌───┴───┐ vbp  ┌───┴───────────────────┐      │ ┌────────────┐
    │ bias  ├─────▶│ ea: PMOS pair, NMOS   │  g   │ │ pass       │
-   │ beta  │ rst  │ mirror, NMOS CS 2nd   ├──────┴▶│ NMOS       ├──┬────────┬──────── vout
-   │ mult. ├─────▶│ stage, push-pull gate │        │ follower   │  │        │
-   │ start │      │ drive coupled to vout,│◀── vout└────────────┘  cout     r1 ┤├ c1
-   └───────┘      │ pull-up bias on vin,  │                        50 pF     │
-        │         │ soft start            │                                  │
-        │ vbp     └──┬──────┬─────┬───────┘                                  │
-        │         n1 │   inp│     │inn = fb ◀────────────────────────────────┤── 32k ── tg_fbs ── vout
-        │  ┌─────────┴┐     │     │                                       r2 ┤├ c2
-        └─▶│ comp:    │     ├─ 19.6k ─┬─ tg_ref ─── vref (0.6 V)               tg_div x 6
-           │ Q16, Cc, │     │ 1.6 pF  │                                      vss
-           │ Q12/Q13, │     │         └─ tg_force ─ force (tester, 1.20 V)
-           │ Cg       │     vout ── tg_sense ── 40k ── sense (tester)
+   │ beta  │ rst  │ mirror, NMOS CS 2nd   ├──────┴▶│ NMOS       ├──┬───────┬────────── vout
+   │ mult. ├─────▶│ stage, push-pull gate │        │ follower   │  │       │
+   │ start │      │ drive coupled to vout,│◀── vout└────────────┘ cout   4 seg ┤├ 1.2 pF
+   └───────┘      │ pull-up bias b6,      │                      50 pF     ├── t09 ─ tg_s09 ──┐
+        │         │ soft start            │                              2 seg ┤├ 2.4 pF      │
+        │ vbp     └──┬──────┬─────┬────┬──┘                                ├── t12 ─ tg_s12 ──┤
+        │         n1 │   inp│  fb │ b6 │                               6 seg ┤├ 0.65 pF     │
+        │  ┌─────────┴┐     │     │    │                                 tg_div x 6         │
+        └─▶│ comp:    │◀────┼─────┼────┘                                  vss                │
+           │ Q16, and │     │     └──────────────────────────────────────────────────────────┘
+           │ 3 x Q16  │     │     fb ◀── 32k ── tg_fbs ── vout
+           │ on sel,  │     ├─ 19.6k ─┬─ tg_ref ─── vref (0.6 V)
+           │ Cc, Cg,  │     │ 1.6 pF  └─ tg_force ─ force (tester, 1.20 or 0.90 V)
+           │ replica  │     vout ── tg_sense ── 40k ── sense (tester)
+           │ on vbp+b6│
            └──────────┘
   tm, tm_b (vcore logic) ─▶ lshift: level shifter, vcore-good detector, break-before-make ─▶ switches
+  vsel, vsel_b (vcore)   ─▶ lshift: range channel, held at 1.20 V without vcore ─▶ sel, tap switches
                             lshift: vcore-good detector ─▶ por_n (vcore domain, power-on reset)
   tck, tdi, rst_n, por_n ─▶ polrail_tm (rtl/polrail_tm.sv) ─▶ tm, tm_b
 ```
@@ -101,10 +105,11 @@ are in doc/design-notes.md; the review's findings and the runs that show them ar
 doc/design_review.rst, and doc/datasheet.md gives every row over the corners with the
 ratings, area, regulation, margins, noise and rejection that an integrator budgets with.
 
-signoff/pending lists what is not built: the 0.90 V output range, and the specification's
-own script for the kit's LU.b and wide-line spacing rules. Both rules are judged by
-signoff's drc with the kit's own KLayout deck on every drawn block, and the project writes
-no second checker of signoff's checks.
+signoff/pending lists what is not built: the specification's own script for the kit's
+LU.b and wide-line spacing rules, and two constants of the model that are typed rather
+than read from a level-shifter run. Both rules are judged by signoff's drc with the kit's
+own KLayout deck on every drawn block, and the project writes no second checker of
+signoff's checks.
 
 ## Views
 
