@@ -39,7 +39,7 @@ il vout 0 pwl(0 0 1.5u 0 2u 1m)
 .control
 set num_threads=1
 save v(vout) v(sense) v(force) v(tm)
-tran 10n 16u
+tran 20n 16u
 .include testmode_meas.inc
 wrdata testmode.dat v(vout) v(sense) v(force) v(tm)
 .endc

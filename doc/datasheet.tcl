@@ -701,21 +701,21 @@ proc integration_sections {values} {
     lappend md "## DC regulation"
     lappend md ""
     set rows {}
-    foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
-        set both [regulation [in_range [run_figures dc vout] $vsel]]
+    foreach {figure range} {vout "1.20 V" vout_0v90 "0.90 V"} {
+        set both [regulation [run_figures dc $figure]]
         lappend rows [figure_row "line regulation, $range, vin 3.0 to 3.6 V, 1 and 10 mA" [dict get $both line] uV/V "dc, each mismatch sample, $run"]
         lappend rows [figure_row "load regulation, $range, 1 to 10 mA, vin 3.0 and 3.6 V (output fall)" [dict get $both load] uV/mA "dc, each mismatch sample, $run"]
     }
     lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
-    lappend md "dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA."
+    lappend md "dc prints vout to 10 uV, so these figures step by 17 uV/V and 1.1 uV/mA. Each dc run reads the 1.20 V range and then, after a change of range at 10 us, the 0.90 V range."
     lappend md ""
     lappend md "The quiescent current row is judged at typical alone. Over every corner, load and mismatch sample it is:"
     lappend md ""
     set rows {}
     set ranges {}
-    foreach vsel {0 1} {
-        lappend ranges [by_corner [in_range [run_figures dc iq_ua] $vsel]]
+    foreach figure {iq_ua iq_ua_0v90} {
+        lappend ranges [by_corner [run_figures dc $figure]]
     }
     foreach corner [lsort -unique [dict keys [lindex $ranges 0]]] {
         set row [list $corner]

@@ -69,8 +69,8 @@ check range_low {lsort [dict keys [in_range [run_figures dc iq_ua] 1]]} {tt_iloa
 refuses range_garbled {in_range {tt_iload_1m_vsel_x 1.2} 1}
 
 # regulation: tt rises 1000 uV/V with vin, ss_hot falls 2000 uV/V; load 100 and 200 uV/mA;
-# in the 0.90 V range tt rises 500 uV/V and falls 22.2 uV/mA
-set low [regulation [in_range [run_figures dc vout] 1]]
+# the 0.90 V reads of the same runs rise 500 uV/V and fall 22.2 uV/mA at tt
+set low [regulation [run_figures dc vout_0v90]]
 check line_tt_0v90 {lindex [dict get $low line] 1} 500.0 1e-3
 check load_tt_0v90 {lindex [dict get $low load] 1} 22.222 1e-3
 set both [regulation [in_range [run_figures dc vout] 0]]
