@@ -581,6 +581,12 @@ good.
   10 ns to 50 ns (2.8 s to 2.1 s a run, the same readings). The lock's startup row runs
   at the deck's 120 Ohm, so the project's peak rows at 120 Ohm now leave rload unset and
   share those runs (eight runs a corner down to six).
+- With the 0.90 V mismatch rows at every corner the whole run came to about 180
+  core-minutes by the per-run times of a whole run (dc 4.0 s a run, testmode 14.1 s).
+  Fix: each dc run reads the 1.20 V range at 9 to 10 us, changes range at 10 us and
+  reads the 0.90 V range at 12.5 to 13.5 us, so accuracy_0v90 shares accuracy's runs
+  (ss_hot: 0.90022 V both ways). testmode's largest step went from 10 ns to 20 ns, 18%
+  faster, pred_err_mv within 0.002 mV and vout_min equal at ss_hot and ff_hot.
 - The datasheet's readers of run folders mixed the two ranges once folder names carried
   vsel. Fix: each figure is read from one range (in_range, with cases in
   tests/datasheet).
