@@ -582,7 +582,7 @@ unset key
 plot [join $down ", \\\n     "]
 set xlabel 'time after the change to 1.20 V (ns)'
 set xrange \[-50:1000\]
-set key inside right top
+set key inside right bottom
 unset ylabel
 plot [join $up ", \\\n     "]
 unset multiplot"]
@@ -983,7 +983,7 @@ proc main {} {
     lappend md ""
     lappend md "### Both ranges"
     lappend md ""
-    lappend md "Each row of the 1.20 V range beside its row in the 0.90 V range (the same bench at vsel = 1, from the same run), as min / typ / max over the row's corners, conditions and samples."
+    lappend md "Each row of the 1.20 V range beside its row in the 0.90 V range (the same bench at vsel = 1, or for dc the read after the change of range in the same run), as min / typ / max over the row's corners, conditions and samples."
     lappend md ""
     set rows {}
     foreach pair [range_pairs $analog] {

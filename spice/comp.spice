@@ -11,7 +11,7 @@ xm12 nb nb ns vss sg13_hv_nmos w=1u l=1.4u ng=1
 xm13 ns ns vss vss sg13_hv_nmos w=1.8u l=0.6u ng=1
 
 * triode nulling resistor, rc = 1/gm7 + 1/(1.2 wt cc)
-* w/l against xm12 puts wz at 1.07 to 1.14 wt over the corners (whole run, extracted)
+* w/l against xm12 puts wz at 1.15 to 1.22 wt over the corners in both ranges (whole run, extracted)
 xm16 n1 nb nc vss sg13_hv_nmos w=1u l=1u ng=1
 * 0.90 V range: beta = 2/3 raises wt by 4/3, so rc falls to 3/4 (R26):
 * three copies of xm16 in series, 3 rc, go in parallel with it
