@@ -5,17 +5,18 @@ The plan was reviewed before design by reading it against the requirements, read
 cases the first round missed (S1, S2), and reviewed once more after the first cut landed,
 with the schematic simulated at the signed corners and at crossings (R13 to R22). A third
 review, of the drawn core, the model, the logic and the documents, ran held-out cases on
-the extracted core and read the plan for the 0.90 V range (R23 to R41). Each finding below
-held for the design it was made on. The table gives its failing case, its severity, the fix
-and the run or row that shows it now.
+the extracted core and read the plan for the 0.90 V range (R23 to R41). Building that
+range added R42. Each finding below held for the design it was made on. The table gives
+its failing case, its severity, the fix and the run or row that shows it now.
 
 Runs are ``signoff run signoff/polrail.toml`` (every corner, mismatch where the row asks)
 unless another command is named. ``make crossings`` runs ``bench/crossings.toml`` at the
 fifteen crossing corners, and doc/crossings.md keeps its figures. Each figure says whether
 it comes from the schematic or from the extracted core (ea, bias and comp drawn and
 extracted, the rest schematic). R1 to R22 quote extracted figures from revision 4a7b7d7
-and schematic figures from revision 7982ec2. R23 to R41 quote the whole run that the
-README names, on the extracted core, unless another command is named.
+and schematic figures from revision 7982ec2. R23, R24 and R29 to R41 quote the whole run
+of 90afb26, and R25 to R28 and R42 the whole run that the README names, on the extracted
+core, unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +236,46 @@ README names, on the extracted core, unless another command is named.
        first). Row logic_reset_clear and tests/rtl count a tm that is not clear after a
        reset. With por_n tied high in a scratch copy the por bench entered test mode and
        vout fell to 0.6 V at tt.
-   * - R25 to R28
-     - Findings on the plan's 0.90 V range (a filtered tap inside the loop, Cc switching,
-       power-up with vcore late, start-up loads).
-     - high to medium
-     - The fixes are in the plan. The 0.90 V range is not built yet.
-     - signoff/pending, part range-0v90.
+   * - R25
+     - A filtered tap puts a pole inside the loop: a slow RC between the string and the
+       (-) input, meant to soften a change of range, is a pole near the loop's unity gain
+       in both ranges.
+     - high
+     - No filter between the string and the (-) input. Each tap has its own transmission
+       gate of four fingers (about 300 Ohm into the input's 0.2 pF). A change of range is
+       shaped outside the loop: make before break, each switch's NMOS gate rising in a
+       few ns and falling in about 0.4 us, so one switch always holds fb and the target
+       jumps half way and glides. An attempt with both gates ramped slowly held fb behind
+       tens of kOhm while both were half on, and vout rang at about 20 ns.
+     - Rows phase_margin_0v90 (98.7 to 107.2 deg), unity_gain_0v90 (at least 9.16 MHz)
+       and the 1.20 V rows, all read at fb behind the switch. Rows range_down_low
+       (0.8992 V at least), range_down_settle (0.40 us at most), range_up_high (1.2769 V
+       at most) and range_up_settle (0.76 us at most), range bench, 1 and 10 mA.
+   * - R26
+     - Switching Cc cannot restore wz/wt in the 0.90 V range: Cc cancels in
+       wz/wt = 1/(beta Af gm1 Rz), and beta = 2/3 raises wt by 4/3.
+     - high
+     - Three series copies of xm16 go in parallel with it in the 0.90 V range, their
+       gates following nb through a transmission gate, so Rc falls to 3/4 and tracks
+       as before. The comp block is drawn with them.
+     - Rows zero_tracking_0v90 (1.159 to 1.222) and zero_tracking (1.147 to 1.219).
+       signoff/comp.toml row nulling_ratio (0.72, 0.70 to 0.80) on the extracted block.
+   * - R27
+     - With vsel high and vcore late, the 0.90 V range powers up at 1.20 V: the range
+       channel holds the 1.20 V range while vcore is absent.
+     - medium
+     - Kept and stated: vout sits at 1.20 V until vcore is good and then changes down.
+       The 0.99 V power-up row runs with vcore first, and the datasheet tells an
+       integrator whose load must never see 1.20 V to bring vcore up first.
+     - Row reg_power_up_peak_0v90 (reg bench, vin first, vcore at 10 us, vsel high):
+       1.2011 V at most, limit 1.32, then 0.8999 to 0.9002 V at 1 and 10 mA. Row
+       lshift_range_no_vcore (1, range latch driven either way with vcore absent).
+   * - R28
+     - Start-up loads did not scale: 120 Ohm and 1.2 kOhm draw 7.5 and 0.75 mA at 0.90 V.
+     - low
+     - 90 Ohm and 900 Ohm in the 0.90 V range.
+     - Rows startup_peak_0v90 (0.9057 V at most, limit 0.99) and startup_0v90 (0.086 us
+       at most), ramps of 1, 10 and 200 us.
    * - R29
      - The model held only on the judged 10 ns step: 22 to 27 mV low on 1 ns edges.
      - medium
@@ -344,3 +379,14 @@ README names, on the extracted core, unless another command is named.
        the vref source impedance and the model's validated range, each naming its bench
        and run. Each row's corners come from the configuration.
      - doc/datasheet.md.
+   * - R42
+     - On a fast vin ramp the loop ran without its Miller capacitor. b6 starts the first
+       stage as vin rises, but the replica that biases xm16 ran from vbp alone, which
+       stays within 0.8 V of vin until the bias core starts, so xm16 was off and vout
+       rang between 0.3 and 1.0 V at about 50 ns through a 1 us ramp at ss_cold.
+     - high
+     - The replica's unit is split: one finger on vbp, one on b6, which sits at vbp once
+       running. b6 is a port of ea and comp.
+     - Row startup_peak_0v90: 0.9987 V at ss_cold, 1 us ramp, 900 Ohm before the fix
+       (whole run on the extracted core), 0.9057 V at most after it. The 1.20 V range
+       rang the same way under its 1.32 V limit.

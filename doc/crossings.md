@@ -11,6 +11,12 @@ bench/crossing_corners.toml and run outside CI by `make crossings`:
     signoff sim bench/crossings_ea.toml ea_block --corner CROSSINGS -j 8 --out build/crossings-ea
     signoff sim bench/crossings_comp.toml comp_block --corner CROSSINGS -j 8 --out build/crossings-comp
 
+The figures below predate the 0.90 V range (the second divider tap and its switches, the
+range channel, the switched nulling resistor and the replica on b6) and were not run
+again after it, so no crossing holds a 0.90 V row yet. The 0.90 V range's own figures at
+the signed corners are in the README and the datasheet. doc/compare-rc.md runs ac and step
+at twelve of these crossings on the schematic of the present circuit.
+
 dc and testmode run their rows' 20 fixed mismatch seeds at every crossing, so accuracy and
 offset_read are judged over mismatch there too. The tables were written from each run's
 spec/values.csv by bench/crossings_table.tcl; each cell is the least and greatest value at

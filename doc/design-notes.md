@@ -604,7 +604,7 @@ simulates the three extracted netlists in every whole-circuit bench.
 |---|---|---|---|
 | ea | 144.4 x 135.2 um | 554 fF | offset as a 0.6 V buffer, at most 2 mV |
 | bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
-| comp | 81.4 x 53.2 um | 34 fF | nulling resistance at 200 MHz, 10 to 30 kOhm |
+| comp | 81.6 x 53.2 um | 42.3 fF | nulling resistance at 200 MHz, 10 to 30 kOhm; 0.90 V over 1.20 V, 0.70 to 0.80 |
 
 The input pair is one row of 18 fingers: a dummy, eight finger pairs A B B A B A A B
 (A = inn), a dummy. Each finger pair shares a drain, and the odd stripes, both ends and
@@ -618,7 +618,8 @@ centroids to agree within 0.05 um. In the
 bias block the two xm2 pairs flank xm1 (xm2a xm2b, xm1, xm2c xm2d), each side in its own
 well tied to vs and xm1 in a well tied to vin, with dummies at every well's ends and a
 substrate ring round the group. rb is twelve straight 2 um x 10.48 um segments. In comp,
-xm12, xm16 and xm13 sit in one row in the same orientation inside one substrate ring. The
+xm13, xm12, xm16 and the three series copies of xm16 sit in one row in the same
+orientation inside one substrate ring, and xm11 has one finger on vbp and one on b6. The
 MIM capacitors take about 60% of the ea's area.
 
 Every port is labelled on metal in each block's top cell, and so are the internal nets
