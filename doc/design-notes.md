@@ -1172,4 +1172,7 @@ block and no product option.
   moves with the pair's inversion level where transistors and passives part. No Miller
   capacitance was added, because the fixed block already holds 104.5 deg or more at every
   corner, so its unity gain (7.20 against 7.36 MHz at ss_hot) and undershoot (102.0 against
-  101.8 mV at ss_hot) stay level with the tracking block's. The product keeps xm16.
+  101.8 mV at ss_hot) stay level with the tracking block's. The product keeps xm16. Run
+  again on the present circuit (four-finger tap switches, replica on b6), the fixed block
+  reads 0.98 to 1.33 and holds the row at every corner, by 0.016; in the 0.90 V range it
+  reads 1.08 to 1.43 against the row's 1.44 (doc/compare-rc.md).
