@@ -51,7 +51,7 @@ frequency 9.28 against 8.76 MHz (ss_hot), and the worst undershoot 98.5 against 
 
 ## Results
 
-Made by `make compare-rc JOBS=8` on revision 6799b54's circuit (the run of the README),
+Made by `make compare-rc JOBS=8` on revision 6799b54's circuit, the circuit of the README's run,
 which runs
 
     signoff sim bench/crossings.toml ac step --corner CORNERS --schematic -j 2 --out build/compare-rc/tracking

@@ -1,6 +1,6 @@
 # polrail: 1.20 V and 0.90 V capless regulator for IHP SG13G2
 
-Written by doc/datasheet.tcl from build/full-c/spec/values.csv and build/full-c/report.json. Edit the script or rerun it, not this file.
+Written by doc/datasheet.tcl from build/signoff/polrail/spec/values.csv and build/signoff/polrail/report.json. Edit the script or rerun it, not this file.
 
 polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout, or 0.90 V when the chip's logic selects the low range, for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref (1.5 times in the 0.90 V range). The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature.
 
