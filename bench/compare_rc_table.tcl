@@ -8,25 +8,12 @@ proc fail {message} {
     exit 1
 }
 
-# comma-separated fields, a field in double quotes may hold commas
-proc fields {line} {
-    set result {}
-    while {[regexp {^(?:"([^"]*)"|([^,"]*))(,|$)(.*)$} $line -> quoted plain comma rest]} {
-        lappend result [expr {$quoted ne "" ? $quoted : $plain}]
-        if {$comma eq ""} { return $result }
-        set line $rest
-    }
-    return {}
-}
+source [file join [file dirname [file normalize [info script]]] values_csv.tcl]
 
 # dict of row -> list of {value where}
 proc read_values {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$path: unexpected header" }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
+    foreach line [value_lines $path] {
         set fields [fields $line]
         if {[llength $fields] != 5} { fail "$path: unparsed line: $line" }
         lassign $fields row where value
