@@ -2,8 +2,10 @@ polrail line: vin 3.6 to 3.0 V and back, each edge in 1 us
 .include ../spice/blocks.inc
 .include core_inv.inc
 
-* vin follows its own steps between 3.0 and 3.6 V, so the corner's {vdd} is not used
-vin vin 0 pwl(0 0 1u 3.6 8u 3.6 9u 3.0 11.5u 3.0 12.5u 3.6)
+* vin follows its own steps between 3.0 and 3.6 V, so the corner's {vdd} is not used;
+* each edge takes tedge
+.param tedge=1u
+vin vin 0 pwl(0 0 1u 3.6 8u 3.6 {8u + tedge} 3.0 11.5u 3.0 {11.5u + tedge} 3.6)
 vcore vcore 0 pwl(0 0 1u 0 1.5u {vcore})
 vrefs vrefs 0 0.6
 rref vrefs vref 10k

@@ -59,30 +59,31 @@ proc pin {name layer x1 y1 x2 y2 {index 0}} {
 }
 
 set transistor {viasrc 0 viadrn 0 viagate 0 botc 0}
-device m11 sg13_hv_pmos [dict merge $transistor {w 4.0 l 2.0 nf 2}]
+device m11 sg13_hv_pmos [dict merge $transistor {w 4.0 l 2.0}]
+device m11b sg13_hv_pmos [dict merge $transistor {w 4.0 l 0.5}]
 device m12 sg13_hv_nmos [dict merge $transistor {w 1.0 l 1.4}]
-device m16 sg13_hv_nmos [dict merge $transistor {w 1.0 l 1.0}]
+device m16 sg13_hv_nmos [dict merge $transistor {w 1.0 l 1.15}]
 device m13 sg13_hv_nmos [dict merge $transistor {w 1.8 l 0.6}]
 device m17 sg13_hv_nmos [dict merge $transistor {w 1.0 l 0.6}]
 device m18 sg13_hv_pmos [dict merge $transistor {w 1.0 l 0.5}]
 device cg cap_cmim {w 52 l 52}
-device cc cap_cmim {w 22 l 22}
+device cc cap_cmim {w 21 l 21}
 
 load comp
 
 # miller and gate capacitors
 place cg 26.6 26.6
-place cc 69.8 41.6
+place cc 69.3 42.1
 
 # replica and nulling resistor row
 # xm16 and its three series copies are one cell at one pitch, with 1.62 um of field to
 # the next diffusion on both sides; the ring stands in for a neighbour at the right end
 place m13 61.6 5.0
 place m12 64.9 5.0
-foreach x {68.4 71.7 75.0 78.3} {
+foreach x {68.475 71.925 75.375 78.825} {
     place m16 $x 5.0
 }
-ring hvpsd hvpsc 59.3 2.0 81.36 8.4
+ring hvpsd hvpsc 59.3 2.0 81.96 8.4
 
 # vss from xm13 to the ring and the cg plate
 rect m1 59.6 4.6 61.24 5.0
@@ -102,71 +103,71 @@ pin ns m1 62.85 3.0 63.25 3.3
 # nb diode and xm16 gate
 rect m1 65.66 5.3 65.92 6.6
 rect m1 64.9 5.545 65.92 6.6
-rect m1 65.66 6.3 68.6 6.6
-rect m1 68.2 5.6 68.6 6.6
+rect m1 65.66 6.3 68.675 6.6
+rect m1 68.275 5.6 68.675 6.6
 via 1 66.7 6.45
 rect m2 66.5 6.25 66.9 10.6
 pin nb m2 66.5 8.8 66.9 9.2
 
 # n1 to xm16 and xm16a
-foreach x {67.71 71.01} {
+foreach x {67.71 71.16} {
     rect m1 [expr {$x - 0.13}] 3.0 [expr {$x + 0.13}] 4.6
     via 1 $x 3.2
     rect m2 [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] 3.4
 }
-rect m2 67.51 0.4 71.21 0.8
+rect m2 67.51 0.4 71.36 0.8
 pin n1 m2 67.51 0.4 67.91 0.8 4
 
 # series links nz1 and nz2
-foreach {left right} {72.39 74.31 75.69 77.61} {
+foreach {left right} {72.69 74.61 76.14 78.06} {
     rect m1 [expr {$left - 0.13}] 3.0 [expr {$left + 0.13}] 4.6
     rect m1 [expr {$right - 0.13}] 3.0 [expr {$right + 0.13}] 4.6
     rect m1 [expr {$left - 0.13}] 3.0 [expr {$right + 0.13}] 3.3
 }
 
 # nc from xm16 and xm16c, up to cc
-foreach x {69.09 78.99} {
+foreach x {69.24 79.59} {
     rect m1 [expr {$x - 0.13}] 3.0 [expr {$x + 0.13}] 4.6
     via 1 $x 3.2
     rect m2 [expr {$x - 0.2}] 1.2 [expr {$x + 0.2}] 3.4
     via 2 $x 1.4
 }
-rect m3 68.89 1.2 79.19 1.6
-rect m3 68.89 1.2 69.29 27.2
-stack 69.09 27.0 3 6
-rect m6 68.19 26.1 69.99 31.5
-pin nc m3 68.89 20.0 69.29 20.4
+rect m3 69.04 1.2 79.79 1.6
+rect m3 69.04 1.2 69.44 27.2
+stack 69.24 27.0 3 6
+rect m6 68.34 26.1 70.14 32.5
+pin nc m3 69.04 20.0 69.44 20.4
 
 # gz to the series copies' gates
-foreach x {71.7 75.0 78.3} {
+foreach x {71.925 75.375 78.825} {
     rect m1 [expr {$x - 0.2}] 5.6 [expr {$x + 0.2}] 6.6
 }
-rect m1 71.5 6.3 78.5 6.6
-stack 73.35 6.45 1 3
-rect m3 73.15 6.25 73.55 11.4
-via 2 73.35 11.2
+rect m1 71.725 6.3 79.025 6.6
+stack 73.65 6.45 1 3
+rect m3 73.45 6.25 73.85 11.4
+via 2 73.65 11.2
 
 # replica bias pmos
+# xm11 and xm11b share the source stripe at x, drains outside
 set x 65.5
 set y 13.0
-place m11 $x $y
+place m11 [expr {$x - 1.19}] $y
+place m11b [expr {$x + 0.44}] $y
 rect hvnsd [expr {$x + 4.0}] [expr {$y - 2.0}] [expr {$x + 4.6}] [expr {$y + 2.0}]
 rect m1 [expr {$x + 4.08}] [expr {$y - 1.92}] [expr {$x + 4.52}] [expr {$y + 1.92}]
 rect hvnsc [expr {$x + 4.15}] [expr {$y - 1.85}] [expr {$x + 4.45}] [expr {$y + 1.85}]
 
-# nb to the xm11 drains
-rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 2.45}]
+# nb to the drains
+rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x + 1.4}] [expr {$y - 2.45}]
 rect m1 [expr {$x - 2.51}] [expr {$y - 2.75}] [expr {$x - 2.25}] [expr {$y - 1.9}]
-rect m1 [expr {$x + 2.25}] [expr {$y - 2.75}] [expr {$x + 2.51}] [expr {$y - 1.9}]
+rect m1 [expr {$x + 0.75}] [expr {$y - 2.75}] [expr {$x + 1.01}] [expr {$y - 1.9}]
 via 1 66.7 10.4
 
-# gate straps: the left finger on vbp, the right one on b6
-rect m1 [expr {$x - 2.17}] [expr {$y + 2.045}] [expr {$x - 0.2}] [expr {$y + 2.205}]
+# gate taps, xm11 on vbp and xm11b on b6
 rect m1 [expr {$x - 1.5}] [expr {$y + 2.045}] [expr {$x - 0.9}] [expr {$y + 3.0}]
 pin vbp m1 [expr {$x - 1.5}] [expr {$y + 2.6}] [expr {$x - 0.9}] [expr {$y + 3.0}] 3
-rect m1 [expr {$x + 0.2}] [expr {$y + 2.045}] [expr {$x + 2.17}] [expr {$y + 2.205}]
-rect m1 [expr {$x + 0.9}] [expr {$y + 2.045}] [expr {$x + 1.5}] [expr {$y + 3.0}]
-pin b6 m1 [expr {$x + 0.9}] [expr {$y + 2.6}] [expr {$x + 1.5}] [expr {$y + 3.0}] 8
+rect m1 [expr {$x + 0.14}] [expr {$y + 2.045}] [expr {$x + 0.74}] [expr {$y + 3.0}]
+pin b6 m1 [expr {$x + 0.14}] [expr {$y + 2.6}] [expr {$x + 0.74}] [expr {$y + 3.0}] 8
 
 # vin source and tie
 via 1 $x $y

@@ -117,9 +117,9 @@ proc strap {name j k} {
 
 # the generator's own gate bar (conn_gates) breaks M2.b against the stripe ends,
 # so the pads are joined by a metal2 bar kept 0.22 um clear of them
-proc gatebar {name side} {
+proc gatebar {name side {first 0}} {
   set half [expr {[get $name l] / 2.0 - 0.11}]
-  set x1 [expr {[gate $name 0] - $half}]
+  set x1 [expr {[gate $name $first] - $half}]
   set x2 [expr {[gate $name [expr {[get $name nf] - 1}]] + $half}]
   if {$side eq "top"} {
     rect metal2 $x1 [expr {[top $name] + 0.19}] $x2 [expr {[top $name] + 0.49}]
@@ -157,16 +157,22 @@ device m7b sg13_hv_nmos 67.6 7.5 {w 7.2 l 0.6 nf 2 guard 1 conn_gates 0}
 device m7d sg13_hv_nmos 71.39 7.5 {w 1.8 l 0.6 nf 1 guard 1}
 device ss1 sg13_hv_nmos 74.69 7.5 {w 0.5 l 0.6 nf 1 guard 1}
 device ss4 sg13_hv_nmos 77.99 7.5 {w 1 l 0.6 nf 1 guard 1}
-# xm6s on gates 0 to 3, xm6d on gate 4
-device m6s sg13_hv_nmos 104 10 {w 4 l 4 nf 5 guard 1 conn_gates 0}
 
 # pmos on vin
-device m6 sg13_hv_pmos 31.2 52 {w 8 l 2 nf 24 m 2 guard 1 conn_gates 0}
+device m6 sg13_hv_pmos 49.2 52 {w 8 l 0.5 nf 24 m 2 guard 1 conn_gates 0}
 device m5 sg13_hv_pmos 78.6 58 {w 4 l 2 nf 8 guard 1 conn_gates 0}
 device ss2 sg13_hv_pmos 67.5 48 {w 4 l 1 nf 1 guard 1}
 device ss3 sg13_hv_pmos 74 48.5 {w 1 l 1 nf 1 guard 1}
-# xm6t on gate 0, xm6r on gates 1 to 4, xm6u on gate 5
-device m6r sg13_hv_pmos 98.69 52 {w 8 l 2 nf 6 guard 1 conn_gates 0}
+
+# b6 bias, left of the pull-up: sink row, cascode, then the pmos
+# xm6c on gate 0, xm6d on gate 1, xm6s on gates 2 to 5
+device m6s sg13_hv_nmos 16 25.5 {w 4 l 4 nf 6 guard 1 conn_gates 0}
+device cas sg13_hv_nmos 23 37.5 {w 10 l 0.6 nf 20 guard 1 conn_gates 0}
+# xcl in a well of its own on nq
+device cl sg13_hv_pmos 16.92 55.5 {w 5 l 0.5 nf 2 guard 1 conn_gates 0}
+device m6u sg13_hv_pmos 24.05 55.5 {w 8 l 2 nf 1 guard 1}
+# xm6t on gate 0, xm6r on gates 1 to 4
+device m6r sg13_hv_pmos 31 55.5 {w 8 l 0.5 nf 5 guard 1 conn_gates 0}
 
 # resistors
 device ra rppd 84.5 28.5 {w 0.5 l 48 nx 4 bar 0 guard 0}
@@ -179,8 +185,8 @@ foreach {name outline} {ra "-1.9 -24.61 1.9 24.61"} {
 load ea
 
 # capacitors
-device cfa cap_cmim 35.6 99.6 {w 70 l 70}
-device cfb cap_cmim 108.8 99.6 {w 70 l 70}
+device ck cap_cmim 33 95.5 {w 60.5 l 60.5}
+device cf cap_cmim 96.7 95.5 {w 60.5 l 60.5}
 device ca cap_cmim 125.55 43.15 {w 36.5 l 36.5}
 device css cap_cmim 133 11.4 {w 21.6 l 21.6}
 
@@ -279,10 +285,10 @@ via via2 78.48 7.35 0.2 0.5
 rect metal3 78.38 7.1 79.75 7.6
 
 # pull-up, two rows of 24
-horizontal metal3 54.5 1.7 60.1 0.8
-horizontal metal3 49.5 1.7 60.1 0.8
-horizontal metal3 58.0 4.64 60.8 0.8
-horizontal metal3 46.0 4.64 60.8 0.8
+horizontal metal3 54.5 37.7 60.1 0.8
+horizontal metal3 49.5 37.7 60.1 0.8
+horizontal metal3 58.0 39.14 60.8 0.8
+horizontal metal3 46.0 39.14 60.8 0.8
 for {set k 0} {$k <= 24} {incr k} {
   set x [stripe m6 $k]
   if {$k % 2 == 0} {
@@ -297,9 +303,12 @@ tie m6 0 53 60
 tie m6 0 44 51
 tie m6 24 53 60
 tie m6 24 44 51
-rect metal2 [expr {[gate m6 0] - 0.89}] 51.75 [expr {[gate m6 23] + 0.89}] 52.25
-stack 31.2 52 {via2 via3 via4}
-rect metal5 30.7 51.7 31.7 64.5
+rect metal2 [expr {[gate m6 0] - 0.14}] 51.75 [expr {[gate m6 23] + 0.14}] 52.25
+# at l = 0.5 um a lone gate pad is under the metal2 minimum area, so the
+# outer pads get bars too
+rect metal2 [expr {[gate m6 0] - 0.14}] 60.66 [expr {[gate m6 23] + 0.14}] 60.96
+rect metal2 [expr {[gate m6 0] - 0.14}] 43.04 [expr {[gate m6 23] + 0.14}] 43.34
+stack 49.2 52 {via2 via3 via4}
 
 # tail source and copy
 horizontal metal3 57.0 64.0 88.4 0.8
@@ -317,8 +326,7 @@ tie m5 0 56.5 59.5
 tie m5 8 56.5 59.5
 gatebar m5 bottom
 via via2 [gate m5 7] 55.66
-rect metal3 86.73 52.3 87.13 55.86
-rect metal3 86.73 52.3 104.84 52.7
+rect metal3 86.73 39.75 87.13 55.86
 
 # soft-start mirror, both on vin
 tie ss2 0 46.5 49.5
@@ -394,8 +402,8 @@ via via3 60.5 46
 
 # vin
 horizontal metal3 62.6 1.7 98.9
-riser 2.0 49.5 62.6
-via via3 2.0 54.5
+riser 38.0 49.5 62.6
+via via3 38.0 54.5
 riser 66.81 49 62.6
 riser 73.31 48.5 62.6
 riser 88.0 57 62.6
@@ -407,72 +415,126 @@ stack 120.6 1.5 {via3 via4}
 rect metal5 120.2 1.0 121.8 2.0
 
 # b6 and vout plates
-vertical metal4 90.2 10.85 63.45
-stack 90.2 63.3 {via4}
-rect metal5 89.7 62.9 90.7 64.3
-rect metal5 71.0 64.0 73.4 135.2
-rect metal6 70.0 95.0 74.4 105.0
-rect metal6 120.0 60.8 130.0 65.2
+rect metal5 48.7 51.7 49.7 63.7
+rect metal5 48.7 62.7 67.5 63.7
+rect metal5 66.5 62.7 67.5 65.5
+rect metal6 120.0 60.8 126.0 66.0
 
-# pull-up bias diode: stripe 0 on tail, sources on vin, drains and gates 0
-# to 4 on b6, gate 5 on vbp, stripe 6 on nb6
-foreach k {1 3 5} { drop m6r $k 49.5 }
-horizontal metal3 49.5 90.54 103.85 0.8
-ringtap m6r 48.2
-rect metal3 90.54 48.0 90.94 49.9
-riser 98.69 49.5 62.6
-foreach k {2 4} { drop m6r $k 54.5 }
-horizontal metal3 54.5 89.9 101.47 0.8
-via via3 90.2 54.5
-rect metal2 [expr {[gate m6r 0] - 0.89}] 56.19 [expr {[gate m6r 4] + 0.89}] 56.49
-via via2 97.5 56.34
-rect metal3 97.3 54.1 97.7 56.64
-via via2 [gate m6r 5] 47.78 0.3 0.29
-rect metal3 104.44 47.58 104.84 52.7
-drop m6r 6 51.0
-horizontal metal3 51.0 105.63 106.7 0.4
-riser 106.5 14 51
+# vin to the top plate of ck
+stack 8.0 62.6 {via3 via4}
+rect metal5 7.5 62.1 8.5 63.1
+via via5 8.0 62.6 0.62 0.62
+rect metal6 6.8 61.6 9.2 67.0
 
-# tail from xm6t over to the tail source strap
-drop m6r 0 51.5
-via via3 91.55 51.5
-vertical metal4 91.55 51.35 61.15
-via via3 91.55 61.0
-horizontal metal3 61.0 80.8 91.75 0.4
-riser 81.0 59.0 61.0
+# sink row: stripe and gate 0 on ncg, stripe 1 and gates 1 to 5 on nb6,
+# stripes 3 and 5 on nq, the rest on vss
+strap m6s 0 0
+drop m6s 0 25.5
+rect metal3 2.66 25.1 3.06 30.25
+horizontal metal3 30.0 2.66 13.89
+gatebar m6s top 1
+drop m6s 1 25.5
+rect metal3 7.04 25.1 8.2 28.04
+via via2 8.0 27.84
+foreach k {2 4 6} { drop m6s $k 24.2 }
+horizontal metal3 24.2 11.42 35.35 0.8
+tie m6s 6 24 27
+foreach k {3 5} { drop m6s $k 26.8 }
+horizontal metal3 26.8 15.8 24.96 0.8
+riser 35.2 7.5 24.2
 
-# pull-up bias sink: sources on vss, drains 1 and 3 on b6, all gates on nb6
-foreach k {0 2 4} { drop m6s $k 9.0 }
-horizontal metal3 9.0 92.85 110.77 0.8
-tie m6s 0 8.5 10
-rect metal3 101.61 1.25 102.01 9.4
-foreach k {1 3} { drop m6s $k 11.0 }
-horizontal metal3 11.0 89.9 106.39 0.6
-via via3 90.2 11.0
-gatebar m6s top
-strap m6s 4 5
-drop m6s 5 10.5
-rect metal3 114.75 10.1 115.15 14.2
-horizontal metal3 14 106.3 115.15 0.4
+# cascode: even stripes on nq, odd on b6, gates on ncg, ring on the sink's
+rect metal1 20.0 28.1 21.0 31.9
+foreach k {0 2 4 6 8 10 12 14 16 18 20} { drop cas $k 34.5 }
+foreach k {1 3 5 7 9 11 13 15 17 19} { drop cas $k 40.5 }
+horizontal metal3 34.5 13.0 33.0 0.8
+horizontal metal3 40.5 13.0 33.0 0.8
+gatebar cas bottom
+gatebar cas top
+via via2 [gate cas 0] 32.16
+rect metal3 13.49 29.75 13.89 32.31
+
+# nq clamp: ends and ring on nq, stripe 1 on vss, gates on nb6
+tie cl 0 54 57
+tie cl 2 54 57
+gatebar cl bottom
+gatebar cl top
+via via2 [gate cl 1] 52.66
+rect metal3 17.16 52.46 18.7 52.86
+drop cl 1 57.0
+horizontal metal3 57.0 16.72 20.15 0.4
+
+# b6 diode: stripe 0 on tail, odd stripes on vin, 2 and 4 and the gates on b6
+tie m6r 5 53 58
+foreach k {1 3 5} { drop m6r $k 58.5 }
+horizontal metal3 58.5 29.48 33.4 0.8
+riser 33.2 58.5 62.6
+foreach k {2 4} { drop m6r $k 53.0 }
+horizontal metal3 53.0 30.36 32.52 0.8
+gatebar m6r bottom
+gatebar m6r top
+via via2 [gate m6r 2] 51.16
+rect metal3 30.8 51.0 31.2 53.0
+horizontal metal3 52.0 30.8 49.4 0.4
+drop m6r 0 55.5
+horizontal metal3 55.5 28.6 36.2 0.4
+riser 36.0 18 55.5
+
+# bias unit into ncg, ring chained to the diode's
+tie m6u 1 52 59
+rect metal1 25.7 55.3 28.3 55.7
+gatepad m6u
+drop m6u 0 52.5
+via via2 24.05 51.23
+rect metal3 23.85 48.45 24.25 51.38
+rect metal3 22.66 47.25 23.06 52.9
+
+# nq from the sink and cascode to the clamp and ck
+vertical metal4 16.04 26.65 65.6
+via via3 16.04 26.8
+via via3 16.04 34.5
+stack 16.04 55.5 {via2 via3}
+via via4 16.04 65.3
+
+# ncg up to the bias unit
+horizontal metal3 47.5 10.8 23.06
+riser 11.0 30 47.5
+
+# nb6 up to the clamp gates
+stack 18.5 27.84 {via2 via3}
+riser 18.5 27.84 52.66
+
+# b6 from the cascode to the diode
+riser 32.0 40.5 52.0
+
+# vss up to the clamp
+riser 20.0 24.2 57.0
+
+# vbp under the pull-up to the bias unit
+horizontal metal3 40 34.4 87.13
+riser 34.6 40 48.7
+horizontal metal3 48.7 23.85 34.8
 
 # ports and probed nets
 tag vin metal3 30 62.6
 tag vss metal3 50 7.5
-tag vbp metal3 87.5 52.5
+tag vbp metal3 86.93 50
 tag inp metal3 15 2.28
 tag inn metal3 15 12.72
 tag n1 metal3 20 5.0
 tag g metal3 60 9.9
-tag vout metal6 72.2 100
+tag vout metal6 123 63
 tag rst metal3 77.99 10.3
 tag tail metal3 20 7.5
 tag n1a metal3 20 9.9
-tag b6 metal5 31.2 58
+tag b6 metal5 49.2 58
 tag a metal3 95 22
 tag na metal3 78 26
 tag vsoft metal3 95 20
 tag nss metal3 70 24
-tag nb6 metal3 110 14
+tag nb6 metal3 7.6 26.0
+tag ncg metal3 8 30
+tag nq metal3 20 26.8
 
 gds write ea.gds
 quit -noprompt

@@ -121,7 +121,7 @@ wrdata soft_high.txt v(xdut.n1) i(vsoft)
 foreach dv 0 -0.005 -0.01 -0.02 -0.04 -0.07 -0.12 -0.2 -0.35 -0.6
   let shift = $dv * lead_scale
   alter vo dc = $&shift
-  dc vsoft 0.1 0.8 0.02
+  dc vsoft 0 0.8 0.02
   wrdata lead_{$dv}.txt v(xdut.fb) v(xdut.inp) i(vn1)
 end
 alter vo dc = 0

@@ -14,33 +14,44 @@ xm4 n1 n1a vss vss sg13_hv_nmos w=12u l=2u ng=2
 xm3d n1a vss vss vss sg13_hv_nmos w=12u l=2u ng=2
 
 * second stage pull-up, 48 bias units
-xm6 g b6 vin vin sg13_hv_pmos w=384u l=2u ng=48
+* short: twice the gm of l = 2 um for a quarter of the gate, so b6 carries
+* 95% of a droop (cf against cgs6) and the gate rises within the edge
+xm6 g b6 vin vin sg13_hv_pmos w=384u l=0.5u ng=48
 * no systematic offset: 20 x the w/l of xm4 at 20 x its current
 * short, so n1 stays light and the rc c1 pole sits far above wt in test mode
 xm7 g n1 vss vss sg13_hv_nmos w=72u l=0.6u ng=12
 
 * push-pull on a load step: a droop on vout lowers b6 and a together,
 * so xm6 pulls harder and xm7b lets go while the first stage still slews
-* 14.7 pF against about 3 pF of cgs6
-xcfa vout b6 cap_cmim w=70u l=70u
-xcfb vout b6 cap_cmim w=70u l=70u
+* 5.5 pF against about 0.5 pF of pmos gate: 14.7 pF coupled no better and
+* took 1.5x of wt out of the loop through the b6 path
+xcf vout b6 cap_cmim w=60.5u l=60.5u
 
 * b6 held by its own diode on vin, not by vbp through a resistor: cf
-* carries cf dvin/dt (9 uA at 0.6 V/us), which dragged vbp and the tail
-* with it and left b6 lagging vin by 0.3 V on a 1 us supply step
-* one bias unit, drawn as one finger beside xm6r, into a long nmos diode
-xm6u nb6 vbp vin vin sg13_hv_pmos w=8u l=2u ng=1
+* carries cf dvin/dt, which dragged vbp and the tail with it
+* one bias unit into two stacked long nmos diodes: nb6 biases the sink,
+* ncg the cascode
+xm6u ncg vbp vin vin sg13_hv_pmos w=8u l=2u ng=1
+xm6c ncg ncg nb6 vss sg13_hv_nmos w=4u l=4u ng=1
 xm6d nb6 nb6 vss vss sg13_hv_nmos w=4u l=4u ng=1
-* 4 x xm6d, 20 uA: twice cf's current on the supply step, so xm6r never
-* turns off; long, so the drain at b6 keeps the ratio
-xm6s b6 nb6 vss vss sg13_hv_nmos w=16u l=4u ng=4
-* xm6 over 12, fingers alike: b6 sits at vbp in steady state, and
-* 1/gm6r (cf + cgs6) about 0.1 us stays long against a droop
-xm6r b6 b6 vin vin sg13_hv_pmos w=32u l=2u ng=4
+* 4 x xm6d, 20 uA; long, so its drain keeps the ratio
+xm6s nq nb6 vss vss sg13_hv_nmos w=16u l=4u ng=4
+* b6 sink through a cascode, with ck from vin on its source: a falling vin
+* draws ck dvin/dt out of nq, which xcas takes from b6, so b6 follows vin
+* against cf instead of slewing on 20 uA; a rising vin lets go of the sink.
+* ck equals cf; wide and short, so nq stays stiff (ck/gm about 10 ns)
+xcas b6 ncg nq vss sg13_hv_nmos w=200u l=0.6u ng=20
+xck vin nq cap_cmim w=60.5u l=60.5u
+* nq clamp, off at rest (gate at nb6, 0.3 V under nq): on a vin ramp up ck
+* lifted nq by volts, xcas stayed off for 0.5 us after it and vout
+* peaked at 0.991 V in the 0.90 V range
+xcl vss nb6 nq nq sg13_hv_pmos w=10u l=0.5u ng=2
+* xm6 over 12, fingers alike: b6 sits at vbp in steady state
+xm6r b6 b6 vin vin sg13_hv_pmos w=32u l=0.5u ng=4
 * the fourth tail unit, on b6: while vin ramps up before the bias core
 * runs, cf's charging current through xm6r starts the first stage with
 * the pull-up, so the soft start holds the gate
-xm6t tail b6 vin vin sg13_hv_pmos w=8u l=2u ng=1
+xm6t tail b6 vin vin sg13_hv_pmos w=8u l=0.5u ng=1
 * 8 x xm7d, 40 uA: the other 40 uA of xm6
 xm7b g a vss vss sg13_hv_nmos w=14.4u l=0.6u ng=2
 * one bias unit into a copy of xm13
