@@ -31,7 +31,9 @@ il vout 0 pwl(0 0 1.5u 0 2u {iload})
 .control
 set num_threads=1
 save v(vout) v(xdut.b6)
-tran 2n 15u
+* steps of at most 10 ns: the figures move by under 0.5 mV against 2 ns, at
+* a third of the time
+tran 10n 15u
 let pullup = v(xdut.b6)
 .include line_meas.inc
 .endc

@@ -238,7 +238,7 @@ proc worst_at {name item notes} {
 
 # conditions of a run folder: CORNER, then _KEY_VALUE pairs signoff appends
 proc folder_conditions {folder} {
-    set keys {iload vdd sample tramp rload vsel}
+    set keys {iload vdd sample tramp rload vsel tedge}
     set tokens [split $folder _]
     set first 0
     while {$first < [llength $tokens] && [lindex $tokens $first] ni $keys} {
@@ -289,6 +289,19 @@ proc in_range {runs vsel} {
             error "run folder $folder gives vsel as '$range'"
         }
         if {$range == $vsel} {
+            lappend found $folder $value
+        }
+    }
+    return $found
+}
+
+# the runs of one supply edge: tedge as the folder gives it, absent for the deck's 1u
+proc with_edge {runs tedge} {
+    set found {}
+    foreach {folder value} $runs {
+        set conditions [folder_conditions $folder]
+        set edge [expr {[dict exists $conditions tedge] ? [dict get $conditions tedge] : "1u"}]
+        if {$edge eq $tedge} {
             lappend found $folder $value
         }
     }
@@ -763,6 +776,22 @@ proc integration_sections {values} {
     lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
     lappend md "Above the loop's bandwidth the 50 pF on chip and the pass device's gate-drain capacitance set the rejection. The plot under Typical characteristics shows the whole curve. The noise figure is an estimate from ngspice's .noise at the operating point, integrated over 10 Hz to 10 MHz, with the bench's reference and its 10 kOhm made noiseless, so it holds the regulator's own devices and resistors only."
+    lappend md ""
+
+    lappend md "## Line transient"
+    lappend md ""
+    set rows {}
+    foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
+        foreach {tedge edge} {1u "1 us" 100n "100 ns"} {
+            foreach {figure what} {vout_min lowest vout_max highest} {
+                set runs [by_corner [with_edge [in_range [run_figures line $figure] $vsel] $tedge]]
+                lappend rows [figure_row "$what vout, $range, vin 3.6 to 3.0 V and back, $edge edges, 1 and 10 mA" $runs V "line, $run"]
+            }
+        }
+    }
+    lappend md [table {Parameter Min Typ Max Unit Source} $rows]
+    lappend md ""
+    lappend md "The bench drops vin from 3.6 to 3.0 V and raises it again 3.5 us later, each edge linear over 1 us or 100 ns. The pull-up's bias b6 follows vin through a cascode whose source is driven from vin by a capacitor equal to the coupling capacitor to vout, so the bias holds on either edge. On 100 ns edges the cascode lags by about 10 ns and runs out of standing current on the rising edge, so the output leaves its 2% band for a few tens of nanoseconds after each edge (rows line_transient_fast and line_transient_fast_0v90, listed as not met). Edges of 1 us or slower stay well inside the band."
     lappend md ""
 
     lappend md "## Reference input"

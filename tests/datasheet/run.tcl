@@ -53,6 +53,10 @@ check folder_startup_run {folder_conditions tt_rload_1.2k_tramp_1u} {corner tt r
 check folder_plain_corner {folder_conditions ff_cold} {corner ff_cold}
 check folder_range_run {folder_conditions tt_iload_1m_vdd_3.0_vsel_1_sample_1} {corner tt iload 1m vdd 3.0 vsel 1 sample 1}
 refuses folder_key_without_value {folder_conditions tt_iload}
+check folder_edge_run {folder_conditions ss_hot_iload_1m_tedge_100n_vsel_1.0} {corner ss_hot iload 1m tedge 100n vsel 1.0}
+check edge_fast {with_edge {ss_hot_iload_1m 1.19 ss_hot_iload_1m_tedge_100n 1.16 tt_iload_10m_tedge_100n 1.17} 100n} {ss_hot_iload_1m_tedge_100n 1.16 tt_iload_10m_tedge_100n 1.17}
+check edge_slow {with_edge {ss_hot_iload_1m_tedge_100n 1.16 ss_hot_iload_1m 1.19} 1u} {ss_hot_iload_1m 1.19}
+refuses edge_garbled {with_edge {ss_hot_iload_1m_tedge 1.16} 100n}
 refuses folder_without_corner {folder_conditions iload_1m}
 
 # figures from logs: the last print counts, a garbled one is refused
