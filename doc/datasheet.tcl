@@ -791,7 +791,7 @@ proc integration_sections {values} {
     }
     lappend md [table {Parameter Min Typ Max Unit Source} $rows]
     lappend md ""
-    lappend md "The bench drops vin from 3.6 to 3.0 V and raises it again 3.5 us later, each edge linear over 1 us or 100 ns. The pull-up's bias b6 follows vin through a cascode whose source is driven from vin by a capacitor equal to the coupling capacitor to vout, so the bias holds on either edge. On 100 ns edges the cascode lags by about 10 ns and runs out of standing current on the rising edge, so the output leaves its 2% band for a few tens of nanoseconds after each edge (rows line_transient_fast and line_transient_fast_0v90, listed as not met). Edges of 1 us or slower stay well inside the band."
+    lappend md "The bench drops vin from 3.6 to 3.0 V and raises it again 3.5 us later, each edge linear over 1 us or 100 ns. The pull-up's bias b6 hangs from a cascode whose source is driven from vin by a capacitor equal to the coupling capacitor to vout, so b6 follows vin on a falling edge of any slope and on a rising edge up to about 3.6 V/us, where that capacitor's current equals the cascode's 20 uA. On 100 ns edges (6 V/us) the cascode lags by about 10 ns and turns off on the rising edge, so the output leaves its 2% band for a few tens of nanoseconds after each edge (rows line_transient_fast and line_transient_fast_0v90 and their high rows, not met and listed in signoff/pending). Edges of 1 us move the output by at most 3.3 mV."
     lappend md ""
 
     lappend md "## Reference input"

@@ -6,7 +6,8 @@ cases the first round missed (S1, S2), and reviewed once more after the first cu
 with the schematic simulated at the signed corners and at crossings (R13 to R22). A third
 review, of the drawn core, the model, the logic and the documents, ran held-out cases on
 the extracted core and read the plan for the 0.90 V range (R23 to R41). Building that
-range added R42. Each finding below held for the design it was made on. The table gives
+range added R42. A review of the signed design in both ranges added R43 and R44, on the
+pull-up's drive and bias. Each finding below held for the design it was made on. The table gives
 its failing case, its severity, the fix and the run or row that shows it now.
 
 Runs are ``signoff run signoff/polrail.toml`` (every corner, mismatch where the row asks)
@@ -15,8 +16,8 @@ fifteen crossing corners, and doc/crossings.md keeps its figures. Each figure sa
 it comes from the schematic or from the extracted core (ea, bias and comp drawn and
 extracted, the rest schematic). R1 to R22 quote extracted figures from revision 4a7b7d7
 and schematic figures from revision 7982ec2. R23, R24 and R29 to R41 quote the whole run
-of 90afb26, and R25 to R28 and R42 the whole run that the README names, on the extracted
-core, unless another command is named.
+of 90afb26, R25 to R28 and R42 the whole run of c933591, and R43 and R44 the whole run of
+7893892, which the README names, on the extracted core, unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +391,34 @@ core, unless another command is named.
      - Row startup_peak_0v90: 0.9987 V at ss_cold, 1 us ramp, 900 Ohm before the fix
        (whole run on the extracted core), 0.9057 V at most after it. The 1.20 V range
        rang the same way under its 1.32 V limit.
+   * - R43
+     - The push-pull lifted the gate too late. At ss_hot the minimum fell 6.5 ns into the
+       10 ns edge with the gate 3.6 mV under its start, so the undershoot was 101.3 mV
+       (schematic; 102.3 mV extracted) against the 90 mV stretch row, and 92.8 mV at
+       ff_hot. A gate held still gives 121.9 mV; 90 mV needs about 2.5 mS of drive from the
+       droop into the gate within about 5 ns.
+     - medium
+     - The pull-up mirror (xm6, xm6r, xm6t, xm11b) at l = 0.5 um, widths and currents kept,
+       so b6 carries about 90% of the droop and xm6 has twice the gm. That took the
+       second stage's gain at wt and with it 1.5 times of the unity gain: cf from 14.7 to
+       5.5 pF, Cc from 0.73 to 0.66 pF and xm16 from 1 to 1.15 um restore it. ea and comp
+       are redrawn, and the comp block's bench now makes b6 as the ea does.
+     - Rows undershoot_stretch and undershoot_stretch_0v90: 82.2 mV at ss_hot and 72.6 mV at ff_hot, 80.6 and 70.0 mV in the 0.90 V range (extracted core).
+       Unity gain 6.61 (8.16 in the 0.90 V range) MHz at ss_hot, wz/wt 1.19 to 1.31 over both ranges, quiescent current 315.6 (322.0 in the 0.90 V range) uA at
+       tt. Offset, 200-sample spread and loop gain before and after: doc/design-notes.md,
+       Load-step droop.
+   * - R44
+     - A fast supply fall starved b6 and wound up the loop. vin 3.6 to 3.0 V in 100 ns at
+       ss_cold and 10 mA took vout to 1.034 V and then to 1.278 V, out of its band for
+       0.93 us (0.741 and 0.974 V in the 0.90 V range). b6 slewed at about 1.1 V/us on
+       xm6s's 20 uA against cf, and n1 wound down to 0.01 V.
+     - high
+     - xm6r's current leaves b6 through a cascode (xcas) whose source is driven from vin
+       by ck, equal to cf, so b6 follows vin on an edge of any speed within about
+       ck/gm of xcas. A PMOS clamp on the cascode's source keeps a vin ramp up from
+       turning it off for 0.5 us, which had raised the 0.90 V power-up peak to 0.991 V.
+       Three more circuits were tried and dropped (doc/design-notes.md, Fast supply
+       edges).
+     - Rows line_transient_fast, line_transient_fast_high and their 0.90 V pair (line
+       bench, tedge = 100n, 1 and 10 mA, every corner): 1.1654 to 1.2243 V and 0.8700 to 0.9226 V (extracted core), not met
+       and listed in signoff/pending with the attempts. The 1 us rows hold (1.1968 to 1.2032 V and 0.8975 to 0.9029 V).

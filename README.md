@@ -46,46 +46,49 @@ although the core in it is the extracted one.
 Every figure below is the worst over the signed corners (tt 3.3 V 27 C; ss 3.0 V -40 C
 and 125 C; ff 3.6 V 125 C and -40 C) and, where the row asks, over 20 fixed-seed mismatch
 samples. All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on
-revision c933591, in `.ci/run` on a clean clone, whose last line is SIGNOFF PASS; the
-run of 6799b54 gave the same values. The transistor rows are from the
+revision 7893892, whose last line is SIGNOFF OPEN: every row is met except the four
+100 ns line-edge rows, which stand in signoff/pending. The transistor rows are from the
 extracted core, the model rows from the real-number model characterised on it at each
 corner, and the flow's from the routed logic. The crossings (sf and fs at both ends of
 supply and temperature, ss and ff at the other ends, and transistors against passives)
-are in doc/crossings.md, for the 1.20 V range before the 0.90 V range was added.
+are in doc/crossings.md, for the 1.20 V range before the 0.90 V range was added, and
+were not rerun after the pull-up mirror moved to 0.5 um and b6 gained its supply-slew
+cascode. doc/compare-rc.md predates that change too.
 
 ### 1.20 V range
 
 | requirement | limit | worst | where | from |
 |---|---|---|---|---|
-| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1920 to 1.2073 V | ff_hot, 10 mA, 3.0 V; ss_hot, 1 mA, 3.6 V | extracted core |
-| phase margin, 1 and 10 mA | >= 55 deg | 104.9 deg | ff_hot, 1 mA | extracted core |
-| unity-gain frequency, 10 mA | >= 5 MHz | 7.13 MHz | ss_hot | extracted core |
-| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 102.3 mV | ss_hot | extracted core |
-| recovery to within 10 mV | <= 1 us | 0.060 us | ss_hot | extracted core |
-| supply rejection, 100 kHz, 10 mA | >= 30 dB | 62.4 dB | ss_cold | extracted core |
-| quiescent current (tt) | <= 350 uA | 315.3 uA | tt, 10 mA | extracted core |
-| test-mode prediction error, 1 mA | <= 4 mV | 1.446 mV | ff_hot, sample 3 | extracted core |
-| screen time | <= 1000 us | 5.328 us | ss_hot, sample 9 | extracted core |
+| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 1.176 to 1.224 V | 1.1903 to 1.2080 V | ff_hot, 10 mA, 3.0 V; ss_hot, 1 mA, 3.6 V | extracted core |
+| phase margin, 1 and 10 mA | >= 55 deg | 92.0 deg | ff_hot, 1 mA | extracted core |
+| unity-gain frequency, 10 mA | >= 5 MHz | 6.61 MHz | ss_hot | extracted core |
+| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 82.2 mV | ss_hot | extracted core |
+| recovery to within 10 mV | <= 1 us | 0.064 us | ss_hot | extracted core |
+| supply rejection, 100 kHz, 10 mA | >= 30 dB | 60.3 dB | ss_cold | extracted core |
+| quiescent current (tt) | <= 350 uA | 315.6 uA | tt, 1 mA | extracted core |
+| test-mode prediction error, 1 mA | <= 4 mV | 0.802 mV | ff_hot, sample 19 | extracted core |
+| screen time | <= 1000 us | 5.327 us | ss_hot, sample 6 | extracted core |
 | regulates after power-up, typical | 1.176 to 1.224 V | 1.1998 V | tt | extracted core |
 | regulates after power-up | 1.176 to 1.224 V | 1.1997 V | ff_cold | extracted core |
-| start-up after 1 us and 200 us ramps | <= 50 us | 0.409 us | ss_cold, 1 us ramp | extracted core |
-| phase margin, stretch | >= 65 deg | 104.9 deg (met) | ff_hot, 1 mA | extracted core |
-| undershoot, stretch | <= 90 mV | 102.3 mV (missed, also 92.8 mV at ff_hot) | ss_hot | extracted core |
-| line transient, vin 3.6 to 3.0 V and back in 1 us, 1 and 10 mA | 1.176 to 1.224 V | 1.1961 to 1.2063 V | ss_cold | extracted core |
-| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1931 to 1.2267 V | ss_hot, ff_hot | extracted core |
-| vout after power-up with rst_n high, flops started either way, vin or vcore first | 1.176 to 1.32 V | 1.1942 to 1.2011 V | ss_cold, ff_cold | extracted core |
+| start-up after 1 us and 200 us ramps | <= 50 us | 0.959 us | ss_cold, 1 us ramp | extracted core |
+| phase margin, stretch | >= 65 deg | 92.0 deg (met) | ff_hot, 1 mA | extracted core |
+| undershoot, stretch | <= 90 mV | 82.2 mV (met; ff_hot 72.6 mV) | ss_hot | extracted core |
+| line transient, vin 3.6 to 3.0 V and back in 1 us, 1 and 10 mA | 1.176 to 1.224 V | 1.1968 to 1.2032 V | ss_cold, ss_hot | extracted core |
+| line transient, the same in 100 ns | 1.176 to 1.224 V | 1.1654 to 1.2243 V (not met, pending) | ss_hot, ff_hot | extracted core |
+| vout through test-mode entry, exit and reset | 1.176 to 1.32 V | 1.1937 to 1.2288 V | ss_hot, ff_hot | extracted core |
+| vout after power-up with rst_n high, flops started either way, vin or vcore first | 1.176 to 1.32 V | 1.1941 to 1.2004 V | ss_cold, ss_hot | extracted core |
 | switches normal after that power-up (1 = held) | >= 1 | 1 | every case | extracted core |
 | power-on reset held after vcore reaches 0.6 V | >= 0.2 us | 0.761 us | ff_hot | extracted core |
 | vout with vcore absent, latch pushed either way | 1.176 to 1.32 V | 1.1997 to 1.2000 V | ff_cold, ss_hot | extracted core |
-| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2022 V | ff_cold, 1 us, 120 Ohm | extracted core |
-| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2011 V | ff_cold | extracted core |
-| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 90.3 mV | ss_hot | extracted core |
-| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.147 to 1.219 | ss_hot, 1 mA; ff_cold, 10 mA | extracted core |
-| phase margin in test mode | >= 45 deg | 87.4 deg | ff_hot, 1 mA | extracted core |
-| model undershoot less transistor undershoot, 10 ns edges | <= 15 mV | 3.71 mV | ff_hot | model and extracted core |
-| the same on 1 ns edges | <= 15 mV | 7.26 mV | tt | model and extracted core |
-| model power-up peak less the transistors', 1 us ramp, 1.2 kOhm | <= 15 mV | 3.01 mV | ff_hot | model and extracted core |
-| model undershoot (120 mV less the 15 mV band) | <= 105 mV | 98.6 mV | ss_hot | model |
+| power-up peak, ramps of 1, 10, 200 us, 120 Ohm and 1.2 kOhm | <= 1.32 V | 1.2011 V | ff_cold, 1 us, 1.2 kOhm | extracted core |
+| power-up peak of the whole circuit with its logic | <= 1.32 V | 1.2004 V | ss_hot | extracted core |
+| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 80.6 mV | ss_hot | extracted core |
+| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.193 to 1.269 | ss_hot, 1 mA; ff_cold, 10 mA | extracted core |
+| phase margin in test mode | >= 45 deg | 76.3 deg | ff_hot, 1 mA | extracted core |
+| model undershoot less transistor undershoot, 10 ns edges | <= 15 mV | 2.02 mV | ss_hot | model and extracted core |
+| the same on 1 ns edges | <= 15 mV | 3.23 mV | ss_cold | model and extracted core |
+| model power-up peak less the transistors', 1 us ramp, 1.2 kOhm | <= 15 mV | 0.56 mV | ff_cold | model and extracted core |
+| model undershoot (120 mV less the 15 mV band) | <= 105 mV | 80.2 mV | ss_hot | model |
 | failed checks of the logic bench around the model | 0 | 0 |  | model and RTL |
 | unknown outputs after reset, and tm not clear after reset, Icarus | 0 | 0 and 0 |  | RTL |
 | routing and DRC violations, stock OpenROAD flow | 0 | 0 |  | routed logic |
@@ -101,25 +104,26 @@ change itself.
 
 | requirement | limit | worst | where | from |
 |---|---|---|---|---|
-| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 0.882 to 0.918 V | 0.8941 to 0.9060 V | ff_hot, 10 mA, 3.0 V; ss_hot, 1 mA, 3.6 V | extracted core |
-| phase margin, 1 and 10 mA | >= 55 deg | 98.7 deg | ff_hot, 1 mA | extracted core |
-| unity-gain frequency, 10 mA | >= 5 MHz | 9.16 MHz | ss_hot | extracted core |
-| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 99.6 mV | ss_hot | extracted core |
-| undershoot, stretch | <= 90 mV | 99.6 mV (missed; ff_hot 89.3 mV) | ss_hot | extracted core |
-| recovery to within 10 mV | <= 1 us | 0.042 us | ss_hot | extracted core |
-| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 86.0 mV | ss_hot | extracted core |
-| supply rejection, 100 kHz, 10 mA | >= 30 dB | 65.6 dB | ss_cold | extracted core |
-| quiescent current (tt) | <= 350 uA | 318.5 uA | tt, 10 mA | extracted core |
-| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.159 to 1.222 | tt, 1 mA; ff_hot, 10 mA | extracted core |
-| test-mode prediction error (1.5 x offset), 1 mA | <= 4 mV | 0.692 mV | ss_hot, sample 6 | extracted core |
-| vout through test-mode entry, exit and reset | 0.882 to 0.99 V | 0.8957 to 0.9297 V | ff_hot, ff_cold | extracted core |
-| power-up peak, vcore first, ramps of 1, 10, 200 us, 90 Ohm and 900 Ohm | <= 0.99 V | 0.9057 V | ff_cold, 1 us, 90 Ohm | extracted core |
-| start-up after 1 us and 200 us ramps, 90 Ohm | <= 50 us | 0.086 us | ss_hot, 1 us ramp | extracted core |
-| power-up with vcore late and vsel high, highest vout | <= 1.32 V | 1.2011 V | ff_cold | extracted core |
-| line transient, vin 3.6 to 3.0 V and back in 1 us, 1 and 10 mA | 0.882 to 0.918 V | 0.8969 to 0.9052 V | ss_cold | extracted core |
-| range change 1.20 to 0.90 V, lowest vout; settling to 2% | >= 0.882 V; <= 10 us | 0.8992 V; 0.405 us | ff_cold, 10 mA; ss_hot, 10 mA | extracted core |
-| range change 0.90 to 1.20 V, highest vout; settling to 2% | <= 1.32 V; <= 10 us | 1.2769 V; 0.765 us | ss_cold, 1 mA | extracted core |
-| model undershoot less transistor undershoot, 10 ns edges | <= 15 mV | 3.48 mV | ff_hot | model and extracted core |
+| output voltage, mean +/- 3 sigma, 3.0 and 3.6 V, 1 and 10 mA | 0.882 to 0.918 V | 0.8927 to 0.9063 V | tt, 10 mA, 3.0 V; ss_hot, 1 mA, 3.6 V | extracted core |
+| phase margin, 1 and 10 mA | >= 55 deg | 89.2 deg | ff_hot, 1 mA | extracted core |
+| unity-gain frequency, 10 mA | >= 5 MHz | 8.16 MHz | ss_hot | extracted core |
+| undershoot, 1 to 10 mA in 10 ns | <= 120 mV | 80.6 mV | ss_hot | extracted core |
+| undershoot, stretch | <= 90 mV | 80.6 mV (met; ff_hot 70.0 mV) | ss_hot | extracted core |
+| recovery to within 10 mV | <= 1 us | 0.047 us | ss_hot | extracted core |
+| release overshoot, 10 to 1 mA in 10 ns | <= 120 mV | 76.9 mV | ss_hot | extracted core |
+| supply rejection, 100 kHz, 10 mA | >= 30 dB | 64.1 dB | ss_cold | extracted core |
+| quiescent current (tt) | <= 350 uA | 322.0 uA | tt, 10 mA | extracted core |
+| zero over unity-gain frequency, 1 and 10 mA | 0.96 to 1.44 | 1.221 to 1.312 | ss_cold, 1 mA; ff_hot, 10 mA | extracted core |
+| test-mode prediction error (1.5 x offset), 1 mA | <= 4 mV | 0.583 mV | ss_hot, sample 20 | extracted core |
+| vout through test-mode entry, exit and reset | 0.882 to 0.99 V | 0.8960 to 0.9315 V | ff_hot, ff_cold | extracted core |
+| power-up peak, vcore first, ramps of 1, 10, 200 us, 90 Ohm and 900 Ohm | <= 0.99 V | 0.9022 V | ff_cold, 1 us, 900 Ohm | extracted core |
+| start-up after 1 us and 200 us ramps, 90 Ohm | <= 50 us | 0.607 us | ss_cold, 1 us ramp | extracted core |
+| power-up with vcore late and vsel high, highest vout | <= 1.32 V | 1.2004 V | ss_hot | extracted core |
+| line transient, vin 3.6 to 3.0 V and back in 1 us, 1 and 10 mA | 0.882 to 0.918 V | 0.8975 to 0.9029 V | ss_cold, ss_hot | extracted core |
+| line transient, the same in 100 ns | 0.882 to 0.918 V | 0.8700 to 0.9226 V (not met, pending) | ss_hot | extracted core |
+| range change 1.20 to 0.90 V, lowest vout; settling to 2% | >= 0.882 V; <= 10 us | 0.8998 V; 0.402 us | ff_cold, 10 mA; ss_hot, 10 mA | extracted core |
+| range change 0.90 to 1.20 V, highest vout; settling to 2% | <= 1.32 V; <= 10 us | 1.2584 V; 0.526 us | ss_cold, 10 mA | extracted core |
+| model undershoot less transistor undershoot, 10 ns edges | <= 15 mV | 2.16 mV | ss_cold | model and extracted core |
 
 doc/compare-rc.md sets the tracking nulling resistor beside a fixed rppd one (`make
 compare-rc`, schematic, the signed corners and twelve crossings).
@@ -139,11 +143,13 @@ are in doc/design-notes.md; the review's findings and the runs that show them ar
 doc/design_review.rst, and doc/datasheet.md gives every row over the corners with the
 ratings, area, regulation, margins, noise and rejection that an integrator budgets with.
 
-signoff/pending lists what is not built: the specification's own script for the kit's
-LU.b and wide-line spacing rules, and two constants of the model that are typed rather
-than read from a level-shifter run. Both rules are judged by signoff's drc with the kit's
-own KLayout deck on every drawn block, and the project writes no second checker of
-signoff's checks.
+signoff/pending lists what is not built or not met: the specification's own script for
+the kit's LU.b and wide-line spacing rules, two constants of the model that are typed
+rather than read from a level-shifter run, and the four rows of vin edges of 100 ns
+(line_transient_fast, line_transient_fast_high and their 0.90 V pair), which miss by
+up to 12 mV after the attempts that doc/design-notes.md records. Both rules are judged
+by signoff's drc with the kit's own KLayout deck on every drawn block, and the project
+writes no second checker of signoff's checks.
 
 ## Views
 
@@ -164,9 +170,8 @@ signoff's checks.
 
 `make layout` writes build/layout/ea.gds, bias.gds and comp.gds from the Magic scripts
 in layout/, and `make signoff` runs `signoff run signoff/polrail.toml` on them, every
-corner and sample, in about 150 core-minutes of CPU (user plus system) and 20 minutes on
-8 cores (the run of 6799b54). The whole of `.ci/run` on c933591 took 22.5 minutes on
-8 cores and 158 core-minutes. `make crossings` runs the whole-circuit benches and the ea
+corner and sample, in about 155 core-minutes of CPU (user plus system) and 21 minutes on
+8 cores (the run of 7893892). `make crossings` runs the whole-circuit benches and the ea
 and comp block benches at the fifteen crossing corners of bench/crossing_corners.toml,
 with the rows' 20 mismatch samples for accuracy and offset_read, on the extracted core
 (over an hour; `make crossings-schematic` runs the whole-circuit benches on the

@@ -4,7 +4,7 @@
 
 The error amplifier (spice/ea.spice) is a PMOS pair (80 um / 1 um a side, gm/id about 15)
 on a 20 uA tail, with an NMOS mirror load (12 um / 2 um) and an NMOS common-source second
-stage (xm7, 72 um / 0.6 um) on a 240 uA PMOS load (xm6, 48 bias units). For no systematic
+stage (xm7, 72 um / 0.6 um) on a 240 uA PMOS load (xm6, 48 bias units, 384 um / 0.5 um). For no systematic
 offset (Two-Stage CMOS Opamp lecture notes, Systematic Offset Voltage), xm7 has 20 times
 the w/l of xm4 for 20 times its current, and the other 40 uA of xm6 flows in xm7b, a
 separately biased copy. The pass device (spice/pass.spice) is one sg13_hv_nmos follower,
@@ -12,8 +12,8 @@ separately biased copy. The pass device (spice/pass.spice) is one sg13_hv_nmos f
 of six 2 um x 75 um rppd segments (58.7 kOhm a leg) with 0.40 pF across the upper leg and
 0.25 pF at fb, so that r1 c1 = r2 (c2 + the pair's input).
 
-Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1 um / 1 um) with
-Cc = 0.73 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
+Compensation (spice/comp.spice) is the triode nulling resistor xm16 (1 um / 1.15 um) with
+Cc = 0.66 pF. Its gate sits at vgs12 + vgs13, where xm13 replicates xm7 at 1/40 of its
 current and equal length, so vgs13 = vgs7 and veff16 = veff12 (one bias unit through xm12).
 Rc gm7 is then a ratio of sizes and currents, and the zero wz = 1/(Cc (Rc - 1/gm7)) (same
 notes, Compensating the 2-Stage Opamp) follows wt over process and temperature. A 4 pF
@@ -29,17 +29,20 @@ Cc, and then Rc. At tt the measured gm7 is within 0.1% of the device's own gm on
 schematic.
 
 The second stage is driven push-pull on a load step. xm6's gate (b6) sits on its own diode
-to vin, xm6r (a twelfth of xm6), which carries 20 uA from a long NMOS mirror (xm6u, xm6d,
-xm6s) of one bias unit, and is coupled to vout by 14.7 pF (two 70 um MIM units), about five
-times its own gate capacitance. A droop lowers b6 almost as far as vout and raises the
-pull-up current at once, and b6 relaxes back through 1/gm of xm6r in about 0.1 us. On a
-supply step b6 follows vin, since the coupling capacitor's current is taken by xm6r and
-never reaches vbp. xm7b's gate (a) sits on a copy of xm13's bias through 100 kOhm and is
+to vin, xm6r (a twelfth of xm6, both 0.5 um long), and is coupled to vout by cf, 5.5 pF
+(one 60.5 um MIM unit), about nine times the PMOS gate capacitance on b6. A droop lowers b6
+by about 90% of itself and raises the pull-up current at once, and b6 relaxes back through
+1/gm of xm6r. xm6r's 20 uA leaves b6 through a cascode, xcas (200 um / 0.6 um), over a long
+NMOS mirror of one bias unit (xm6u into the stacked diodes xm6c and xm6d, four times over in
+xm6s). A capacitor ck, equal to cf, drives the cascode's source nq from vin. A falling vin
+draws ck dvin/dt out of nq, xcas takes that current from b6, and b6 follows vin against cf
+instead of slewing on the mirror's 20 uA. A rising vin lets go of the same current, down to
+none. A PMOS clamp on nq (xcl, gate at nb6, off at rest) stops a vin ramp up from lifting
+nq by volts. xm7b's gate (a) sits on a copy of xm13's bias through 100 kOhm and is
 coupled to vout by 2 pF, so the same droop turns xm7b off. Both act while the first stage
-is still slewing, and both reverse on a release. In steady state xm6r runs at the bias
-unit's current density, so b6 equals vbp within the mirrors' mismatch, and a equals na.
-One of the tail's four bias units (xm6t) hangs on b6 rather than vbp, which matters only
-during power-up (see below).
+is still slewing, and both reverse on a release. In steady state xm6 carries twelve times
+xm6r's 20 uA, and a equals na. One of the tail's four bias
+units (xm6t) hangs on b6 rather than vbp, which matters only during power-up (see below).
 
 A soft start takes the amplifier's target. xm2s, a quarter-width second (+) input device,
 has its gate on vsoft, which is held at ground until the bias core runs (rst, the bias
@@ -48,11 +51,11 @@ While vsoft is below inp, the loop regulates vout to about twice vsoft. If vin i
 that, the loop drops out, xm7 turns off and vsoft stops, so the target never runs ahead of
 what the loop can deliver. vsoft ends at vin, where xm2s is off.
 
-Figures from the whole run of `signoff run signoff/polrail.toml` that the README names
-(extracted core), at tt: loop unity gain 9.41 MHz at 10 mA, phase margin 109.2 to 111.6 deg
-(92.6 to 95.8 deg in test mode, beta = 1), wz/wt 1.07 to 1.10, undershoot 79.3 mV, release
-overshoot 69.0 mV, settling 39 ns, PSRR 62.4 dB at 100 kHz, quiescent current 315 uA, and a
-pass-gate charge of 1.46 pC from 1 to 10 mA.
+Figures from the whole run of `signoff run signoff/polrail.toml` on 7893892, which the
+README names (extracted core), at tt: loop unity gain 8.27 MHz at 10 mA, phase margin 95.7
+to 97.5 deg (80.7 to 83.0 deg in test mode, beta = 1), wz/wt 1.21 to 1.22, undershoot
+64.1 mV, release overshoot 63.0 mV, settling 43 ns, PSRR 60.7 dB at 100 kHz, quiescent
+current 315.6 uA, and a pass-gate charge of 1.46 pC from 1 to 10 mA.
 
 The reference input is filtered on chip (2 x 9.8 kOhm rppd and 0.73 pF). With the 10 kOhm
 source of vref its time constant equals the divider's (r1 || r2)(c1 + c2 + the pair's
@@ -99,7 +102,7 @@ Failures met and fixed:
   out of dropout with n1 far below its operating point and took 100 to 300 ns to turn xm7
   on, while vin still rose at up to 3 V/us. Fix: the start-up pull-up is one long PMOS gated
   by vgn, so the core runs from 1.6 V of vin at ss_cold, and the soft start described above
-  keeps the loop out of dropout. In the whole run the README names, the peak is at most
+  keeps the loop out of dropout. In the whole run at the time, the peak was at most
   1.207 V (startup_peak, ff_hot, 1 us ramp, 1.2 kOhm). `make startup-ms` runs 1 and 10 ms
   ramps at the five signed corners into both loads, and they peak at 1.1997 to 1.2000 V.
 - Undershoot margin: 116.8 mV at ss_hot against 120 mV. Cause: within the 10 ns edge the
@@ -158,19 +161,124 @@ Failures met and fixed:
 - With the push-pull gate drive in place the unity gain fell to 5.1 MHz at ss_hot and wz/wt
   rose to 1.7. Cause: the xm6 and xm7b coupling paths load the gate node, so the second
   stage's gain at wt falls and with it the Miller multiplication of Cc. Fix: Cc from 0.90 to
-  0.73 pF and xm16 from 1.25 um to 1 um wide. In the whole run the README names (extracted
-  core) the unity gain is 7.49 MHz at ss_hot, and wz/wt is 1.07 to 1.14 at every corner and
+  0.73 pF and xm16 from 1.25 um to 1 um wide. In the whole run at the time (extracted
+  core) the unity gain was 7.49 MHz at ss_hot, and wz/wt 1.07 to 1.14 at every corner and
   load.
+- With the pull-up mirror at l = 0.5 um (xm6, xm6r, xm6t and xm11b, widths and currents
+  kept) the undershoot fell to 77.9 mV at ss_hot, but the unity gain fell to 4.74 MHz there
+  and wz/wt rose to 1.76 to 1.89 (schematic). Cause: b6 then follows about 95% of vout above
+  a few MHz, so xm6 acts at wt as a conductance of about 0.8 gm6 from vout into the gate
+  node. The second stage's gain at wt falls towards 1, and with it the Miller multiplication
+  of Cc. A smaller Cc restores wt but raises wz by as much, so only a larger Rz or a weaker
+  b6 path moves wz/wt. Fix: cf from 14.7 to 5.5 pF, which weakens the b6 path at wt while the
+  droop still carries about 90% onto b6, Cc from 0.73 to 0.66 pF, and xm16 and its copies
+  from 1 to 1.15 um, which leaves the comp block's nulling resistance at 21 to 28 kOhm
+  against its 30 kOhm row. The levers tried are in the table under Load-step droop below.
+- The b6 cascode's capacitor lifted the power-up peak in the 0.90 V range to 0.9909 V (ff_cold,
+  1 us ramp, 900 Ohm, schematic) against 0.99 V, and the start-up time at ss_cold to 3.1 us.
+  Cause: on a vin ramp up ck carried nq up with vin, xcas was off until xm6s had pulled nq
+  back, about 0.5 us after the ramp, so the pull-up had no bias through the ramp's end, n1
+  wound down to 0 V, and when xcas came back the pull-up drove the gate with xm7 off. Fix:
+  the clamp xcl on nq, a PMOS with its gate at nb6 that is off at rest (0.3 V of source-gate
+  voltage) and conducts once nq is about 0.7 V above its rest. The peak is 0.9021 V
+  (schematic) after it.
+- The comp block's own bench read 7.9 kOhm at ff_cold against its 10 kOhm row once xm11b
+  was 0.5 um long. Cause: the bench tied the block's b6 port to vbp, which had been right
+  while xm11b was a copy of the bias unit; at 0.5 um with the gate at vbp's voltage xm11b
+  carried several times its half unit and nb rose. The layout and the schematic agreed
+  within 0.4%. Fix: the bench makes b6 as the ea does, from one bias unit into an l = 0.5 um
+  PMOS diode on vin. It reads 21.2 to 28.2 kOhm, and the ratio 0.713 to 0.718.
+- The model bench stopped at ff_hot in the 0.90 V range with "no crossing": the soft-start
+  lead sweep at the deepest step (fb 0.3 V below its rest) never reached the operating
+  point's first-stage current, because vsoft started at 0.1 V. Fix: the sweep starts at
+  0 V. The other corners' parameters did not move.
 
 Open:
 
-- The 90 mV undershoot stretch row is missed at ss_hot (101.5 mV) and at ff_hot (92.0 mV),
-  extracted core, in the whole run the README names. At
-  125 C the follower's own Vgs shift from 1 to 10 mA is 145 mV, so the gate has to rise by
-  more than 55 mV inside the 10 ns edge, which would take roughly twice the present gate
-  drive.
-- Quiescent current at tt is 315 uA, under the 350 uA limit but above the 280 uA planned,
-  because of the extra 40 uA in the second stage and the 25 uA of the pull-up's own bias.
+- The four 100 ns line-edge rows (line_transient_fast, line_transient_fast_high and their
+  0.90 V pair) are missed after the attempts under Fast supply edges, and stand in
+  signoff/pending with their best figures.
+- Quiescent current at tt is 315.6 uA (322.0 uA in the 0.90 V range), under the 350 uA
+  limit but above the 280 uA planned, because of the extra 40 uA in the second stage and
+  the 25 uA of the pull-up's own bias.
+
+### Load-step droop
+
+At ss_hot the minimum falls about 6.5 ns into the 10 ns edge. A gate held still gives
+121.9 mV there (the body effect helps as vout falls), so the droop is set by how fast it
+turns into gate current. With an ideal drive proportional to the droop, 90 mV needs about
+2.5 mS within about 5 ns. The pull-up mirror at l = 0.5 um gives b6 95% of the droop
+against the PMOS gates and twice the gm of xm6 for a quarter of its gate, which is that
+drive, and the rest of the work was to give the loop back its unity gain and zero.
+
+Each lever was tried alone or on the previous row, with step and ac at ss_hot and ff_hot
+(`signoff sim ... --schematic` on scratch copies), schematic unless marked.
+
+| lever | undershoot ss_hot / ff_hot (mV) | unity gain ss_hot (MHz) | wz/wt, 10 mA | kept |
+|---|---|---|---|---|
+| before (extracted) | 102.3 / 92.8 | 7.13 | 1.16 to 1.22 | |
+| pass device 12000 or 16000 um (R43's runs) | 102.5 or 105.2 at ss_hot | | | no |
+| Cg 2 or 8 pF, cf doubled, 100 pF of cout (R43's runs) | 99.7 to 105.6 at ss_hot | | | no |
+| second stage at 1.5 times its current (R43's runs) | 90.0 at ss_hot (Iq 434 uA at tt) | | | no, Iq |
+| pull-up mirror at l = 1 um | 88.9 / 79.5 | 5.69 | 1.47 to 1.55 | no |
+| pull-up mirror at l = 0.7 um | 83.4 / 74.0 | 5.15 | 1.63 to 1.73 | no |
+| pull-up mirror at l = 0.5 um | 77.9 / 68.3 | 4.75 | 1.77 to 1.89 | yes |
+| and Cc 0.60 pF, xm16 1.15 um | 77.8 / 68.3 | 5.73 | 1.54 to 1.65 | no |
+| and Cc 0.50 pF, xm16 1.15 um | 77.8 / 68.3 | 6.48 | 1.62 to 1.75 | no |
+| l = 0.5 um, cf 7.35 pF, xm16 1.15 um | 79.9 / 70.7 | 5.75 | 1.27 to 1.40 | no, unity gain |
+| l = 0.5 um, cf 3.7 pF, Cc 0.60 pF, xm16 1.15 um | 83.5 / 74.7 | 7.79 | 1.13 to 1.29 | no, droop |
+| l = 0.5 um, cf 5.5 pF, Cc 0.66 pF, xm16 1.15 um | 81.2 / 72.0 | 6.56 | 1.22 to 1.36 | yes |
+| and the b6 cascode of the next section | 82.3 / 73.4 | 6.71 | 1.19 to 1.32 | yes |
+| and xm7b at half its current, to pay for 20 uA more in the cascode | 86.6 / 77.6 | 7.57 | 1.06 to 1.19 | no, droop |
+| whole run of 7893892 (extracted) | 82.2 / 72.6 (0.90 V: 80.6 / 70.0) | 6.61 (0.90 V: 8.16) | 1.19 to 1.27 (0.90 V: 1.22 to 1.31), every corner, 1 and 10 mA | |
+
+Short devices in a mirror match worse and have more output conductance, so three figures
+were read once, outside CI, against the circuit before the change (schematic, `signoff sim`):
+
+| figure | before | after |
+|---|---|---|
+| amplifier offset as a 0.6 V buffer (ea_block, systematic), five corners | 0.002 to 0.259 mV | 0.019 to 0.278 mV (extracted 0.023 to 0.283 mV) |
+| output, mean +/- 3 sigma of 200 mismatch samples, tt, 3.3 V, 1 and 10 mA, 1.20 V | 1.1911 to 1.2083 V | 1.1911 to 1.2084 V |
+| the same in the 0.90 V range | 0.8934 to 0.9064 V | 0.8935 to 0.9064 V |
+| quiescent current, tt, 10 mA | 316.5 uA | 316.6 uA |
+| DC loop gain, lowest over the corners, loads and ranges (ac) | 58.6 dB | 59.2 dB (59.2 dB extracted, in the whole run) |
+
+xm6 at 0.5 um against xm6r at 0.5 um keeps its ratio, and xm6t and xm11b are mirrors of the
+same diode, so the short length moves the offset and the spread by little.
+
+### Fast supply edges
+
+vin from 3.6 to 3.0 V in 100 ns at ss_cold and 10 mA took vout to 1.0356 V and then to
+1.3107 V on the circuit above without the cascode (0.7416 and 1.0074 V in the 0.90 V range,
+schematic). Over tt, ss_cold, ss_hot and ff_cold at 1 and 10 mA it reached 1.0356 to
+1.3163 V (0.7416 to 1.0133 V). cf needs cf dvin/dt, 33 uA at 6 V/us, to keep b6 a fixed distance under vin,
+and xm6s gave it 20 uA, so vin - b6 fell, xm6 let go, the loop wound n1 down to nothing,
+and when b6 caught up the pull-up drove the gate with xm7 off. An ideal current source of
+5.5 pF times dvin/dt into b6 (a scratch deck with a controlled source) holds vout within
+1.1912 to 1.2081 V (0.8935 to 0.9067 V) at ss_hot, so a sink or source of exactly that
+current, without lag, is what the rows need.
+
+Rows line_transient_fast and line_transient_fast_high (and their 0.90 V pair) read the line
+bench at tedge = 100n. Attempts, schematic unless marked, worst of the corners run:
+
+| attempt | 1.20 V range (V) | 0.90 V range (V) | Iq at tt | kept |
+|---|---|---|---|---|
+| none (above) | 1.0356 to 1.3163 | 0.7416 to 1.0133 | | |
+| 1. a PMOS mirror from b6 (diode and 3 x copy at 1.25 uA) whose gate ck (2.2 pF) pulls down with vin | 1.0771 to 1.3042 | 0.7819 to 1.0048 | | no: referred to b6, it acts only on the tracking error, as xm6 itself does |
+| 2. cascode xcas under b6 with ck on its source (kept circuit), ck 4.5 to 10 pF, xcas 16 um / 1 um to 200 um / 0.6 um | 1.1639 to 1.2244 at ck 5.5 pF, 200 um / 0.6 um | 0.8690 to 0.9224 | 317 uA | yes |
+| 3. 20 uA more standing current in the cascode (40 uA, so a rising edge never turns it off) | 1.1724 to 1.2207 | 0.8767 to 0.9190 | 338 uA (344 uA at 0.90 V) | no: still short, Iq 6 uA under its limit |
+| 4. the cascode's gate driven from nq by a one-transistor gain stage (regulated cascode), 0.4 or 1 pF on its gate | 1.1505 to 1.3515 | 0.8601 to 1.0432 | | no: rings |
+| 5. a rising-edge path: ck2 (3 or 5.5 pF) into an NMOS diode, mirrored to vin and into b6 | 1.1555 to 1.2394 | 0.8621 to 0.9430 | 314 uA | no |
+| 6. 8 pF of gate capacitor, or a bypass on the cascode's gate | no better | | | no |
+| the kept circuit, whole run of 7893892 (extracted) | 1.1654 to 1.2243 | 0.8700 to 0.9226 | 315.6 uA (322.0 uA at 0.90 V) | |
+
+The cascode turns the 100 ns edges from a 165 mV excursion into one of about 35 mV, and
+the 1 us edges stay at 1.1968 to 1.2032 V (0.8975 to 0.9029 V). What remains has two causes. nq must move by the change in
+xcas's gate-source voltage before ck's current reaches b6, about ck/gm of xcas (10 ns), so
+b6 lags at each edge's start and overshoots at its end. And on a rising edge ck's current
+(33 uA) exceeds the cascode's 20 uA, so xcas turns off and b6 is pulled up by xm6r alone,
+70 mV behind vin. The four rows stand in signoff/pending with these figures. Meeting them
+needs a sink that can also source, at the present quiescent current.
 
 ## Test-mode logic
 
@@ -602,9 +710,9 @@ simulates the three extracted netlists in every whole-circuit bench.
 
 | block | size | wiring capacitance | block row |
 |---|---|---|---|
-| ea | 144.4 x 135.2 um | 554 fF | offset as a 0.6 V buffer, at most 2 mV |
+| ea | 143.1 x 126.4 um | 569 fF | offset as a 0.6 V buffer, at most 2 mV |
 | bias | 51.9 x 47.4 um | 166 fF | unit current, 3 to 8 uA |
-| comp | 81.6 x 53.2 um | 42.3 fF | nulling resistance at 200 MHz, 10 to 30 kOhm; 0.90 V over 1.20 V, 0.70 to 0.80 |
+| comp | 82.2 x 53.2 um | 41.1 fF | nulling resistance at 200 MHz, 10 to 30 kOhm; 0.90 V over 1.20 V, 0.70 to 0.80 |
 
 The input pair is one row of 18 fingers: a dummy, eight finger pairs A B B A B A A B
 (A = inn), a dummy. Each finger pair shares a drain, and the odd stripes, both ends and
@@ -619,11 +727,12 @@ bias block the two xm2 pairs flank xm1 (xm2a xm2b, xm1, xm2c xm2d), each side in
 well tied to vs and xm1 in a well tied to vin, with dummies at every well's ends and a
 substrate ring round the group. rb is twelve straight 2 um x 10.48 um segments. In comp,
 xm13, xm12, xm16 and the three series copies of xm16 sit in one row in the same
-orientation inside one substrate ring, and xm11 has one finger on vbp and one on b6. The
-MIM capacitors take about 60% of the ea's area.
+orientation inside one substrate ring, and xm11 (2 um long, on vbp) and xm11b (0.5 um,
+on b6) share a source stripe and a well. The
+MIM capacitors take about half of the ea's area.
 
 Every port is labelled on metal in each block's top cell, and so are the internal nets
-that benches probe or may probe: tail, n1a, b6, a, na, vsoft and nss in ea; vg, vgn and vs
+that benches probe or may probe: tail, n1a, b6, a, na, vsoft, nss, nb6, ncg and nq in ea; vg, vgn and vs
 in bias; nb, ns and nc in comp.
 
 The kit's LU.b rule (every part of an N+ area outside a well within 20 um of a substrate
@@ -697,6 +806,12 @@ Failures met and fixed:
   | vout_min | 1.1908 V | 1.1907 V |
   | vout_max | 1.2223 V | 1.2223 V |
   | pred_err_mv | 0.104 mV | 0.104 mV |
+- Redrawn for the 0.5 um pull-up mirror and the b6 cascode, the ea failed M2.d: a lone
+  metal2 gate pad of a 0.5 um device is under the minimum area. The outer pads of xm6 and
+  the gate pads of xm6r, xcas and xcl are joined by metal2 bars. In the row of l = 4 um
+  devices (xm6c, xm6d, xm6s) the old pad-level diode strap of xm6d would sit 0.1 um from
+  xm6c's gate pad, so xm6d's drain reaches its gate bar through metal3. ck and cf are one
+  60.5 um MIM unit each, at the top of the block.
 
 ## Benches and measures
 
@@ -1108,12 +1223,24 @@ low. In the layout the four copies are one cell placed at one pitch in the repli
 of field to the next diffusion on each side. The ring stands at the same distance beyond
 xm16c, so each copy sees the same ends. xm18 shares xm11's well, and xm17 and xm19 sit
 beside it. nb and gz run on Metal2 lines below the switches. nb, ns, nc and gz are
-labelled, and sel and sel_b are ports on Metal2. The block is now 81.6 x 53.2 um with
-42.3 fF of wiring capacitance.
+labelled, and sel and sel_b are ports on Metal2. With xm16 and its copies at 1.15 um and
+xm11b at 0.5 um (Load-step droop, under Regulation loop) the block is 82.2 x 53.2 um with
+41.1 fF of wiring capacitance.
 
 The block bench probes two instances, one with sel low and one with sel high. Each has its
-own bias block and n1 source, so the two probes share only ideal sources. Figures from
-`signoff run signoff/comp.toml` (SIGNOFF PASS, extracted netlist):
+own bias block, n1 source and b6 source, so the two probes share only ideal sources.
+Figures from `signoff run signoff/comp.toml` on 7893892 (SIGNOFF PASS, extracted netlist):
+
+| corner | rc_kohm (sel low) | rc_sel_kohm (sel high) | rc_ratio |
+|---|---|---|---|
+| tt | 24.55 | 17.57 | 0.7155 |
+| ss_cold | 26.78 | 19.16 | 0.7154 |
+| ss_hot | 28.16 | 20.08 | 0.7128 |
+| ff_hot | 23.03 | 16.47 | 0.7152 |
+| ff_cold | 21.22 | 15.22 | 0.7176 |
+
+The figures below this point are from the block as first drawn for the 0.90 V range, with
+xm16 at 1 um and Cc at 0.73 pF, b6 tied to vbp in the bench (81.6 x 53.2 um, 42.3 fF):
 
 | corner | rc_kohm (sel low) | rc_sel_kohm (sel high) | rc_ratio |
 |---|---|---|---|

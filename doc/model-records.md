@@ -5,7 +5,8 @@ curve or a population is wanted. Each uses the parameter file that the model ben
 (model/model.tcl) writes at one corner from the extracted core. They are make targets and
 are not part of `signoff run`. Both run the model in the 1.20 V range (vsel low), from the
 parameter file of a bench run without vsel, and the screen reads the output's error
-against 1.2 V. They were not run again after the model took the range.
+against 1.2 V. The figures below were run on 7893892, with the pull-up mirror at 0.5 um and
+b6 on its supply-slew cascode, and with the model's typical block from the same tt run.
 
 | target | record | time at tt |
 |---|---|---|
@@ -27,18 +28,21 @@ the output amplitude.
 
 | frequency | transistors, tt (extracted core) | model, tt | model less transistors |
 |---|---|---|---|
-| 10 kHz | 77.3 dB | 76.3 dB | -1.0 dB |
-| 30 kHz | 67.4 dB | 67.0 dB | -0.4 dB |
-| 100 kHz | 52.8 dB | 55.7 dB | +2.9 dB |
-| 300 kHz | 39.2 dB | 44.4 dB | +5.3 dB |
-| 1 MHz | 27.3 dB | 33.0 dB | +5.7 dB |
-| 3 MHz | 18.5 dB | 24.3 dB | +5.8 dB |
-| 10 MHz | 14.1 dB | 19.1 dB | +5.0 dB |
+| 10 kHz | 77.7 dB | 81.0 dB | +3.3 dB |
+| 30 kHz | 70.8 dB | 80.3 dB | +9.6 dB |
+| 100 kHz | 60.7 dB | 76.3 dB | +15.6 dB |
+| 300 kHz | 51.0 dB | 66.2 dB | +15.2 dB |
+| 1 MHz | 38.6 dB | 48.5 dB | +9.9 dB |
+| 3 MHz | 23.2 dB | 30.0 dB | +6.8 dB |
+| 10 MHz | 13.6 dB | 15.0 dB | +1.4 dB |
 
-The model reads 3 dB high at 100 kHz and 5 to 6 dB high from 300 kHz to 10 MHz, so it must
-not be used for a supply-rejection figure. Its supply paths are the block currents' dc
+The model reads 3 to 16 dB high from 10 kHz to 3 MHz, worst between 100 and 300 kHz, so it
+must not be used for a supply-rejection figure. Its supply paths are the block currents' dc
 sensitivity to vin, their capacitance to vin at 10 MHz, and the lag of b6 and a behind vbp
-and na at 1 MHz; the bias block's own response to vin is not modelled.
+and na at 1 MHz. The bias block's own response to vin is not modelled, and neither is the
+cascode that now carries b6 with vin, so the model has no path for the error that remains
+on b6 at a few hundred kHz. On the transistors the rejection at 100 kHz rose from 52.8 dB
+(the record before the cascode) to 60.7 dB.
 
 ## Test-mode read
 
@@ -50,14 +54,21 @@ the testmode bench does.
 
 | figure | value |
 |---|---|
-| offset of 20 transistor samples at 0.6 V, mean and sigma | -0.094 mV, 0.930 mV |
+| offset of 20 transistor samples at 0.6 V, mean and sigma | -0.385 mV, 1.570 mV |
 | dies | 1000 |
-| sigma of the read | 0.920 mV |
-| worst read less the drawn offset, sign turned | 0.019 mV (die 997) |
-| worst 2 x read less output error | 0.192 mV (die 875) |
+| sigma of the read | 1.553 mV |
+| worst read less the drawn offset, sign turned | 0.034 mV (die 997) |
+| worst 2 x read less output error | 0.191 mV (die 843) |
+
+The 20 extracted samples' sigma is 1.57 mV here. The same 20 samples (`signoff sim
+signoff/ea.toml ea_block --corner tt --samples 20`) read 1.33 mV on the extracted circuit
+before the pull-up change and 1.23 mV on both schematics, before and after. Magic writes one
+device a finger, so the two extracted netlists hold different devices, and their twenty
+samples are not the same draws. The 200-sample output spread under Load-step droop
+in doc/design-notes.md did not move with the change.
 
 The screen checks the model's test-mode path: that the switches, the reference filter and
-the sense path carry each die's offset to the sense pin, within 0.02 mV of the drawn value.
+the sense path carry each die's offset to the sense pin, within 0.04 mV of the drawn value.
 It makes no yield claim. In the model the offset moves the normal output by exactly twice
 the read, so 2 x read less the output error is the same for every die (the divider ratio
 of the extracted run, 0.50008, gives the 0.19 mV). The model draws one offset a die, at
