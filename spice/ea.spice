@@ -15,7 +15,8 @@ xm3d n1a vss vss vss sg13_hv_nmos w=12u l=2u ng=2
 
 * second stage pull-up, 48 bias units
 * short: twice the gm of l = 2 um for a quarter of the gate, so b6 carries
-* 95% of a droop (cf against cgs6) and the gate rises within the edge
+* about 90% of a droop (cf against the pmos gates) and the gate rises within
+* the edge
 xm6 g b6 vin vin sg13_hv_pmos w=384u l=0.5u ng=48
 * no systematic offset: 20 x the w/l of xm4 at 20 x its current
 * short, so n1 stays light and the rc c1 pole sits far above wt in test mode
@@ -23,8 +24,8 @@ xm7 g n1 vss vss sg13_hv_nmos w=72u l=0.6u ng=12
 
 * push-pull on a load step: a droop on vout lowers b6 and a together,
 * so xm6 pulls harder and xm7b lets go while the first stage still slews
-* 5.5 pF against about 0.5 pF of pmos gate: 14.7 pF coupled no better and
-* took 1.5x of wt out of the loop through the b6 path
+* 5.5 pF against about 0.6 pF of pmos gate: 14.7 pF gained 3 mV of droop
+* and took a third of wt out of the loop through the b6 path
 xcf vout b6 cap_cmim w=60.5u l=60.5u
 
 * b6 held by its own diode on vin, not by vbp through a resistor: cf
@@ -46,7 +47,7 @@ xck vin nq cap_cmim w=60.5u l=60.5u
 * lifted nq by volts, xcas stayed off for 0.5 us after it and vout
 * peaked at 0.991 V in the 0.90 V range
 xcl vss nb6 nq nq sg13_hv_pmos w=10u l=0.5u ng=2
-* xm6 over 12, fingers alike: b6 sits at vbp in steady state
+* xm6 over 12, fingers alike
 xm6r b6 b6 vin vin sg13_hv_pmos w=32u l=0.5u ng=4
 * the fourth tail unit, on b6: while vin ramps up before the bias core
 * runs, cf's charging current through xm6r starts the first stage with
