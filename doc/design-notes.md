@@ -207,9 +207,10 @@ Open:
 At ss_hot the minimum falls about 6.5 ns into the 10 ns edge. A gate held still gives
 121.9 mV there (the body effect helps as vout falls), so the droop is set by how fast it
 turns into gate current. With an ideal drive proportional to the droop, 90 mV needs about
-2.5 mS within about 5 ns. The pull-up mirror at l = 0.5 um gives b6 95% of the droop
-against the PMOS gates and twice the gm of xm6 for a quarter of its gate, which is that
-drive, and the rest of the work was to give the loop back its unity gain and zero.
+2.5 mS within about 5 ns. The pull-up mirror at l = 0.5 um gives xm6 twice the gm for a
+quarter of its gate, so b6 carries 95% of the droop with cf at 14.7 pF (about 90% at the
+5.5 pF kept), which is that drive. The rest of the work was to give the loop back its unity
+gain and zero.
 
 Each lever was tried alone or on the previous row, with step and ac at ss_hot and ff_hot
 (`signoff sim ... --schematic` on scratch copies), schematic unless marked.
@@ -251,9 +252,9 @@ same diode, so the short length moves the offset and the spread by little.
 vin from 3.6 to 3.0 V in 100 ns at ss_cold and 10 mA took vout to 1.0356 V and then to
 1.3107 V on the circuit above without the cascode (0.7416 and 1.0074 V in the 0.90 V range,
 schematic). Over tt, ss_cold, ss_hot and ff_cold at 1 and 10 mA it reached 1.0356 to
-1.3163 V (0.7416 to 1.0133 V). cf needs cf dvin/dt, 33 uA at 6 V/us, to keep b6 a fixed distance under vin,
-and xm6s gave it 20 uA, so vin - b6 fell, xm6 let go, the loop wound n1 down to nothing,
-and when b6 caught up the pull-up drove the gate with xm7 off. An ideal current source of
+1.3163 V (0.7416 to 1.0133 V). cf needs cf dvin/dt, 33 uA at 6 V/us, to keep b6 a fixed
+distance under vin, and xm6s gave it 20 uA, so vin - b6 fell, xm6 let go, the loop wound
+n1 down to nothing, and when b6 caught up the pull-up drove the gate with xm7 off. An ideal current source of
 5.5 pF times dvin/dt into b6 (a scratch deck with a controlled source) holds vout within
 1.1912 to 1.2081 V (0.8935 to 0.9067 V) at ss_hot, so a sink or source of exactly that
 current, without lag, is what the rows need.
@@ -265,16 +266,17 @@ bench at tedge = 100n. Attempts, schematic unless marked, worst of the corners r
 |---|---|---|---|---|
 | none (above) | 1.0356 to 1.3163 | 0.7416 to 1.0133 | | |
 | 1. a PMOS mirror from b6 (diode and 3 x copy at 1.25 uA) whose gate ck (2.2 pF) pulls down with vin | 1.0771 to 1.3042 | 0.7819 to 1.0048 | | no: referred to b6, it acts only on the tracking error, as xm6 itself does |
-| 2. cascode xcas under b6 with ck on its source (kept circuit), ck 4.5 to 10 pF, xcas 16 um / 1 um to 200 um / 0.6 um | 1.1639 to 1.2244 at ck 5.5 pF, 200 um / 0.6 um | 0.8690 to 0.9224 | 317 uA | yes |
+| 2. cascode xcas under b6 with ck on its source (kept circuit), ck 4.5 to 10 pF, xcas 16 um / 1 um to 400 um / 0.6 um | 1.1639 to 1.2244 at ck 5.5 pF, 200 um / 0.6 um | 0.8690 to 0.9224 | 317 uA | yes |
 | 3. 20 uA more standing current in the cascode (40 uA, so a rising edge never turns it off) | 1.1724 to 1.2207 | 0.8767 to 0.9190 | 338 uA (344 uA at 0.90 V) | no: still short, Iq 6 uA under its limit |
-| 4. the cascode's gate driven from nq by a one-transistor gain stage (regulated cascode), 0.4 or 1 pF on its gate | 1.1505 to 1.3515 | 0.8601 to 1.0432 | | no: rings |
+| 4. the cascode's gate driven from nq by a one-transistor gain stage (regulated cascode), 0.2 or 1 pF on its gate | 1.1505 to 1.3515 | 0.8601 to 1.0432 | | no: rings |
 | 5. a rising-edge path: ck2 (3 or 5.5 pF) into an NMOS diode, mirrored to vin and into b6 | 1.1555 to 1.2394 | 0.8621 to 0.9430 | 314 uA | no |
 | 6. 8 pF of gate capacitor, or a bypass on the cascode's gate | no better | | | no |
 | the kept circuit, whole run of 7893892 (extracted) | 1.1654 to 1.2243 | 0.8700 to 0.9226 | 315.6 uA (322.0 uA at 0.90 V) | |
 
 The cascode turns the 100 ns edges from a 165 mV excursion into one of about 35 mV, and
-the 1 us edges stay at 1.1968 to 1.2032 V (0.8975 to 0.9029 V). What remains has two causes. nq must move by the change in
-xcas's gate-source voltage before ck's current reaches b6, about ck/gm of xcas (10 ns), so
+the 1 us edges stay at 1.1968 to 1.2032 V (0.8975 to 0.9029 V). What remains has two
+causes. nq must move by the change in xcas's gate-source voltage before ck's current
+reaches b6, about ck/gm of xcas (10 ns), so
 b6 lags at each edge's start and overshoots at its end. And on a rising edge ck's current
 (33 uA) exceeds the cascode's 20 uA, so xcas turns off and b6 is pulled up by xm6r alone,
 70 mV behind vin. The four rows stand in signoff/pending with these figures. Meeting them
