@@ -47,7 +47,8 @@ Every figure below is the worst over the signed corners (tt 3.3 V 27 C; ss 3.0 V
 and 125 C; ff 3.6 V 125 C and -40 C) and, where the row asks, over 20 fixed-seed mismatch
 samples. All come from one run of `signoff run signoff/polrail.toml` (signoff 1.6c) on
 revision 7893892, whose last line is SIGNOFF OPEN: every row is met except the four
-100 ns line-edge rows, which stand in signoff/pending. The transistor rows are from the
+100 ns line-edge rows, which stand in signoff/pending. `.ci/run` on c50f74d gave the same
+values. The transistor rows are from the
 extracted core, the model rows from the real-number model characterised on it at each
 corner, and the flow's from the routed logic. The crossings (sf and fs at both ends of
 supply and temperature, ss and ff at the other ends, and transistors against passives)
@@ -171,7 +172,9 @@ writes no second checker of signoff's checks.
 `make layout` writes build/layout/ea.gds, bias.gds and comp.gds from the Magic scripts
 in layout/, and `make signoff` runs `signoff run signoff/polrail.toml` on them, every
 corner and sample, in about 155 core-minutes of CPU (user plus system) and 21 minutes on
-8 cores (the run of 7893892). `make crossings` runs the whole-circuit benches and the ea
+8 cores (the run of 7893892). The whole of `.ci/run` on a clean clone of c50f74d took
+23.4 minutes on 8 cores and 162 core-minutes, and its polrail figures equal those of
+7893892. `make crossings` runs the whole-circuit benches and the ea
 and comp block benches at the fifteen crossing corners of bench/crossing_corners.toml,
 with the rows' 20 mismatch samples for accuracy and offset_read, on the extracted core
 (over an hour; `make crossings-schematic` runs the whole-circuit benches on the
