@@ -752,12 +752,12 @@ proc integration_sections {values} {
     lappend md ""
     set rows {}
     foreach {vsel range} {0 "1.20 V" 1 "0.90 V"} {
-        set margin [by_corner [in_range [run_figures ac gain_margin_db] $vsel]]
         set extra [by_corner [in_range [run_figures ac cext_max_pf] $vsel]]
-        lappend rows [figure_row "gain margin, $range, 1 and 10 mA" $margin dB "ac, $run"]
         lappend rows [figure_row "largest extra capacitance at vout that keeps 55 deg, $range, 1 and 10 mA" $extra pF "ac, $run"]
     }
     lappend md [table {Parameter Min Typ Max Unit Source} $rows]
+    lappend md ""
+    lappend md "These figures, and the loop rows under Electrical characteristics (phase_margin, unity_gain and phase_margin_testmode, their stretch and 0.90 V rows, and the unity-gain frequency that zero_tracking divides by), are read from the closed-loop ratio v(fb) / (v(inp) - v(fb)) with the loop unbroken, not from a return ratio. No gain margin is given."
     lappend md ""
     lappend md "The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current."
     lappend md ""
@@ -890,6 +890,10 @@ proc main {} {
         dict set marks $bench $mark
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : {}}]
         set about [expr {[dict exists $row about] ? [dict get $row about] : {}}]
+        # the testmode bench loads sense with 10 pF alone; the read holds for that load
+        if {$name in {offset_read offset_read_0v90 read_time}} {
+            append about ", with 10 pF at sense"
+        }
         set status [status_text $row $item $numbers]
         if {$bench in {logic model flow}} {
             set value [expr {[llength $numbers] ? [range_text $numbers] : "-"}]
@@ -942,7 +946,7 @@ proc main {} {
     lappend md ""
     lappend md "polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout, or 0.90 V when the chip's logic selects the low range, for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref (1.5 times in the 0.90 V range). The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature."
     lappend md ""
-    lappend md "A keyed test mode turns the loop into a unity-gain buffer of the voltage at force. A tester then reads the amplifier's offset at sense, and with it the die's output error, in a few microseconds."
+    lappend md "A keyed test mode turns the loop into a unity-gain buffer of the voltage at force. A tester then reads the amplifier's offset at sense, and with it the die's output error, in a few microseconds with 10 pF at sense."
     lappend md ""
     lappend md "## Pins"
     lappend md ""
@@ -953,14 +957,14 @@ proc main {} {
         {vout output vin {Regulated output, 1.20 V or 0.90 V, 1 to 10 mA}}
         {vref input vin {0.6 V reference, filtered on chip. vout is twice vref, or 1.5 times in the 0.90 V range}}
         {force {test input} vin {In test mode, the amplifier's + input in place of vref. Drive the range's output voltage (1.20 or 0.90 V) from 1 kOhm or less}}
-        {sense {test output} vin {In test mode, vout through 40 kOhm on chip, for a high-impedance tester input}}
+        {sense {test output} vin {In test mode, vout through 40 kOhm on chip. Read it with a tester input of at least 100 MOhm: a resistance R at sense lowers the reading by about vout x 40 kOhm / R, and the prediction doubles that (1.5 times in the 0.90 V range)}}
         {tm input vcore {Test-mode request from the logic, active high}}
         {tm_b input vcore {Complement of tm}}
         {vsel input vcore {Range select from the chip's logic: high selects 0.90 V. The level shifter holds the 1.20 V range while vcore is absent}}
         {vsel_b input vcore {Complement of vsel}}
         {tck {logic input} vcore {Key clock, 10 MHz, rising edge}}
         {tdi {logic input} vcore {Key data, most significant bit first}}
-        {por_n output vcore {Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after both are good (por bench). Wire it to the logic's por_n}}
+        {por_n output vcore {Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after vcore reaches 0.6 V with vin present (por bench). With vcore first that can be before vin reaches 3.0 V: por_n is the logic's reset, not a supply-good signal. Wire it to the logic's por_n}}
         {rst_n {logic input} vcore {Asynchronous reset of the logic, active low. It ends test mode. It may be tied high: por_n resets the logic at every power-up}}
     }]
     lappend md ""
@@ -968,7 +972,7 @@ proc main {} {
     lappend md ""
     lappend md "In normal mode the divider closes the loop and vout settles at twice vref. On a load step the 50 pF on chip carries the output until the loop responds. The second stage's pull-up and an extra pull-down branch are coupled to vout, so they answer a droop or a rise at once, ahead of the first stage."
     lappend md ""
-    lappend md "At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset until vin and vcore are both good, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high."
+    lappend md "At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset while vin is absent or vcore is low, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high."
     lappend md ""
     lappend md "vsel selects the output range. Transmission gates connect either the string's midpoint (1.20 V) or its second tap, 4 of 12 segments below vout (0.90 V), to the amplifier's - input. The gates carry no string current, so they add no DC error. In the 0.90 V range the feedback factor is 2/3 instead of 1/2, so the loop's unity-gain frequency rises by 4/3, and the compensation block lowers its nulling resistance to 3/4 to hold the zero at the same fraction of it. The range can change while the regulator runs (range rows). A follower cannot sink current, so on a change down the load current alone discharges the output, about 20 mV/ns at 1 mA. While vcore is absent the range channel holds the 1.20 V range. With vsel high and vcore later than vin, vout therefore rises to 1.20 V first and changes down to 0.90 V once vcore is good (reg_power_up_peak_0v90). A load that must never see 1.20 V needs vcore up before vin."
     lappend md ""

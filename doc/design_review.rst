@@ -231,7 +231,7 @@ of 90afb26, R25 to R28 and R42 the whole run of c933591, and R43 and R44 the who
      - The vin-domain vcore-good detector drives a new output por_n through a delay and a
        vcore-powered stage. The logic's flops reset on rst_n and por_n together, so por_n
        holds them clear while vin is absent or vcore is low and for 0.8 to 2.4 us after
-       both are good.
+       vcore reaches 0.6 V with vin present.
      - Rows por_vout_low, por_vout_high, por_switches_normal and por_hold (por bench, rst_n
        high from t = 0, flops started holding a full key or clear, vin first or vcore
        first). Row logic_reset_clear and tests/rtl count a tm that is not clear after a
@@ -422,3 +422,9 @@ of 90afb26, R25 to R28 and R42 the whole run of c933591, and R43 and R44 the who
      - Rows line_transient_fast, line_transient_fast_high and their 0.90 V pair (line
        bench, tedge = 100n, 1 and 10 mA, every corner): 1.1654 to 1.2243 V and 0.8700 to 0.9226 V (extracted core), not met
        and listed in signoff/pending with the attempts. The 1 us rows hold (1.1968 to 1.2032 V and 0.8975 to 0.9029 V).
+   * - R45
+     - The datasheet gave a gain margin from the closed-loop ratio, not a return ratio,
+       and left the tester load at sense and por_n's order unstated.
+     - low
+     - Gain margin withdrawn; sense needs 100 MOhm; por_n is not supply-good.
+     - doc/datasheet.md.

@@ -7,7 +7,8 @@ two-stage Miller error amplifier. The amplifier is lead-compensated by a triode 
 resistor whose gate bias comes from a replica of the second stage, so the zero follows the
 loop's unity-gain frequency over process and temperature. A keyed test mode turns the loop
 into a unity-gain buffer of a tester-forced 1.20 V (or 0.90 V), so a production tester
-reads the amplifier offset at a sense pin and screens each die's accuracy in microseconds.
+reads the amplifier offset at a sense pin and screens each die's accuracy in microseconds
+with 10 pF at sense.
 
 ```
  vin ──┬──────────────┬──────────────────────────┬─────────────────────────── vin

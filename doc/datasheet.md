@@ -4,7 +4,7 @@ Written by doc/datasheet.tcl from build/signoff/polrail/spec/values.csv and buil
 
 polrail is a point-of-load linear regulator for the IHP SG13G2 process. It takes 3.0 to 3.6 V at vin and delivers 1.20 V at vout, or 0.90 V when the chip's logic selects the low range, for a load of 1 to 10 mA. It needs no external capacitor: 50 pF of MIM capacitance on chip holds the output. An NMOS source follower carries the load current, and a two-stage Miller amplifier drives its gate so that vout is twice vref (1.5 times in the 0.90 V range). The amplifier is lead-compensated by a triode MOS nulling resistor whose gate is biased from a replica of the second stage, so the compensation zero follows the loop's unity-gain frequency over process and temperature.
 
-A keyed test mode turns the loop into a unity-gain buffer of the voltage at force. A tester then reads the amplifier's offset at sense, and with it the die's output error, in a few microseconds.
+A keyed test mode turns the loop into a unity-gain buffer of the voltage at force. A tester then reads the amplifier's offset at sense, and with it the die's output error, in a few microseconds with 10 pF at sense.
 
 ## Pins
 
@@ -16,21 +16,21 @@ A keyed test mode turns the loop into a unity-gain buffer of the voltage at forc
 | vout | output | vin | Regulated output, 1.20 V or 0.90 V, 1 to 10 mA |
 | vref | input | vin | 0.6 V reference, filtered on chip. vout is twice vref, or 1.5 times in the 0.90 V range |
 | force | test input | vin | In test mode, the amplifier's + input in place of vref. Drive the range's output voltage (1.20 or 0.90 V) from 1 kOhm or less |
-| sense | test output | vin | In test mode, vout through 40 kOhm on chip, for a high-impedance tester input |
+| sense | test output | vin | In test mode, vout through 40 kOhm on chip. Read it with a tester input of at least 100 MOhm: a resistance R at sense lowers the reading by about vout x 40 kOhm / R, and the prediction doubles that (1.5 times in the 0.90 V range) |
 | tm | input | vcore | Test-mode request from the logic, active high |
 | tm_b | input | vcore | Complement of tm |
 | vsel | input | vcore | Range select from the chip's logic: high selects 0.90 V. The level shifter holds the 1.20 V range while vcore is absent |
 | vsel_b | input | vcore | Complement of vsel |
 | tck | logic input | vcore | Key clock, 10 MHz, rising edge |
 | tdi | logic input | vcore | Key data, most significant bit first |
-| por_n | output | vcore | Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after both are good (por bench). Wire it to the logic's por_n |
+| por_n | output | vcore | Power-on reset of the logic, active low: low while vin is absent or vcore is below the detector's trip point, released 0.8 to 2.4 us after vcore reaches 0.6 V with vin present (por bench). With vcore first that can be before vin reaches 3.0 V: por_n is the logic's reset, not a supply-good signal. Wire it to the logic's por_n |
 | rst_n | logic input | vcore | Asynchronous reset of the logic, active low. It ends test mode. It may be tied high: por_n resets the logic at every power-up |
 
 ## Operation
 
 In normal mode the divider closes the loop and vout settles at twice vref. On a load step the 50 pF on chip carries the output until the loop responds. The second stage's pull-up and an extra pull-down branch are coupled to vout, so they answer a droop or a rise at once, ahead of the first stage.
 
-At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset until vin and vcore are both good, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high.
+At power-up a soft start holds the amplifier's target at zero until the bias core runs and then ramps it, so the loop stays out of dropout while vin rises. While vcore is absent the level shifter holds every switch in normal mode, so the regulator runs without its logic. The same vcore-good detector drives por_n, which holds the logic in reset while vin is absent or vcore is low, so test mode cannot start at power-up whatever rst_n and the flops' first state. The integrator wires por_n to the logic and need do nothing else, and rst_n may be left tied high.
 
 vsel selects the output range. Transmission gates connect either the string's midpoint (1.20 V) or its second tap, 4 of 12 segments below vout (0.90 V), to the amplifier's - input. The gates carry no string current, so they add no DC error. In the 0.90 V range the feedback factor is 2/3 instead of 1/2, so the loop's unity-gain frequency rises by 4/3, and the compensation block lowers its nulling resistance to 3/4 to hold the zero at the same fraction of it. The range can change while the regulator runs (range rows). A follower cannot sink current, so on a change down the load current alone discharges the output, about 20 mV/ns at 1 mA. While vcore is absent the range channel holds the 1.20 V range. With vsel high and vcore later than vin, vout therefore rises to 1.20 V first and changes down to 0.90 V once vcore is good (reg_power_up_peak_0v90). A load that must never see 1.20 V needs vcore up before vin.
 
@@ -78,8 +78,8 @@ Extracted means that bias, ea and comp were simulated from their layouts (Magic,
 | recovery | Time from the start of the step until the output stays within 10 mV of its final value | 0.0295 | 0.0425 | 0.0635 | us | at most 1 | all | ss_hot | extracted | step | met |
 | psrr | Supply rejection at 100 kHz, 10 mA | 60.273 | 60.69 | 61.42 | dB | at least 30 | all | ss_cold iload=10m | extracted | psrr | met |
 | quiescent | Input current less the load current, at 1 and 10 mA | 315.25 | 315.25 to 315.58 | 315.58 | uA | at most 350 | tt | tt iload=1m | extracted | dc | met |
-| offset_read | Test-mode offset times the divider ratio, less the closed-loop output error at 1 mA | 0.007 | 0.012 to 0.636 | 0.802 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ff_hot sample 19 | extracted | testmode | met |
-| read_time | Screen time: first key clock to a sense reading settled within 0.2 mV | 4.6024 | 4.9722 to 4.9741 | 5.3273 | us | at most 1000 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot sample 6 | extracted | testmode | met |
+| offset_read | Test-mode offset times the divider ratio, less the closed-loop output error at 1 mA, with 10 pF at sense | 0.007 | 0.012 to 0.636 | 0.802 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ff_hot sample 19 | extracted | testmode | met |
+| read_time | Screen time: first key clock to a sense reading settled within 0.2 mV, with 10 pF at sense | 4.6024 | 4.9722 to 4.9741 | 5.3273 | us | at most 1000 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot sample 6 | extracted | testmode | met |
 | regulates_tt | Whole circuit with its logic: output at 1 and 10 mA after power-up, typical corner | 1.1998 | 1.1998 | 1.1998 | V | at least 1.176, at most 1.224 | tt | tt | extracted | reg | met |
 | regulates | Whole circuit with its logic: output at 1 and 10 mA after power-up | 1.1997 | 1.1998 | 1.2 | V | at least 1.176, at most 1.224 | all | ff_cold | extracted | reg | met |
 | startup | Time after VIN settles until the output stays within 2% of 1.20 V, 1 us and 200 us ramps | 0 | 0 to 0.51911 | 0.95908 | us | at most 50 | all | ss_cold tramp=1u | extracted | startup | met |
@@ -121,7 +121,7 @@ Extracted means that bias, ea and comp were simulated from their layouts (Magic,
 | release_overshoot_0v90 | Output above its settled 10 mA level in the 0.90 V range on the 10 to 1 mA release with a 10 ns edge | 48.628 | 59.575 | 76.898 | mV | at most 120 | all | ss_hot vsel=1 | extracted | step | met |
 | psrr_0v90 | Supply rejection in the 0.90 V range at 100 kHz, 10 mA | 64.05 | 64.577 | 65.544 | dB | at least 30 | all | ss_cold iload=10m vsel=1 | extracted | psrr | met |
 | quiescent_0v90 | Input current less the load current in the 0.90 V range, at 1 and 10 mA | 317.69 | 317.69 to 322.04 | 322.04 | uA | at most 350 | tt | tt iload=10m | extracted | dc | met |
-| offset_read_0v90 | Test-mode offset read with 0.90 V forced, times 1.5, less the closed-loop output error at 1 mA | 0.00065 | 0.00555 to 0.47645 | 0.58275 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot vsel=1 sample 20 | extracted | testmode | met |
+| offset_read_0v90 | Test-mode offset read with 0.90 V forced, times 1.5, less the closed-loop output error at 1 mA, with 10 pF at sense | 0.00065 | 0.00555 to 0.47645 | 0.58275 | mV | at most 4 | tt, ss_cold, ss_hot, ff_hot, ff_cold | ss_hot vsel=1 sample 20 | extracted | testmode | met |
 | testmode_vout_low_0v90 | Lowest output in the 0.90 V range through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 0.89602 | 0.89751 | 0.89811 | V | at least 0.882 | all | ff_hot vsel=1 | extracted | testmode | met |
 | testmode_vout_high_0v90 | Highest output in the 0.90 V range through test-mode entry, read, and exit by a reset with tck held, at 1 mA | 0.9222 | 0.92739 | 0.93154 | V | at most 0.99 | all | ff_cold vsel=1 | extracted | testmode | met |
 | startup_peak_0v90 | Highest output in the 0.90 V range after a vin ramp of 1, 10 or 200 us with vcore present, into 90 Ohm (10 mA) or 900 Ohm (1 mA) | 0.89992 | 0.90003 to 0.9003 | 0.90222 | V | at most 0.99 | all | ff_cold rload=900 tramp=1u vsel=1 | extracted | startup | met |
@@ -241,10 +241,10 @@ Each figure is the input current less the load current from the dc bench in the 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| gain margin, 1.20 V, 1 and 10 mA | 13.937 | 14.688 to 23.864 | 25.481 | dB | ac, the same signoff run |
 | largest extra capacitance at vout that keeps 55 deg, 1.20 V, 1 and 10 mA | 500 | 1000 to 5000 | 5000 | pF | ac, the same signoff run |
-| gain margin, 0.90 V, 1 and 10 mA | 13.328 | 13.662 to 21.13 | 21.939 | dB | ac, the same signoff run |
 | largest extra capacitance at vout that keeps 55 deg, 0.90 V, 1 and 10 mA | 500 | 500 to 3000 | 5000 | pF | ac, the same signoff run |
+
+These figures, and the loop rows under Electrical characteristics (phase_margin, unity_gain and phase_margin_testmode, their stretch and 0.90 V rows, and the unity-gain frequency that zero_tracking divides by), are read from the closed-loop ratio v(fb) / (v(inp) - v(fb)) with the loop unbroken, not from a return ratio. No gain margin is given.
 
 The extra capacitance is stepped through 100, 200, 500, 1000, 1500, 2000, 3000 and 5000 pF on top of the 50 pF on chip, and the figure is the last step before the phase margin first falls under 55 deg. A load of more capacitance than the minimum in this table is not covered. The light load sets it, because the follower's output pole falls with its current.
 
